@@ -1,0 +1,180 @@
+// Access sequencer for the 16x16 eDRAM macro.
+module sequencer (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        req,
+  input  logic        we,
+  input  logic [3:0]  row,
+  input  logic [1:0]  col,
+  input  logic [3:0]  din,
+  input  logic [3:0]  rdata,
+  output logic        ready,
+  output logic [3:0]  dout,
+  output logic        dvalid,
+  output logic [15:0] wl_sel,
+  output logic        eq,
+  output logic        sae,
+  output logic [3:0]  csel,
+  output logic        wen,
+  output logic [3:0]  wdata
+);
+
+  // PHASE CODES
+  localparam logic [2:0] PHASE0 = 3'b000;
+  localparam logic [2:0] PHASE1 = 3'b001;
+  localparam logic [2:0] PHASE2 = 3'b011;
+  localparam logic [2:0] PHASE3 = 3'b010;
+  localparam logic [2:0] PHASE4 = 3'b110;
+  localparam logic [2:0] PHASE5 = 3'b111;
+  localparam logic [2:0] PHASE6 = 3'b101;
+  localparam logic [2:0] IDLE   = 3'b100;  // also the last clock of an access
+
+  logic [2:0] phase;
+  logic [2:0] phase_next;
+  logic [1:0] reset_sync;
+  logic       run;                         // reset released, synchronised
+  logic       start;
+  logic       clear;
+
+  logic       access_enable;
+  logic       access_clk;
+  logic       strobe_enable;
+  logic       strobe_clk;
+  logic       data_enable;
+  logic       data_clk;
+
+  logic       we_held;
+  logic [1:0] col_held;
+  logic       open;                        // T0 to T7
+  logic       sense;                       // T2 to T7
+  logic       close;                       // falling edge after T6 to the one after T7
+  logic       read_done;
+
+  // HANDSHAKE
+  // rst_n resets only the synchroniser, so READY drops at once. The banks are
+  // cleared through their gates while the counter idles with run low, so an
+  // access in flight when rst_n falls still closes its row and equalises.
+  assign run   = reset_sync[1];
+  assign ready = phase == IDLE && run;
+  assign start = req && ready;
+  assign clear = phase == IDLE && !run;
+
+  // PHASE COUNTER
+  // The counter has no reset: every code reaches IDLE within seven clocks. An
+  // unknown code at power-up takes the default branch with start low, which
+  // clears X in simulation after the first edge.
+  always_comb begin
+    case (phase)
+      PHASE0:  phase_next = PHASE1;
+      PHASE1:  phase_next = PHASE2;
+      PHASE2:  phase_next = PHASE3;
+      PHASE3:  phase_next = PHASE4;
+      PHASE4:  phase_next = PHASE5;
+      PHASE5:  phase_next = PHASE6;
+      PHASE6:  phase_next = IDLE;
+      default: if (start) phase_next = PHASE0;
+               else       phase_next = IDLE;
+    endcase
+  end
+
+  always_ff @(posedge clk)
+    phase <= phase_next;
+
+  // ACCESS BANK
+  // Clocked at T0, at T6 and while held in reset. we_held and col_held are last
+  // used at T5 and clear at T6 along with the word line.
+  assign access_enable = start || phase == PHASE5 || clear;
+
+  clock_gate access_gate (.clk, .enable(access_enable), .gated_clk(access_clk));
+
+  always_ff @(posedge access_clk) begin
+    if (start) begin
+      wl_sel   <= 16'b1 << row;
+      we_held  <= we;
+      col_held <= col;
+    end else begin
+      wl_sel   <= '0;
+      we_held  <= 1'b0;
+      col_held <= '0;
+    end
+  end
+
+  // STROBE BANK
+  // Every register here takes its full next state, so the extra clocks while
+  // rst_n is low are harmless; they also step the reset synchroniser.
+  assign strobe_enable = start || (phase != PHASE0 && phase != IDLE) || !run;
+
+  clock_gate strobe_gate (.clk, .enable(strobe_enable), .gated_clk(strobe_clk));
+
+  always_ff @(posedge strobe_clk or negedge rst_n)
+    if (!rst_n) reset_sync <= '0;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  always_ff @(posedge strobe_clk) begin
+    open   <= start || (phase != PHASE6 && phase != IDLE);
+    sense  <= phase != PHASE0 && phase != PHASE6 && phase != IDLE;
+    wen    <= we_held && (phase == PHASE2 || phase == PHASE3);
+    read_done <= !we_held && phase == PHASE4;
+    if (phase == PHASE3 || phase == PHASE4 || (we_held && phase == PHASE2))
+      csel <= 4'b1 << col_held;
+    else
+      csel <= '0;
+  end
+
+  // The strobe clock runs in the clocks after T6 and T7, so close needs no gate
+  // of its own. It maps to dfxtp behind an inverter on the gated clock rather
+  // than dfrtn, which would need a tie cell for its unused reset.
+  always_ff @(negedge strobe_clk)
+    close <= phase == PHASE6;
+
+  // EQUALISE AND SENSE
+  // open and close never change in the same half clock, so these single gates
+  // cannot glitch.
+  assign eq  = !open || close;
+  assign sae = sense && !close;
+
+  // An access left running at power-up still finishes, so its strobe is held off
+  // until the reset is released.
+  assign dvalid = read_done && run;
+
+  // DATA BANK
+  // The gate opens for exactly one of clear, a write's T0 or a read's T5. A
+  // reset clears dout too; otherwise it holds until the next read.
+  assign data_enable = (start && we) || (phase == PHASE4 && !we_held) || clear;
+
+  clock_gate data_gate (.clk, .enable(data_enable), .gated_clk(data_clk));
+
+  always_ff @(posedge data_clk) begin
+    if (clear) begin
+      wdata <= '0;
+      dout  <= '0;
+    end else if (start) begin
+      wdata <= din;
+    end else begin
+      dout  <= rdata;
+    end
+  end
+
+endmodule
+
+// CLOCK GATE
+// Synthesis defines SKY130_CELLS to place the kit cell; without it Icarus runs
+// the equivalent latch model.
+module clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated_clk
+);
+
+`ifdef SKY130_CELLS
+  sky130_fd_sc_hd__dlclkp_1 gate (.CLK(clk), .GATE(enable), .GCLK(gated_clk));
+`else
+  logic enable_latched;
+
+  always_latch
+    if (!clk) enable_latched <= enable;
+
+  assign gated_clk = clk && enable_latched;
+`endif
+
+endmodule

@@ -39,3 +39,14 @@ no reset, so at power-up it can sit inside an access, and that access runs to it
 any access in flight does. Its DVALID came out just after reset. DVALID is now held low
 until the reset synchroniser has released, and the benches hold RST_N low for 10 clocks,
 which covers the longest access left running at power-up.
+
+Write stack tail on one bitline
+-------------------------------
+
+Seven back-to-back reads of all 1s left the bitlines 129 mV under VDD/2 at tt, and the level
+moved by over 100 mV with the value on WDATA although no write was taking place (precharge
+bench). The write stack shared one tail node between its two data devices, so whichever
+data device was on hung the floating tail, about 10 fF of junction and channel, on BLT or
+BLB. A bitline of about 50 fF moves by roughly 10 mV for each femtofarad of imbalance at
+equalise. Each side now has its own stack with the select device next to the bitline, so
+a column that is not being written shows BLT and BLB the same junction whatever the data.

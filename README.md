@@ -1,0 +1,84 @@
+# Sukdrive
+
+Sukdrive is a 16-row by 16-column 1T1C embedded DRAM packet buffer for a low-power radio SoC,
+built at transistor level on SKY130 (sky130A). It has a 4-bit port and a read-restore cycle of
+8 clocks at 400 MHz (20 ns). Every column has its own split-driving-line sense amplifier (SDSA),
+and all 16 columns read and restore together. The amplifier fires only its first inverter (input
+BLT, output BLB) from the shared lines UP1/DN1, and after a lead the full latch from each column's
+own UP2/DN2 switches. The bitcell is a thick-oxide nfet_g5v0d10v5 access device with a
+cap_mim_m3_1 store, so that a wordline on VPP stores a full VDD.
+
+This is the first cut. Every block is hand-written SPICE and runs as transistors, the sequencer is
+synthesised to sky130_fd_sc_hd cells and runs as their transistors on VDDL, and nothing is drawn
+yet. It writes and reads back at the typical corner. What is not met or not built yet is listed
+in `signoff/pending`, with its best figure.
+
+## Block diagram
+
+```
+ CLK RST_N REQ WE ROW[3:0] COL[1:0] DIN[3:0]               DOUT[3:0] DVALID READY
+   |                                                              ^
+ +-v--------------------------------------------------------------+-------------+
+ | sequencer on VDDL (rtl/sequencer.sv, synthesised to sky130_fd_sc_hd)          |
+ |  wl_sel[15:0]  eq  sae  csel[3:0]  wen  wdata[3:0]                rdata[3:0] <-+
+ +--+------------+---+---+----------+------+----------------------------------+  |
+    |            |   |   +--> lead_delay --> sae2, sae2_b (to every column)    |  |
+    v            |   v                                                         |  |
+ wl_driver x16   |  line_driver (shared UP1, DN1)                              |  |
+ (level shifter  v   v                                                         |  |
+  to VPP)     column x16: 16 bitcells on BLT, 16 dummies on BLB, precharge,    |  |
+ WL[15:0] ---> sense_amp with its own UP2/DN2 switches, column_io --- DL[3:0] -+--+
+              vblp (VDD/2 divider with MIM decoupler) --> VBLP
+```
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | array, 1.62 to 1.98 V |
+| VPP | supply | wordline rail, 3.0 to 3.6 V |
+| VDDL | supply | sequencer and clock, at the level of VDD |
+| CLK | input | 400 MHz |
+| RST_N | input | asserted low; an access in flight finishes its restore first |
+| REQ, WE, ROW[3:0], COL[1:0], DIN[3:0] | input | taken at the rising edge where READY and REQ are both high |
+| READY | output | high when idle and in the last clock of an access, so accesses run back to back |
+| DOUT[3:0], DVALID | output | read word, held from the edge that raises DVALID until the next read |
+
+Bit b of word COL is stored in column 4b+COL. DVALID stays low until the reset synchroniser has
+released.
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+The project needs these tools on the machine: ngspice 45, Yosys with read_slang, Icarus Verilog,
+Python 3 with NumPy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off
+command that judges every figure against the specification's locked limits. Only a run of
+`signoff` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is on the pending list.
+
+```
+make demo    # builds the sequencer and stimuli, writes and reads a pattern at tt, prints the words
+make test    # unit tests, then signoff run signoff/sukdrive.toml, as CI runs it
+```
+
+`.ci/run` runs `make test` with an empty home folder and prints `signoff/pending`. Other targets
+are `make tables` (the gm/ID, switch and delay tables in `tables/` that the sizes come from) and
+`make rtl` and `make cosim` (the synthesised sequencer as a SPICE netlist and as an Icarus image for
+d_cosim).
+
+## Contents
+
+| path | contents |
+|---|---|
+| `ip/` | leaf blocks (bitcell, dummy, precharge, vblp, sense_amp, line_driver, lead_delay, wl_driver, column_io) and the levels column, array and sukdrive |
+| `rtl/` | the access sequencer |
+| `syn/` | Yosys script and the netlist-to-SPICE converter |
+| `benches/` | ngspice decks, one per bench, and the access sequences they run |
+| `measure/` | Python that reads the waves a deck writes and prints figures (port words, cycle time, energy) |
+| `scripts/` | the device-table generator |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | unit tests, with their inputs in `tests/cases/` |
+| `doc/` | design review, design failures and run times |

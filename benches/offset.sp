@@ -141,8 +141,14 @@ foreach run 0 1 2
     alterparam conv = 1
   end
 
+  * the conventional latch carries the second inverter's larger devices and at ff its
+  * offset passes 256 mV, so its bracket is twice as wide; 1 mV is still reached in 12 steps
   let low = -0.256
   let high = 0.256
+  if case = 2
+    let low = -0.512
+    let high = 0.512
+  end
   let low_blt = low
   let high_blt = high
   let step = 0

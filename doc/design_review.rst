@@ -50,7 +50,7 @@ test or run that covers it now. Where the run does not exist yet, the entry says
      - serious
      - Reads raise csel at T4 and writes at T3, WL falls at T6 and eq rises on the
        falling edge in T6. The array holds eq until both sae2 lines have released
-       UP2/DN2 (see doc/failures.rst, VBLP drained at equalise).
+       UP2/DN2 (Design failures, VBLP drained at equalise).
      - cycle bench at every corner, -40 C and 85 C. The flow's slack comes with the
        logic flow, which is not built yet.
    * - R6
@@ -58,14 +58,16 @@ test or run that covers it now. Where the run does not exist yet, the entry says
      - serious
      - Each column has its own UP2/DN2 switches, floating from eq low until sae2.
      - rw bench with an all-ones row and a lone 0 among ones; cycle bench's 20 mV
-       bound on the precharge level
+       bound on the precharge level; precharge bench
    * - R7
      - The 256-access checkerboard with the transistor sequencer may take 30 to 50
        minutes a corner.
      - serious
-     - Timed at tt (doc/run_times.rst). The checkerboard bench runs the synthesised
+     - Timed at tt: 300 ns of the 5155 ns took 925 s on one thread, about 4.4 hours
+       for the whole run by extrapolation. The checkerboard bench runs the synthesised
        sequencer in Icarus through d_cosim, every output buffered by a kit cell.
-     - the timed tt checkerboard run, recorded in doc/run_times.rst
+     - the 300 ns transistor-sequencer run and the d_cosim checkerboard run at tt,
+       both in Run times
    * - R8
      - A stored 0 at sf and 85 C leaks through the fast access device, giving 2 to
        10 us of retention against 100 us.
@@ -88,9 +90,12 @@ test or run that covers it now. Where the run does not exist yet, the entry says
    * - S2
      - VBLP drifts under sustained one-sided data, and no bench shows it.
      - serious
-     - Held by design: the UP/DN lines are equalised to each other with no link to
-       VBLP, the first inverter's gate load is copied onto BLB so both bitlines
-       equalise to VDD/2, and eq waits for the sense lines to release. The cycle
-       bench reads a row of fifteen 1s. Starting it from VBLP's settled level under
-       continuous one-sided access is not built yet.
-     - cycle bench; settled-VBLP start listed in signoff/pending
+     - Held. A run of back-to-back reads of one value moves the bitlines and VBLP, and
+       at first they stood 85 mV above VDD/2. The cause was not the divider but the
+       charge that the sense lines held at equalise (Design failures, sense lines
+       pulled off mid-rail by the balance devices). The lines are now balanced, and a
+       project row, precharge_settled, bounds the level at 20 mV. The cycle bench
+       itself still starts from VDD/2 and not from the settled level.
+     - precharge bench (seven back-to-back reads of all 1s and of all 0s, whole
+       array) at every corner; cycle bench. Both rows' results are in the README,
+       and any corner missed is on the pending list

@@ -28,8 +28,29 @@ Bitlines unequal by the first inverter's gates
 
 MP1 and MN1 are drawn at L = 1 um, so their gates put about 15 fF on BLT and nothing on
 BLB. A stored 0 then equalised about 60 mV below VDD/2 and a stored 1 above it. The same
-gate area is now copied onto BLB by two devices whose source is tied to their drain
-(xbal_p on UP1, xbal_n on DN1), which never conduct.
+gate area was first copied onto BLB by two devices whose source is tied to their drain
+(xbal_p on UP1, xbal_n on DN1), which never conduct. That copy went too far (next entry);
+half of the PMOS copy is what stays.
+
+Sense lines pulled off mid-rail by the balance devices
+------------------------------------------------------
+
+After seven reads of all 0s the bitlines and VBLP stood 85 mV above VDD/2 at tt, and after
+reads of all 1s 21 mV below (precharge bench). A probe run showed UP1 and DN1 equalising
+to 1.5 V after reads of all 1s and to 0.88 V after all 0s, and UP2 and DN2 to 1.44 V and
+0.62 V. The balance devices' channels are part of the line capacitance only when BLB holds
+them on, so in a row of 1s sixteen of them hung about 136 fF on UP1 alone, and whatever
+the lines held above or below mid-rail went through MP1 or MN1 into the bitlines at
+equalise. With the bitlines at 1.6 pF against a 0.8 pF decoupler, the bitlines set VBLP,
+not the divider: a divider four times stronger moved the figure only from 85 to 72 mV and
+raised the row energy to 4.25 pJ. The same surplus came from UP2, whose PMOS junctions are
+about twice those on DN2. The fix keeps only half of the PMOS copy (xbal_p, W = 0.5 um)
+and puts a 5 fF gate capacitance on DN2 (xcap_dn2). Attempts, all at tt on the schematic,
+worst of all 1s and all 0s: both copies 85 mV; none 48 mV; PMOS copy only 47 mV; NMOS copy
+only 60 mV; no UP2/DN2 equaliser 37 mV; none with the DN2 capacitance 31 mV, 25 mV with a
+larger one, 30 mV with a DN1 capacitance as well; half the PMOS copy with the DN2
+capacitance 14 mV, now in the design. The half copy costs offset: the nominal tt offset of
+a stored 1 is 72 mV with it and 59 mV without.
 
 Spurious DVALID after power-up
 ------------------------------
@@ -50,3 +71,26 @@ data device was on hung the floating tail, about 10 fF of junction and channel, 
 BLB. A bitline of about 50 fF moves by roughly 10 mV for each femtofarad of imbalance at
 equalise. Each side now has its own stack with the select device next to the bitline, so
 a column that is not being written shows BLT and BLB the same junction whatever the data.
+
+Read-restore cycle over 20 ns at the slow and cold corners
+----------------------------------------------------------
+
+Still open. In the full signoff run of 2026-12-23 on the schematic (every corner
+at -40 C and 85 C), the cycle bench meets 20 ns at tt (18.9 ns), at ff and at sf 85 C, but
+takes 21.9 ns at fs 85 C, 20.9 ns at sf -40 C and 20.7 ns at ss 85 C, and at ss -40 C and
+fs -40 C the bitlines stay 15 to 33 mV under VDD/2 to the end of the run. The time goes in
+the equalise after the restore: eq waits for both sae2 lines to release UP2/DN2 (VBLP
+drained at equalise, above), and from there the bitlines have to come within 20 mV of VDD/2
+and 10 mV of each other. Attempts so far, each in a block or array bench:
+
+1. A push-pull VBLP generator in place of the divider: level error +7.6 mV at tt, +25.7 mV
+   at sf and -14.5 mV at fs, a 67 mV dip under a 60 fC step that was still 36 mV after
+   20 ns, at 2.6 uA. Rejected.
+2. Links from UP1/DN1 to VBLP: the bitlines ended +57 mV and -55 mV from VDD/2. Rejected.
+3. The balance devices tied to the rails instead of the sense lines: -35 mV and -2 mV.
+   Rejected.
+4. The sense lines balanced (previous entry), which brought the settled precharge level
+   within 18 mV at every corner; the cycle misses above are with it in place.
+
+The remaining levers are a wider equaliser, an earlier eq through a shorter sae2 release,
+and starting the equalise of UP2/DN2 before the bitlines'.

@@ -49,7 +49,34 @@ released.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/sukdrive.toml` started on 2026-12-23
+at 23:24 on this machine, on the schematic: every block as hand-written transistors, nothing
+drawn or extracted, and no model yet. Worst is the worst value over the corners run (the five
+locked corners; split and cycle at -40 C and 85 C at each). After that run the offset bench's
+bisection bracket for the conventional latch was widened, since at ff 29 of its 40 samples
+ended outside it; the offset figures here are from the 160 samples at the other corners and
+the 11 at ff that ran to the end.
+
+| row | limit | worst, schematic | where | status |
+|---|---|---|---|---|
+| rw_typical: whole circuit writes and reads back | 0 bits | 0 | tt | met |
+| rw_every_corner | 0 bits | 0 | every corner | met |
+| checkerboard, sequencer in d_cosim | 0 bits | 0 | every corner | met on the schematic; extracted column not drawn yet |
+| bitline_signal | at least 150 mV | 287 mV | sf -40 C | met on the schematic |
+| wl_split | at most 4 ns | 1.20 ns | sf 85 C | met on the schematic |
+| cycle_time | at most 20 ns | 21.9 ns; no figure at ss and fs -40 C | fs 85 C | missed, pending |
+| offset, mean plus 3 sigma of 40 samples | within 50 mV | 127 mV (95 mV at tt) | fs | missed, pending |
+| energy, from VDD and VPP | at most 4 pJ | 3.78 pJ | tt | met |
+| precharge_settled (project row) | at most 20 mV | 17.6 mV | ff | met |
+| model_split, logic_*, flow_* | | not built | | pending |
+| offset sigma, SDSA (stretch) | | 7.8 mV | tt | measured |
+| offset sigma, conventional (stretch) | | 12.1 mV | tt | measured |
+| offset_sigma_ratio (goal at most 0.6, no bound) | | 0.649 | tt | recorded |
+| retention (stretch) | at least 100 us | 10.9 us | sf 85 C | missed, gates nothing |
+
+The verdict of that run was SIGNOFF FAIL, since the pending list was written from it; the
+list now holds every row missed there. The same energy run gives 5.31 pJ from VDDL for the
+sequencer and its clock over the cycle (logic_pj), which the row energy does not include.
 
 ## Using it
 

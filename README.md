@@ -67,6 +67,7 @@ the 11 at ff that ran to the end.
 | cycle_time | at most 20 ns | 21.9 ns; no figure at ss and fs -40 C | fs 85 C | missed, pending |
 | offset, mean plus 3 sigma of 40 samples | within 50 mV | 127 mV (95 mV at tt) | fs | missed, pending |
 | energy, from VDD and VPP | at most 4 pJ | 3.78 pJ | tt | met |
+| energy_every_corner (printed, no limit) | | 4.66 pJ; ss 3.17, sf 3.08, fs 2.93 | ff | from `signoff sim ... energy` at each corner, after the full run |
 | precharge_settled (project row) | at most 20 mV | 17.6 mV | ff | met |
 | model_split, logic_*, flow_* | | not built | | pending |
 | offset sigma, SDSA (stretch) | | 7.8 mV | tt | measured |

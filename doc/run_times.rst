@@ -32,4 +32,5 @@ Whole CI run
 The full ``signoff run signoff/sukdrive.toml`` of 2026-12-23 took 2999 s (50 min) on the
 eight cores, over the 30 minutes that CI aims at. Five checkerboard runs of about 33
 minutes each and the 200 offset runs (40 samples at five corners, about 1.5 minutes each
-at tt) take most of it.
+at tt) take most of it. The CI run of 2026-12-24 on a clean clone (``.ci/run``: build, unit
+tests and the same signoff run) took 3328 s (55 min) in ``make test``.

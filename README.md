@@ -52,10 +52,10 @@ released.
 Every figure below comes from one `signoff run signoff/sukdrive.toml` started on 2026-12-23
 at 23:24 on this machine, on the schematic: every block as hand-written transistors, nothing
 drawn or extracted, and no model yet. Worst is the worst value over the corners run (the five
-locked corners; split and cycle at -40 C and 85 C at each). After that run the offset bench's
-bisection bracket for the conventional latch was widened, since at ff 29 of its 40 samples
-ended outside it; the offset figures here are from the 160 samples at the other corners and
-the 11 at ff that ran to the end.
+locked corners; split and cycle at -40 C and 85 C at each). The offset figures are from the
+CI run of the same circuit started at 00:24 on 2026-12-24, after the offset bench's bisection
+bracket for the conventional latch was widened (at ff 29 of its 40 samples had ended outside
+it); every other figure is the same in both runs.
 
 | row | limit | worst, schematic | where | status |
 |---|---|---|---|---|
@@ -67,7 +67,7 @@ the 11 at ff that ran to the end.
 | cycle_time | at most 20 ns | 21.9 ns; no figure at ss and fs -40 C | fs 85 C | missed, pending |
 | offset, mean plus 3 sigma of 40 samples | within 50 mV | 127 mV (95 mV at tt) | fs | missed, pending |
 | energy, from VDD and VPP | at most 4 pJ | 3.78 pJ | tt | met |
-| energy_every_corner (printed, no limit) | | 4.66 pJ; ss 3.17, sf 3.08, fs 2.93 | ff | from `signoff sim ... energy` at each corner, after the full run |
+| energy_every_corner (printed, no limit) | | 4.66 pJ; ss 3.17, sf 3.08, fs 2.93 | ff | printed; from the CI run of 2026-12-24 |
 | precharge_settled (project row) | at most 20 mV | 17.6 mV | ff | met |
 | model_split, logic_*, flow_* | | not built | | pending |
 | offset sigma, SDSA (stretch) | | 7.8 mV | tt | measured |

@@ -36,10 +36,11 @@ Sense lines pulled off mid-rail by the balance devices
 ------------------------------------------------------
 
 After seven reads of all 0s the bitlines and VBLP stood 85 mV above VDD/2 at tt, and after
-reads of all 1s 21 mV below (precharge bench). A probe run showed UP1 and DN1 equalising
+reads of all 1s 21 mV below (precharge bench, schematic). A run of the same deck that also
+saved the sense lines showed UP1 and DN1 equalising
 to 1.5 V after reads of all 1s and to 0.88 V after all 0s, and UP2 and DN2 to 1.44 V and
 0.62 V. The balance devices' channels are part of the line capacitance only when BLB holds
-them on, so in a row of 1s sixteen of them hung about 136 fF on UP1 alone, and whatever
+them on, so in a row of 1s sixteen of them hung about 136 fF (an estimate) on UP1 alone, and whatever
 the lines held above or below mid-rail went through MP1 or MN1 into the bitlines at
 equalise. With the bitlines at 1.6 pF against a 0.8 pF decoupler, the bitlines set VBLP,
 not the divider: a divider four times stronger moved the figure only from 85 to 72 mV and
@@ -66,7 +67,7 @@ Write stack tail on one bitline
 
 Seven back-to-back reads of all 1s left the bitlines 129 mV under VDD/2 at tt, and the level
 moved by over 100 mV with the value on WDATA although no write was taking place (precharge
-bench). The write stack shared one tail node between its two data devices, so whichever
+bench and an earlier array deck, tt, schematic). The write stack shared one tail node between its two data devices, so whichever
 data device was on hung the floating tail, about 10 fF of junction and channel, on BLT or
 BLB. A bitline of about 50 fF moves by roughly 10 mV for each femtofarad of imbalance at
 equalise. Each side now has its own stack with the select device next to the bitline, so
@@ -81,14 +82,15 @@ takes 21.9 ns at fs 85 C, 20.9 ns at sf -40 C and 20.7 ns at ss 85 C, and at ss 
 fs -40 C the bitlines stay 15 to 33 mV under VDD/2 to the end of the run. The time goes in
 the equalise after the restore: eq waits for both sae2 lines to release UP2/DN2 (VBLP
 drained at equalise, above), and from there the bitlines have to come within 20 mV of VDD/2
-and 10 mV of each other. Attempts so far, each in a block or array bench:
+and 10 mV of each other. Attempts so far, on the schematic, each in a block or array bench
+at tt unless a corner is named:
 
 1. A push-pull VBLP generator in place of the divider: level error +7.6 mV at tt, +25.7 mV
    at sf and -14.5 mV at fs, a 67 mV dip under a 60 fC step that was still 36 mV after
    20 ns, at 2.6 uA. Rejected.
 2. Links from UP1/DN1 to VBLP: the bitlines ended +57 mV and -55 mV from VDD/2. Rejected.
-3. The balance devices tied to the rails instead of the sense lines: -35 mV and -2 mV.
-   Rejected.
+3. The balance devices tied to the rails instead of the sense lines: -35 mV and -2 mV,
+   with the write-stack tail (above) still in place. Rejected.
 4. The sense lines balanced (previous entry), which brought the settled precharge level
    within 18 mV at every corner; the cycle misses above are with it in place.
 

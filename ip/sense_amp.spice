@@ -6,9 +6,10 @@ xmp1 blb blt up1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58
 xmn1 blb blt dn1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * part of the first inverter's PMOS gate load copied onto BLB, source tied to drain so it
-* never conducts. Half width, not a full copy: a full copy of both gates put up to 136 fF of
-* data-dependent channel on UP1 and left the bitlines 85 mV off VDD/2 after reads of all 0s
-* (precharge bench); half of the PMOS alone leaves them within 14 mV for either value at tt
+* never conducts. Half width, not a full copy: a full copy of both gates puts about 136 fF
+* (estimated) of data-dependent channel on UP1 and left the bitlines 85 mV off VDD/2 after
+* reads of all 0s; half of the PMOS alone, with xcap_dn2, leaves them within 14 mV for either
+* value (precharge bench, tt, schematic)
 xbal_p up1 blb up1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * second inverter, BLB in and BLT out: fired after the lead, so speed first
@@ -25,8 +26,9 @@ xdn2 dn2 sae2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xeq2_n up2 eq dn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xeq2_p up2 eq_b dn2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* gate capacitance on DN2 (inverted below VDD - |VTP|, so about 5 fF wherever DN2 sits) to
-* match UP2's larger PMOS junctions. Without it the floating pair hands its surplus charge
-* to the bitlines at each equalise, 30 to 40 mV above VDD/2 after reads of all 1s
+* gate capacitance on DN2, about 5 fF while DN2 is below VDD - |VTP|, to match UP2's larger
+* PMOS junctions, whose surplus charge the floating pair otherwise hands to the bitlines at
+* each equalise. With no balance copy the bitlines settled 48 mV off VDD/2 without it and
+* 31 mV with it (precharge bench, tt, schematic)
 xcap_dn2 vdd dn2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends sense_amp

@@ -29,6 +29,9 @@ module sequencer (
   localparam logic [2:0] PHASE6 = 3'b101;
   localparam logic [2:0] IDLE   = 3'b100;  // also the last clock of an access
 
+  // Without the attribute Yosys re-encodes the counter one-hot, so eight flops
+  // would see every clock.
+  (* fsm_encoding = "none" *)
   logic [2:0] phase;
   logic [2:0] phase_next;
   logic [1:0] reset_sync;
@@ -45,9 +48,8 @@ module sequencer (
 
   logic       we_held;
   logic [1:0] col_held;
-  logic       open;                        // T0 to T7
-  logic       sense;                       // T2 to T7
-  logic       close;                       // falling edge after T6 to the one after T7
+  logic       open;                        // T0 to T6
+  logic       close;                       // falling edge after T5 to the one after T6
   logic       read_done;
 
   // HANDSHAKE
@@ -81,9 +83,9 @@ module sequencer (
     phase <= phase_next;
 
   // ACCESS BANK
-  // Clocked at T0, at T6 and while held in reset. we_held and col_held are last
-  // used at T5 and clear at T6 along with the word line.
-  assign access_enable = start || phase == PHASE5 || clear;
+  // Clocked at T0, at T5 and while held in reset. we_held and col_held are last
+  // used at T5 and clear there along with the word line.
+  assign access_enable = start || phase == PHASE4 || clear;
 
   clock_gate access_gate (.clk, .enable(access_enable), .gated_clk(access_clk));
 
@@ -101,8 +103,9 @@ module sequencer (
 
   // STROBE BANK
   // Every register here takes its full next state, so the extra clocks while
-  // rst_n is low are harmless; they also step the reset synchroniser.
-  assign strobe_enable = start || (phase != PHASE0 && phase != IDLE) || !run;
+  // rst_n is low are harmless; they also step the reset synchroniser. T3 and T7
+  // change nothing, so the gate skips them.
+  assign strobe_enable = start || !run || (phase != IDLE && phase != PHASE2 && phase != PHASE6);
 
   clock_gate strobe_gate (.clk, .enable(strobe_enable), .gated_clk(strobe_clk));
 
@@ -111,27 +114,28 @@ module sequencer (
     else        reset_sync <= {reset_sync[0], 1'b1};
 
   always_ff @(posedge strobe_clk) begin
-    open   <= start || (phase != PHASE6 && phase != IDLE);
-    sense  <= phase != PHASE0 && phase != PHASE6 && phase != IDLE;
-    wen    <= we_held && (phase == PHASE2 || phase == PHASE3);
+    open      <= start || phase == PHASE0 || phase == PHASE1 || phase == PHASE2
+                       || phase == PHASE3 || phase == PHASE4;
+    wen       <= we_held && (phase == PHASE1 || phase == PHASE2);
     read_done <= !we_held && phase == PHASE4;
-    if (phase == PHASE3 || phase == PHASE4 || (we_held && phase == PHASE2))
+    if (we_held ? phase == PHASE1 || phase == PHASE2 : phase == PHASE3)
       csel <= 4'b1 << col_held;
     else
       csel <= '0;
   end
 
-  // The strobe clock runs in the clocks after T6 and T7, so close needs no gate
-  // of its own. It maps to dfxtp behind an inverter on the gated clock rather
-  // than dfrtn, which would need a tie cell for its unused reset.
-  always_ff @(negedge strobe_clk)
-    close <= phase == PHASE6;
+  // sae and close change on falling edges. They map to dfxtp behind an inverter
+  // on the gated clock rather than dfrtn, which would need a tie cell for its
+  // unused reset.
+  always_ff @(negedge strobe_clk) begin
+    sae   <= phase == PHASE1 || phase == PHASE2 || phase == PHASE3 || phase == PHASE4;
+    close <= phase == PHASE5;
+  end
 
-  // EQUALISE AND SENSE
-  // open and close never change in the same half clock, so these single gates
-  // cannot glitch.
-  assign eq  = !open || close;
-  assign sae = sense && !close;
+  // EQUALISE
+  // open and close never change in the same half clock, so this gate cannot
+  // glitch.
+  assign eq = !open || close;
 
   // An access left running at power-up still finishes, so its strobe is held off
   // until the reset is released.

@@ -89,7 +89,10 @@ def test_rtl_with_kit_clock_gate(tmp_path):
 
 def test_gate_level(tmp_path, synthesised):
     require_kit_models()
-    assert synthesised.read_text().count("sky130_fd_sc_hd__dlclkp_1 ") == 3
+    text = synthesised.read_text()
+    assert text.count("sky130_fd_sc_hd__dlclkp_1 ") == 3
+    free_running = re.findall(r"sky130_fd_sc_hd__df\w+\s+\S+\s*\(\s*\.CLK\(clk\)", text)
+    assert len(free_running) == 3, "only the three phase flops may take the free clock"
     run_bench(tmp_path, [synthesised, *KIT_MODELS], ["-DGATE_LEVEL", *KIT_DEFINES])
 
 

@@ -124,17 +124,22 @@ module sequencer_tb;
   task automatic check_outputs(input bit second_half);
     logic active;
     logic bit_lines_open;
+    logic sensing;
+    logic column_open;
 
+    // bit lines released from T0 to the falling edge after T5, sense from the falling edge after T1
     active = step >= 0;
-    bit_lines_open = active && (step <= 5 || (step == 6 && !second_half));
+    bit_lines_open = active && (step <= 4 || (step == 5 && !second_half));
+    sensing = bit_lines_open && (step >= 2 || (step == 1 && second_half));
+    column_open = active && (model_we ? step >= 2 && step <= 3 : step == 4);
 
     check_known("during operation");
     expect_bits("ready",  ready,  model_ready());
-    expect_bits("wl_sel", wl_sel, active && step <= 5 ? 16'b1 << model_row : '0);
+    expect_bits("wl_sel", wl_sel, active && step <= 4 ? 16'b1 << model_row : '0);
     expect_bits("eq",     eq,     !bit_lines_open);
-    expect_bits("sae",    sae,    bit_lines_open && step >= 2);
-    expect_bits("csel",   csel,   active && step >= (model_we ? 3 : 4) && step <= 5 ? 4'b1 << model_col : '0);
-    expect_bits("wen",    wen,    active && model_we && step >= 3 && step <= 4);
+    expect_bits("sae",    sae,    sensing);
+    expect_bits("csel",   csel,   column_open ? 4'b1 << model_col : '0);
+    expect_bits("wen",    wen,    column_open && model_we);
     expect_bits("dvalid", dvalid, active && !model_we && step == 5 && model_run());
     expect_bits("wdata",  wdata,  model_wdata);
     expect_bits("dout",   dout,   model_dout);

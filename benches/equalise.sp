@@ -93,7 +93,7 @@ xpair13 data data_b sae_b eq_a eq_b vblp vdd 0 pair
 xpair14 data data_b sae_b eq_a eq_b vblp vdd 0 pair
 xpair15 data data_b sae_b eq_a eq_b vblp vdd 0 pair
 
-.save v(half) v(eq_a) v(vblp) v(xpair0.blt) v(xpair0.blb) v(xpair15.blt) v(xpair15.blb)
+.save v(half) v(eq_a) v(eq_b) v(vblp) v(xpair0.blt) v(xpair0.blb) v(xpair15.blt) v(xpair15.blb)
 .tran 100p {t0+16*taccess+tcq}
 .control
 run

@@ -47,7 +47,7 @@ cwire_sae2_b sae2_b 0 30f
 
 * SHARED BLOCKS
 xlines up1 dn1 sae_a sae_b eq_a eq_b vblp vdd 0 line_driver
-xlead sae_a eq lead_sae2 lead_sae2_b vdd 0 lead_delay
+xlead sae_a lead_sae2 lead_sae2_b vdd 0 lead_delay
 xvblp vblp vdd 0 vblp
 
 * TARGET COLUMN
@@ -63,7 +63,7 @@ esplit split 0 xcol.blt xcol.blb 1
 
 * OTHER AMPLIFIERS ON UP1 AND DN1
 .subckt neighbour data hold eq_a eq_b up1 dn1 sae2 sae2_b vblp vdd vss
-xprecharge blt blb eq_a vblp vss precharge
+xprecharge blt blb eq_a eq_b vblp vdd vss precharge
 xamp blt blb up1 dn1 sae2 sae2_b eq_a eq_b vblp vdd vss sense_amp
 * rest of a column's bitline, about 30 fF
 xload_t blt vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8

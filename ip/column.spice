@@ -36,7 +36,7 @@ xdummy14 blb vss dummy
 xdummy15 blb vss dummy
 
 * PERIPHERY
-xprecharge blt blb eq vblp vss precharge
+xprecharge blt blb eq eq_b vblp vdd vss precharge
 xamp blt blb up1 dn1 sae2 sae2_b eq eq_b vblp vdd vss sense_amp
 xio blt blb dl csel wen wdata vdd vss column_io
 

@@ -44,7 +44,7 @@ xinv_sae sae_in 0 0 vdd vdd sae_b sky130_fd_sc_hd__inv_8
 xbuf_sae2 sae2_raw 0 0 vdd vdd sae2 sky130_fd_sc_hd__buf_8
 xbuf_sae2_b sae2_b_raw 0 0 vdd vdd sae2_b sky130_fd_sc_hd__buf_8
 xlines up1 dn1 sae sae_b eq eq_b vblp vdd 0 line_driver
-xlead sae eq_in sae2_raw sae2_b_raw vdd 0 lead_delay
+xlead sae sae2_raw sae2_b_raw vdd 0 lead_delay
 xvblp vblp vdd 0 vblp
 xwl0 sel0 wl0 vdd vpp 0 wl_driver
 xwl1 sel1 wl1 vdd vpp 0 wl_driver

@@ -39,7 +39,7 @@ xbuf_wdata3 wdata3 vss vss vdd vdd wdata3_a sky130_fd_sc_hd__buf_2
 
 * SHARED BLOCKS
 xlines up1 dn1 sae_a sae_b eq_a eq_b vblp vdd vss line_driver
-xlead sae_a eq sae2_raw sae2_b_raw vdd vss lead_delay
+xlead sae_a sae2_raw sae2_b_raw vdd vss lead_delay
 xvblp vblp vdd vss vblp
 
 * COLUMNS, bit b of word c in column 4b+c

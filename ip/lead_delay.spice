@@ -1,10 +1,13 @@
-.subckt lead_delay sae eq sae2 sae2_b vdd vss
-* bias: on only while eq is low, about 3 uA through 300 kOhm of high poly
-xenable top eq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xbias_r top nbias vss sky130_fd_pr__res_high_po w=0.35 l=320
-xbias_n nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmirror_n pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbias_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.subckt lead_delay sae sae2 sae2_b vdd vss
+* BIAS
+* About 1.8 uA in each branch, mirrored one to two into the starved devices. It stays on
+* between accesses: started at each access from eq, it made the first cut's lead grow
+* from cold. Half the first cut's current with the same current in the starved stages,
+* so the always-on bias draws less than the gated one did
+xbias_r vdd nbias vss sky130_fd_pr__res_high_po w=0.35 l=570
+xbias_n nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmirror_n pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xbias_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * stage 1, falling edge starved
 xs1_p fall sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -18,15 +18,6 @@ xwl14 wl_sel14 wl14 vdd vpp vss wl_driver
 xwl15 wl_sel15 wl15 vdd vpp vss wl_driver
 
 * CONTROL BUFFERS
-* eq reaches 16 precharges and every line equaliser, about 100 fF. It waits until both
-* buffered sae2 lines have released UP2/DN2, because a column still driving DN2 low drains
-* VBLP through its link and MN2 otherwise
-xgate_eq sae2 eq sae2_b vss vss vdd vdd eq_a sky130_fd_sc_hd__and3b_4
-xinv_eq eq_a vss vss vdd vdd eq_b sky130_fd_sc_hd__inv_4
-xbuf_sae sae vss vss vdd vdd sae_a sky130_fd_sc_hd__buf_4
-xinv_sae sae vss vss vdd vdd sae_b sky130_fd_sc_hd__inv_4
-xbuf_sae2 sae2_raw vss vss vdd vdd sae2 sky130_fd_sc_hd__buf_4
-xbuf_sae2_b sae2_b_raw vss vss vdd vdd sae2_b sky130_fd_sc_hd__buf_4
 xbuf_wen wen vss vss vdd vdd wen_a sky130_fd_sc_hd__buf_4
 xbuf_csel0 csel0 vss vss vdd vdd csel0_a sky130_fd_sc_hd__buf_4
 xbuf_csel1 csel1 vss vss vdd vdd csel1_a sky130_fd_sc_hd__buf_4
@@ -38,33 +29,32 @@ xbuf_wdata2 wdata2 vss vss vdd vdd wdata2_a sky130_fd_sc_hd__buf_2
 xbuf_wdata3 wdata3 vss vss vdd vdd wdata3_a sky130_fd_sc_hd__buf_2
 
 * SHARED BLOCKS
-xlines up1 dn1 sae_a sae_b eq_a eq_b vblp vdd vss line_driver
+xlines eq sae sae2_raw sae2_b_raw eq_a eq_b sae_a sae_b sae2 sae2_b full full_b vdd vss line_driver
 xlead sae_a eq sae2_raw sae2_b_raw vdd vss lead_delay
+xservo nbias nbias vblp vdd vss servo
 xvblp vblp vdd vss vblp
+* the sense lines' own mid-rail, so their charge stays off VBLP
+xvsl vsl vdd vss vblp
 
 * COLUMNS, bit b of word c in column 4b+c
-xcol0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b up1 dn1 sae2 sae2_b vblp csel0_a wen_a wdata0_a dl0 vdd vss column
-xcol1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b up1 dn1 sae2 sae2_b vblp csel1_a wen_a wdata0_a dl0 vdd vss column
-xcol2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b up1 dn1 sae2 sae2_b vblp csel2_a wen_a wdata0_a dl0 vdd vss column
-xcol3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b up1 dn1 sae2 sae2_b vblp csel3_a wen_a wdata0_a dl0 vdd vss column
-xcol4 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b up1 dn1 sae2 sae2_b vblp csel0_a wen_a wdata1_a dl1 vdd vss column
-xcol5 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b up1 dn1 sae2 sae2_b vblp csel1_a wen_a wdata1_a dl1 vdd vss column
-xcol6 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b up1 dn1 sae2 sae2_b vblp csel2_a wen_a wdata1_a dl1 vdd vss column
-xcol7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b up1 dn1 sae2 sae2_b vblp csel3_a wen_a wdata1_a dl1 vdd vss column
-xcol8 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b up1 dn1 sae2 sae2_b vblp csel0_a wen_a wdata2_a dl2 vdd vss column
-xcol9 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b up1 dn1 sae2 sae2_b vblp csel1_a wen_a wdata2_a dl2 vdd vss column
-xcol10 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b up1 dn1 sae2 sae2_b vblp csel2_a wen_a wdata2_a dl2 vdd vss column
-xcol11 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b up1 dn1 sae2 sae2_b vblp csel3_a wen_a wdata2_a dl2 vdd vss column
-xcol12 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b up1 dn1 sae2 sae2_b vblp csel0_a wen_a wdata3_a dl3 vdd vss column
-xcol13 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b up1 dn1 sae2 sae2_b vblp csel1_a wen_a wdata3_a dl3 vdd vss column
-xcol14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b up1 dn1 sae2 sae2_b vblp csel2_a wen_a wdata3_a dl3 vdd vss column
-xcol15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b up1 dn1 sae2 sae2_b vblp csel3_a wen_a wdata3_a dl3 vdd vss column
+xcol0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel0_a wen_a wdata0_a dl0 vdd vss column
+xcol1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel1_a wen_a wdata0_a dl0 vdd vss column
+xcol2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel2_a wen_a wdata0_a dl0 vdd vss column
+xcol3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel3_a wen_a wdata0_a dl0 vdd vss column
+xcol4 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel0_a wen_a wdata1_a dl1 vdd vss column
+xcol5 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel1_a wen_a wdata1_a dl1 vdd vss column
+xcol6 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel2_a wen_a wdata1_a dl1 vdd vss column
+xcol7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel3_a wen_a wdata1_a dl1 vdd vss column
+xcol8 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel0_a wen_a wdata2_a dl2 vdd vss column
+xcol9 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel1_a wen_a wdata2_a dl2 vdd vss column
+xcol10 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel2_a wen_a wdata2_a dl2 vdd vss column
+xcol11 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel3_a wen_a wdata2_a dl2 vdd vss column
+xcol12 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel0_a wen_a wdata3_a dl3 vdd vss column
+xcol13 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel1_a wen_a wdata3_a dl3 vdd vss column
+xcol14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel2_a wen_a wdata3_a dl3 vdd vss column
+xcol15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel3_a wen_a wdata3_a dl3 vdd vss column
 
 * estimated wire loads, control lines across 16 columns and data lines across 4
-cwire_eq_a eq_a vss 30f
-cwire_sae2 sae2 vss 30f
-cwire_sae2_b sae2_b vss 30f
-cwire_eq_b eq_b vss 30f
 cwire_wen_a wen_a vss 30f
 cwire_csel0_a csel0_a vss 30f
 cwire_csel1_a csel1_a vss 30f

@@ -1,4 +1,4 @@
-.subckt column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq eq_b up1 dn1 sae2 sae2_b vblp csel wen wdata dl vdd vss
+.subckt column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl csel wen wdata dl vdd vss
 * CELLS ON BLT
 xcell0 blt wl0 vss bitcell
 xcell1 blt wl1 vss bitcell
@@ -18,26 +18,11 @@ xcell14 blt wl14 vss bitcell
 xcell15 blt wl15 vss bitcell
 
 * MATCHED DUMMIES ON BLB
-xdummy0 blb vss dummy
-xdummy1 blb vss dummy
-xdummy2 blb vss dummy
-xdummy3 blb vss dummy
-xdummy4 blb vss dummy
-xdummy5 blb vss dummy
-xdummy6 blb vss dummy
-xdummy7 blb vss dummy
-xdummy8 blb vss dummy
-xdummy9 blb vss dummy
-xdummy10 blb vss dummy
-xdummy11 blb vss dummy
-xdummy12 blb vss dummy
-xdummy13 blb vss dummy
-xdummy14 blb vss dummy
-xdummy15 blb vss dummy
+xdummy blb vss dummy
 
 * PERIPHERY
 xprecharge blt blb eq vblp vss precharge
-xamp blt blb up1 dn1 sae2 sae2_b eq eq_b vblp vdd vss sense_amp
+xamp blt blb sae sae_b sae2 sae2_b full full_b nbias eq eq_b vsl vdd vss sense_amp
 xio blt blb dl csel wen wdata vdd vss column_io
 
 * estimated wire load, 100 um of bitline each

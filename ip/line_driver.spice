@@ -1,14 +1,31 @@
-.subckt line_driver up1 dn1 sae sae_b eq eq_b vblp vdd vss
-* pull-up and pull-down for 16 first inverters: 20 mV drop at 16 x 40 uA
-xup1 up1 sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdn1 dn1 sae vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+.subckt line_driver eq_in sae_in sae2_in sae2_b_in eq eq_b sae sae_b sae2 sae2_b full full_b vdd vss
+* FIRING CONTROLS
+* Each drives 16 switch gates and a line across the columns, about 40 fF.
+xbuf_sae sae_in vss vss vdd vdd sae sky130_fd_sc_hd__buf_4
+xinv_sae sae_in vss vss vdd vdd sae_b sky130_fd_sc_hd__inv_4
+xbuf_sae2 sae2_in vss vss vdd vdd sae2 sky130_fd_sc_hd__buf_4
+xbuf_sae2_b sae2_b_in vss vss vdd vdd sae2_b sky130_fd_sc_hd__buf_4
 
-* lines shorted by a full transmission gate, since UP1 starts at VDD. No link to VBLP,
-* for the reason given in sense_amp
-xeq1_n up1 eq dn1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xeq1_p up1 eq_b dn1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* RESTORE
+* The full-on devices close a delay cell after sae2, once the latch has split
+xdelay_full sae2_in vss vss vdd vdd full_d sky130_fd_sc_hd__dlygate4sd3_1
+xbuf_full full_d vss vss vdd vdd full sky130_fd_sc_hd__buf_4
+xinv_full full_d vss vss vdd vdd full_b sky130_fd_sc_hd__inv_4
 
-* estimated wire load, 16 column pitches of line each
-cwire_up1 up1 vss 20f
-cwire_dn1 dn1 vss 20f
+* EQUALISE
+* eq reaches 16 precharges and 32 sense-line equalisers, about 100 fF. It waits until the
+* second inverters and the full-on devices are released, because a column still pulling a
+* sense line to a rail drains VBLP through the equalisers otherwise.
+xgate_eq full eq_in sae2_b full_b vss vss vdd vdd eq sky130_fd_sc_hd__and4b_4
+xinv_eq eq vss vss vdd vdd eq_b sky130_fd_sc_hd__inv_4
+
+* estimated wire loads, 16 column pitches each
+cwire_sae sae vss 20f
+cwire_sae_b sae_b vss 20f
+cwire_sae2 sae2 vss 20f
+cwire_sae2_b sae2_b vss 20f
+cwire_full full vss 20f
+cwire_full_b full_b vss 20f
+cwire_eq eq vss 30f
+cwire_eq_b eq_b vss 30f
 .ends line_driver

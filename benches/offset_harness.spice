@@ -1,0 +1,69 @@
+* Amplifier offset on the bench: one column among 15 firing neighbours, the array's control path
+.include $ROOT/ip/column.spice
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
+
+* ACCESSES
+* One access every tw on the sequencer's schedule: eq low from T0 to T5's falling edge, sae
+* from T1's falling edge to T5's falling edge. The control block steps the injection sources
+* once eq is low and clears them once it is high again.
+.param t0=1n tw=20n edge=0.1n t_sae=3.75n t_close=13.75n
+.param signal_gain=7 data_gain=7
+veq eq_src 0 pulse({vdd} 0 {t0} {edge} {edge} {t_close-edge} {tw})
+vsae sae_src 0 pulse(0 {vdd} {t0+t_sae} {edge} {edge} {t_close-t_sae-edge} {tw})
+xsource_eq eq_src 0 0 vddl vddl eq_in sky130_fd_sc_hd__buf_2
+xsource_sae sae_src 0 0 vddl vddl sae_in sky130_fd_sc_hd__buf_2
+
+* CONTROL PATH AS IN THE ARRAY
+xlines eq_in sae_in sae2_raw sae2_b_raw eq eq_b sae sae_b sae2 sae2_b full full_b vdd 0 line_driver
+xservo nbias nbias vblp vdd 0 servo
+xvblp vblp vdd 0 vblp
+xvsl vsl vdd 0 vblp
+
+* TARGET COLUMN
+* wordlines, select and write held off
+xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl 0 0 0 dl vdd 0 column
+xload dl 0 0 vddl vddl dl_out sky130_fd_sc_hd__buf_2
+
+* SIGNAL INJECTION
+* The column has no bitline ports, so the coupling reaches them by hierarchical name.
+vsignal signal 0 0
+vdata data 0 0
+esignal signal_step 0 signal 0 {signal_gain}
+edata data_step 0 data 0 {data_gain}
+vhold hold 0 0
+xcouple_t signal_step xcol.blt sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcouple_b hold xcol.blb sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+esplit split 0 xcol.blt xcol.blb 1
+
+* OTHER AMPLIFIERS
+.subckt neighbour data hold eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl vdd vss
+xprecharge blt blb eq vblp vss precharge
+xamp blt blb sae sae_b sae2 sae2_b full full_b nbias eq eq_b vsl vdd vss sense_amp
+* rest of a column's bitline, about 30 fF
+xload_t blt vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xload_b blb vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xcouple_t data blt sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcouple_b hold blb sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+.ends neighbour
+
+xother1 data_step hold eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl vdd 0 neighbour
+xother2 data_step hold eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl vdd 0 neighbour
+xother3 data_step hold eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl vdd 0 neighbour
+xother4 data_step hold eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl vdd 0 neighbour
+xother5 data_step hold eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl vdd 0 neighbour
+xother6 data_step hold eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl vdd 0 neighbour
+xother7 data_step hold eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl vdd 0 neighbour
+xother8 data_step hold eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl vdd 0 neighbour
+xother9 data_step hold eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl vdd 0 neighbour
+xother10 data_step hold eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl vdd 0 neighbour
+xother11 data_step hold eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl vdd 0 neighbour
+xother12 data_step hold eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl vdd 0 neighbour
+xother13 data_step hold eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl vdd 0 neighbour
+xother14 data_step hold eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl vdd 0 neighbour
+xother15 data_step hold eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl vdd 0 neighbour
+
+.save v(vdd) v(vblp) v(split) v(signal_step) v(data_step) v(xcol.blt) v(xcol.blb) v(xcol.xamp.up1) v(xcol.xamp.dn1)
++ v(xservo.m) v(nbias) v(vsl) v(sae) v(sae2) v(full)

@@ -1,0 +1,102 @@
+import argparse
+import sys
+
+import numpy as np
+
+from measure import common, waves
+
+REST_AT = 3.5e-9      # s after T0, before sae reaches the lines
+DECIDE_AT = 12.5e-9   # s after T0, WL fall
+MOVED = 0.020         # V, a sense line has left rest
+BRACKET = 0.001       # V, the bisection's resolution
+COLUMNS = ["xcol.blt", "xcol.blb", "xcol.xamp.up1", "xcol.xamp.dn1", "signal_step", "split"]
+
+
+def firing_time(t, up, dn, start, end):
+    """First time in [start, end] at which UP1 or DN1 leaves its level at start by MOVED."""
+    window = (t >= start) & (t <= end)
+    if np.count_nonzero(window) < 2:
+        raise ValueError(f"no samples between {start:g} and {end:g} s")
+    tw, uw, dw = t[window], up[window], dn[window]
+    up_rest, dn_rest = np.interp(start, t, up), np.interp(start, t, dn)
+    times = list(waves.crossings(tw, uw, up_rest + MOVED, "rise"))
+    times += list(waves.crossings(tw, dw, dn_rest - MOVED, "fall"))
+    if not times:
+        raise ValueError(f"neither UP1 nor DN1 moved between {start:g} and {end:g} s")
+    return min(times)
+
+
+def trials(data, t0, period, first, count, vdd):
+    """(injected step, decision, BLT - BLB at firing, BLT - VDD/2 at firing) of each access."""
+    t = data["time"]
+    found = []
+    for access in range(first, first + count):
+        start = t0 + access * period
+        fire = firing_time(t, data["xcol.xamp.up1"], data["xcol.xamp.dn1"], start + REST_AT, start + DECIDE_AT)
+        decided = waves.value_at(t, data["split"], start + DECIDE_AT)
+        if abs(decided) < vdd / 6:
+            raise ValueError(f"access {access} split only {decided * 1e3:.1f} mV by T5, under VDD/6")
+        blt = waves.value_at(t, data["xcol.blt"], fire)
+        blb = waves.value_at(t, data["xcol.blb"], fire)
+        step = waves.value_at(t, data["signal_step"], start + REST_AT)
+        found.append((step, decided > 0, blt - blb, blt - vdd / 2))
+    return found
+
+
+def boundary(found):
+    """Offset of one bisection: the larger in magnitude of BLT - BLB and BLT - VDD/2, each the
+    mean of the lowest trial that resolved high and the highest that resolved low."""
+    high = [trial for trial in found if trial[1]]
+    low = [trial for trial in found if not trial[1]]
+    if not high or not low:
+        raise ValueError("every trial resolved the same way, so the boundary is outside the bracket")
+    lowest_high = min(high, key=lambda trial: trial[0])
+    highest_low = max(low, key=lambda trial: trial[0])
+    if lowest_high[0] <= highest_low[0]:
+        raise ValueError("a trial resolved high below one that resolved low")
+    width = lowest_high[2] - highest_low[2]
+    if not 0 < width <= BRACKET:
+        raise ValueError(f"the boundary trials are {width * 1e3:.2f} mV apart at firing, not within 1 mV")
+    split = (lowest_high[2] + highest_low[2]) / 2
+    level = (lowest_high[3] + highest_low[3]) / 2
+    offset = split if abs(split) >= abs(level) else level
+    return offset, split, level, width
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.offset",
+                                     description="Amplifier offset from a bisection run as consecutive accesses.")
+    parser.add_argument("waves")
+    parser.add_argument("--trials", type=int, required=True, help="accesses in each case's bisection")
+    parser.add_argument("--cases", default="ones,zeros", help="names of the cases, in run order")
+    parser.add_argument("--t0", type=float, default=1e-9)
+    parser.add_argument("--period", type=float, default=20e-9)
+    parser.add_argument("--vdd", type=float)
+    args = parser.parse_args(argv)
+
+    try:
+        vdd = common.supply(args.vdd)
+        cases = [name for name in args.cases.split(",") if name]
+        if args.trials < 2 or not cases:
+            raise ValueError("need at least two trials and one case")
+        data = waves.read(args.waves, COLUMNS)
+        results = {}
+        for number, name in enumerate(cases):
+            found = trials(data, args.t0, args.period, 1 + number * args.trials, args.trials, vdd)
+            results[name] = boundary(found)
+    except ValueError as error:
+        print(f"offset: {error}", file=sys.stderr)
+        return 1
+
+    worst = max(results.values(), key=lambda result: abs(result[0]))
+    print(f"offset_mv = {worst[0] * 1e3:.3f}")
+    for name, (offset, split, level, width) in results.items():
+        print(f"offset_{name}_mv = {offset * 1e3:.3f}")
+        print(f"split_{name}_mv = {split * 1e3:.3f}")
+        print(f"level_{name}_mv = {level * 1e3:.3f}")
+        print(f"bracket_{name}_mv = {width * 1e3:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -7,11 +7,11 @@ STIMULI := $(patsubst benches/%.seq,build/stim/%.spice,$(SEQUENCES))
 export TMPDIR := /tmp
 export TERM := xterm
 
-.PHONY: all build rtl cosim stimuli tables deps unit signoff test demo clean
+.PHONY: all build rtl cosim stimuli scaled tables deps unit signoff test demo clean
 
 all: build
 
-build: rtl cosim stimuli
+build: rtl cosim stimuli scaled
 
 # SEQUENCER NETLIST
 rtl: build/syn/sequencer.spice
@@ -37,6 +37,13 @@ stimuli: $(STIMULI)
 build/stim/%.spice: benches/%.seq measure/stimulus.py measure/sequence.py
 	@mkdir -p build/stim
 	$(PYTHON) -m measure.stimulus $< $@
+
+# SCALED COPIES FOR BENCH LOADS
+SCALED := build/bench/sense_amp_x15.spice build/bench/precharge_x15.spice
+scaled: $(SCALED)
+
+build/bench/%_x15.spice: ip/%.spice scripts/scale.py
+	$(PYTHON) scripts/scale.py $< $* 15 $@
 
 # DEVICE TABLES
 tables:

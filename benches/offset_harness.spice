@@ -10,7 +10,7 @@ vddl vddl 0 {vdd}
 * from T1's falling edge to T5's falling edge. The control block steps the injection sources
 * once eq is low and clears them once it is high again.
 .param t0=1n tw=20n edge=0.1n t_sae=3.75n t_close=13.75n
-.param signal_gain=7 data_gain=7
+.param signal_gain=4 data_gain=7
 veq eq_src 0 pulse({vdd} 0 {t0} {edge} {edge} {t_close-edge} {tw})
 vsae sae_src 0 pulse(0 {vdd} {t0+t_sae} {edge} {edge} {t_close-t_sae-edge} {tw})
 xsource_eq eq_src 0 0 vddl vddl eq_in sky130_fd_sc_hd__buf_2
@@ -39,31 +39,20 @@ xcouple_b hold xcol.blb sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 esplit split 0 xcol.blt xcol.blb 1
 
 * OTHER AMPLIFIERS
-.subckt neighbour data hold eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl vdd vss
-xprecharge blt blb eq vblp vss precharge
-xamp blt blb sae sae_b sae2 sae2_b full full_b nbias eq eq_b vsl vdd vss sense_amp
-* rest of a column's bitline, about 30 fF
-xload_t blt vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
-xload_b blb vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
-xcouple_t data blt sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcouple_b hold blb sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-.ends neighbour
+* The 15 neighbours share every control line and reference with the target but none of its
+* devices, so they stand as one copy whose kit devices carry m = 15; their own mismatch draw
+* does not enter the target's offset.
+.include $ROOT/build/bench/sense_amp_x15.spice
+.include $ROOT/build/bench/precharge_x15.spice
+xothers_amp blt_others blb_others sae sae_b sae2 sae2_b full full_b nbias eq eq_b vsl vdd 0 sense_amp_x15
+xothers_precharge blt_others blb_others eq vblp 0 precharge_x15
+* rest of each column's bitline, about 30 fF, and the data coupling
+xothers_load_t blt_others 0 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 m=15
+xothers_load_b blb_others 0 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 m=15
+xothers_couple_t data_step blt_others sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=15
+xothers_couple_b hold blb_others sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=15
 
-xother1 data_step hold eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl vdd 0 neighbour
-xother2 data_step hold eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl vdd 0 neighbour
-xother3 data_step hold eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl vdd 0 neighbour
-xother4 data_step hold eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl vdd 0 neighbour
-xother5 data_step hold eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl vdd 0 neighbour
-xother6 data_step hold eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl vdd 0 neighbour
-xother7 data_step hold eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl vdd 0 neighbour
-xother8 data_step hold eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl vdd 0 neighbour
-xother9 data_step hold eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl vdd 0 neighbour
-xother10 data_step hold eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl vdd 0 neighbour
-xother11 data_step hold eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl vdd 0 neighbour
-xother12 data_step hold eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl vdd 0 neighbour
-xother13 data_step hold eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl vdd 0 neighbour
-xother14 data_step hold eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl vdd 0 neighbour
-xother15 data_step hold eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl vdd 0 neighbour
-
+* KLU is a quarter faster here than the default solver
+.options klu
 .save v(vdd) v(vblp) v(split) v(signal_step) v(data_step) v(xcol.blt) v(xcol.blb) v(xcol.xamp.up1) v(xcol.xamp.dn1)
 + v(xservo.m) v(nbias) v(vsl) v(sae) v(sae2) v(full)

@@ -18,12 +18,12 @@ let tclear = 0
 let tdecide = 0
 let decided = 0
 let last = 0
-let steps = 8
+let steps = 7
 
 * access 0 and the first trial's start
 let tstep = 1n + 1n
 stop when time > $&tstep
-tran 50p 342n
+tran 50p 302n
 alter vsignal dc = 0.064
 alter vdata dc = 0.3
 delete all

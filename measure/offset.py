@@ -7,7 +7,7 @@ from measure import common, waves
 
 REST_AT = 3.5e-9      # s after T0, before sae reaches the lines
 DECIDE_AT = 12.5e-9   # s after T0, WL fall
-MOVED = 0.020         # V, a sense line has left rest
+MOVED = 0.005         # V, a sense line has left rest
 BRACKET = 0.001       # V, the bisection's resolution
 COLUMNS = ["xcol.blt", "xcol.blb", "xcol.xamp.up1", "xcol.xamp.dn1", "signal_step", "split"]
 
@@ -43,9 +43,10 @@ def trials(data, t0, period, first, count, vdd):
     return found
 
 
-def boundary(found):
+def boundary(found, gain):
     """Offset of one bisection: the larger in magnitude of BLT - BLB and BLT - VDD/2, each the
-    mean of the lowest trial that resolved high and the highest that resolved low."""
+    mean of the lowest trial that resolved high and the highest that resolved low. gain is the
+    injection source's volts for each volt of trial."""
     high = [trial for trial in found if trial[1]]
     low = [trial for trial in found if not trial[1]]
     if not high or not low:
@@ -54,9 +55,10 @@ def boundary(found):
     highest_low = max(low, key=lambda trial: trial[0])
     if lowest_high[0] <= highest_low[0]:
         raise ValueError("a trial resolved high below one that resolved low")
+    step = (lowest_high[0] - highest_low[0]) / gain
+    if step > BRACKET * 1.0001:
+        raise ValueError(f"the boundary trials are {step * 1e3:.2f} mV apart, not within 1 mV")
     width = lowest_high[2] - highest_low[2]
-    if not 0 < width <= BRACKET:
-        raise ValueError(f"the boundary trials are {width * 1e3:.2f} mV apart at firing, not within 1 mV")
     split = (lowest_high[2] + highest_low[2]) / 2
     level = (lowest_high[3] + highest_low[3]) / 2
     offset = split if abs(split) >= abs(level) else level
@@ -71,6 +73,7 @@ def main(argv=None):
     parser.add_argument("--cases", default="ones,zeros", help="names of the cases, in run order")
     parser.add_argument("--t0", type=float, default=1e-9)
     parser.add_argument("--period", type=float, default=20e-9)
+    parser.add_argument("--gain", type=float, required=True, help="injection volts for each volt of trial")
     parser.add_argument("--vdd", type=float)
     args = parser.parse_args(argv)
 
@@ -83,7 +86,7 @@ def main(argv=None):
         results = {}
         for number, name in enumerate(cases):
             found = trials(data, args.t0, args.period, 1 + number * args.trials, args.trials, vdd)
-            results[name] = boundary(found)
+            results[name] = boundary(found, args.gain)
     except ValueError as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1

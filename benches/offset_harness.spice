@@ -8,9 +8,9 @@ vddl vddl 0 {vdd}
 * ACCESSES
 * One access every tw on the sequencer's schedule: eq low from T0 to T5's falling edge, sae
 * from T1's falling edge to T5's falling edge. The control block steps the injection sources
-* once eq is low and clears them once it is high again.
+* once eq is low and clears them before the latches let go.
 .param t0=1n tw=20n edge=0.1n t_sae=3.75n t_close=13.75n
-.param signal_gain=4 data_gain=7
+.param signal_gain=4 data_gain=4
 veq eq_src 0 pulse({vdd} 0 {t0} {edge} {edge} {t_close-edge} {tw})
 vsae sae_src 0 pulse(0 {vdd} {t0+t_sae} {edge} {edge} {t_close-t_sae-edge} {tw})
 xsource_eq eq_src 0 0 vddl vddl eq_in sky130_fd_sc_hd__buf_2
@@ -52,7 +52,14 @@ xothers_load_b blb_others 0 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 m=15
 xothers_couple_t data_step blt_others sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=15
 xothers_couple_b hold blb_others sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=15
 
+* THRESHOLDS
+* Two more amplifiers on the same bias, input tied to output, one with only its first
+* inverter fired and one with only its second. Each is its own mismatch draw, so they show
+* the thresholds the servo gives, not the target's.
+xfirst first first vdd 0 0 vdd 0 vdd nbias 0 vdd vsl vdd 0 sense_amp
+xsecond second second 0 vdd vdd 0 0 vdd nbias 0 vdd vsl vdd 0 sense_amp
+
 * KLU is a quarter faster here than the default solver
 .options klu
 .save v(vdd) v(vblp) v(split) v(signal_step) v(data_step) v(xcol.blt) v(xcol.blb) v(xcol.xamp.up1) v(xcol.xamp.dn1)
-+ v(xservo.m) v(nbias) v(vsl) v(sae) v(sae2) v(full)
++ v(first) v(second) v(xservo.m) v(nbias) v(vsl) v(sae) v(sae2) v(full)

@@ -1,8 +1,10 @@
 * BISECTION
 * Access 0 is a full access that writes a 1. Then the bisection for the neighbours at all
 * 1s and for all 0s, each trial one access, each preceded by the last. The step goes onto
-* BLT 1 ns after eq falls and is cleared after eq rises again; the sign of BLT - BLB at WL
-* fall (T5) decides, and a split under VDD/6 there fails the run.
+* BLT 1 ns after eq falls; the sign of BLT - BLB at WL fall (T5) decides, and a split under
+* VDD/6 there fails the run. The steps are cleared while the latches still hold the bitlines,
+* since a step cleared during equalise went into VBLP and moved it by 40 mV with the
+* neighbours' data.
 let half = @vdd[dc]/2
 let margin = @vdd[dc]/6
 let access = 0
@@ -27,7 +29,7 @@ tran 50p 302n
 alter vsignal dc = 0.064
 alter vdata dc = 0.3
 delete all
-let tclear = 1n + 14.5n
+let tclear = 1n + 12.8n
 stop when time > $&tclear
 resume
 alter vsignal dc = 0
@@ -54,7 +56,7 @@ foreach run 0 1
       alter vdata dc = -0.3
     end
     delete all
-    let tclear = 1n + access*20n + 14.5n
+    let tclear = 1n + access*20n + 12.8n
     stop when time > $&tclear
     resume
     alter vsignal dc = 0
@@ -96,4 +98,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata offset.dat v(vdd) v(split) v(signal_step) v(data_step) v(xcol.blt) v(xcol.blb) v(xcol.xamp.up1) v(xcol.xamp.dn1) v(nbias) v(vblp) v(vsl) v(sae) v(sae2) v(full)
 let replica = 1000*(v(xservo.m)[0] - half)
+let first = 1000*(v(first)[0] - half)
+let second = 1000*(v(second)[0] - half)
 echo "replica_mv = $&replica"
+echo "threshold_first_mv = $&first"
+echo "threshold_second_mv = $&second"

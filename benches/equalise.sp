@@ -15,25 +15,18 @@ xb_data_b data_src 0 0 vddl vddl data_b sky130_fd_sc_hd__inv_4
 xb_zero 0 0 0 vddl vddl zero sky130_fd_sc_hd__buf_2
 xschedule zero wl_sel eq sae csel wen vddl 0 schedule t0={t0}
 
-* CONTROL BUFFERS AS IN THE ARRAY
-xgate_eq sae2 eq sae2_b 0 0 vdd vdd eq_a sky130_fd_sc_hd__and3b_4
-xinv_eq eq_a 0 0 vdd vdd eq_b sky130_fd_sc_hd__inv_4
-xbuf_sae sae 0 0 vdd vdd sae_a sky130_fd_sc_hd__buf_4
-xinv_sae sae 0 0 vdd vdd sae_b sky130_fd_sc_hd__inv_4
+* CONTROL BUFFERS AND LEAD AS IN THE ARRAY
+xlines eq sae sae2_raw sae2_b_raw eq_a eq_b sae_a sae_b sae2 sae2_b full full_b vdd 0 line_driver
 xlead sae_a sae2_raw sae2_b_raw vdd 0 lead_delay
-xbuf_sae2 sae2_raw 0 0 vdd vdd sae2 sky130_fd_sc_hd__buf_4
-xbuf_sae2_b sae2_b_raw 0 0 vdd vdd sae2_b sky130_fd_sc_hd__buf_4
-cwire_eq_a eq_a 0 30f
-cwire_eq_b eq_b 0 30f
-cwire_sae2 sae2 0 30f
-cwire_sae2_b sae2_b 0 30f
 xvblp vblp vdd 0 vblp
+xvsl vsl vdd 0 vblp
 
 * BITLINE PAIRS
-* Each pair carries its column's cells, dummies, column_io and precharge. A kit tristate
-* driver stands in for the amplifier: it holds the pair at the rails while sae is high and
-* lets go as sae falls, and about 8 fF (estimated) stands in for the amplifier's own load.
-.subckt pair data data_b sae_b eq eq_b vblp vdd vss
+* Each pair carries its column's cells, dummies, column_io, precharge and amplifier, the
+* amplifier held off with its sense lines equalised as in the array. A kit tristate driver
+* restores in its place: it holds the pair at the rails while sae is high and lets go as
+* sae falls.
+.subckt pair data data_b sae_b eq eq_b vblp vsl vdd vss
 xcell0 blt vss vss bitcell
 xcell1 blt vss vss bitcell
 xcell2 blt vss vss bitcell
@@ -70,28 +63,27 @@ xprecharge blt blb eq eq_b vblp vdd vss precharge
 xio blt blb dl vss vss vss vdd vss column_io
 xrestore_t data sae_b vss vss vdd vdd blt sky130_fd_sc_hd__ebufn_2
 xrestore_b data_b sae_b vss vss vdd vdd blb sky130_fd_sc_hd__ebufn_2
-xamp_t blt vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xamp_b blb vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xamp blt blb vss vdd vss vdd vss vdd vss eq eq_b vsl vdd vss sense_amp
 cwire_t blt vss 15f
 cwire_b blb vss 15f
 .ends pair
 
-xpair0 data data_b sae_b eq_a eq_b vblp vdd 0 pair
-xpair1 data data_b sae_b eq_a eq_b vblp vdd 0 pair
-xpair2 data data_b sae_b eq_a eq_b vblp vdd 0 pair
-xpair3 data data_b sae_b eq_a eq_b vblp vdd 0 pair
-xpair4 data data_b sae_b eq_a eq_b vblp vdd 0 pair
-xpair5 data data_b sae_b eq_a eq_b vblp vdd 0 pair
-xpair6 data data_b sae_b eq_a eq_b vblp vdd 0 pair
-xpair7 data data_b sae_b eq_a eq_b vblp vdd 0 pair
-xpair8 data data_b sae_b eq_a eq_b vblp vdd 0 pair
-xpair9 data data_b sae_b eq_a eq_b vblp vdd 0 pair
-xpair10 data data_b sae_b eq_a eq_b vblp vdd 0 pair
-xpair11 data data_b sae_b eq_a eq_b vblp vdd 0 pair
-xpair12 data data_b sae_b eq_a eq_b vblp vdd 0 pair
-xpair13 data data_b sae_b eq_a eq_b vblp vdd 0 pair
-xpair14 data data_b sae_b eq_a eq_b vblp vdd 0 pair
-xpair15 data data_b sae_b eq_a eq_b vblp vdd 0 pair
+xpair0 data data_b sae_b eq_a eq_b vblp vsl vdd 0 pair
+xpair1 data data_b sae_b eq_a eq_b vblp vsl vdd 0 pair
+xpair2 data data_b sae_b eq_a eq_b vblp vsl vdd 0 pair
+xpair3 data data_b sae_b eq_a eq_b vblp vsl vdd 0 pair
+xpair4 data data_b sae_b eq_a eq_b vblp vsl vdd 0 pair
+xpair5 data data_b sae_b eq_a eq_b vblp vsl vdd 0 pair
+xpair6 data data_b sae_b eq_a eq_b vblp vsl vdd 0 pair
+xpair7 data data_b sae_b eq_a eq_b vblp vsl vdd 0 pair
+xpair8 data data_b sae_b eq_a eq_b vblp vsl vdd 0 pair
+xpair9 data data_b sae_b eq_a eq_b vblp vsl vdd 0 pair
+xpair10 data data_b sae_b eq_a eq_b vblp vsl vdd 0 pair
+xpair11 data data_b sae_b eq_a eq_b vblp vsl vdd 0 pair
+xpair12 data data_b sae_b eq_a eq_b vblp vsl vdd 0 pair
+xpair13 data data_b sae_b eq_a eq_b vblp vsl vdd 0 pair
+xpair14 data data_b sae_b eq_a eq_b vblp vsl vdd 0 pair
+xpair15 data data_b sae_b eq_a eq_b vblp vsl vdd 0 pair
 
 .save v(half) v(eq_a) v(eq_b) v(vblp) v(xpair0.blt) v(xpair0.blb) v(xpair15.blt) v(xpair15.blb)
 .tran 100p {t0+16*taccess+tcq}

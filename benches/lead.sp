@@ -5,6 +5,7 @@
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 vhalf half 0 {vdd/2}
+vone one 0 {vdd}
 
 * CONTROLS
 * Two back-to-back accesses from t0, then one after tidle without any
@@ -18,18 +19,18 @@ vsae sae_src 0 pwl(0 0 {t0+tfire} 0 {t0+tfire+tedge} {vdd} {t0+tfire+twidth} {vd
 xb_sae sae_src 0 0 vddl vddl sae sky130_fd_sc_hd__buf_2
 
 * LEAD AS IN THE ARRAY
-xbuf_sae sae 0 0 vdd vdd sae_a sky130_fd_sc_hd__buf_4
-xinv_sae sae 0 0 vdd vdd sae_b sky130_fd_sc_hd__inv_4
+* The line driver buffers sae and the lead's outputs onto the column lines, with their
+* estimated wire loads
+xb_eq one 0 0 vddl vddl eq sky130_fd_sc_hd__buf_2
+xlines eq sae sae2_raw sae2_b_raw eq_a eq_b sae_a sae_b sae2 sae2_b full full_b vdd 0 line_driver
 xlead sae_a sae2_raw sae2_b_raw vdd 0 lead_delay
-xbuf_sae2 sae2_raw 0 0 vdd vdd sae2 sky130_fd_sc_hd__buf_4
-xbuf_sae2_b sae2_b_raw 0 0 vdd vdd sae2_b sky130_fd_sc_hd__buf_4
 
 * LOADS
-* sae and sae2 lines across 16 columns, gate loads estimated from the switch sizes
-cload_sae_a sae_a 0 50f
-cload_sae_b sae_b 0 50f
-cload_sae2 sae2 0 60f
-cload_sae2_b sae2_b 0 60f
+* switch gates of 16 columns on each line, estimated
+cload_sae sae_a 0 40f
+cload_sae_b sae_b 0 40f
+cload_sae2 sae2 0 40f
+cload_sae2_b sae2_b 0 40f
 
 .save v(half) v(sae_a) v(sae2) v(sae2_b)
 .tran 20p {tlate+taccess}

@@ -32,14 +32,14 @@ xload1 dl1 0 0 vddl vddl rd1 sky130_fd_sc_hd__buf_2
 xload2 dl2 0 0 vddl vddl rd2 sky130_fd_sc_hd__buf_2
 xload3 dl3 0 0 vddl vddl rd3 sky130_fd_sc_hd__buf_2
 
-.save v(vdd) v(vpp) v(xarray.wl3) v(xarray.vblp) v(xarray.up1) v(xarray.dn1)
+.save v(vdd) v(vpp) v(xarray.wl3) v(xarray.vblp) v(xarray.xcol0.xamp.up1) v(xarray.xcol0.xamp.dn1)
 + v(xarray.xcol0.blt) v(xarray.xcol0.blb) v(xarray.xcol15.blt) v(xarray.xcol15.blb)
 .tran 100p {t0+16*taccess+tcq}
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata precharge.dat v(vdd) v(vpp) v(xarray.wl3) v(xarray.vblp) v(xarray.up1) v(xarray.dn1)
+wrdata precharge.dat v(vdd) v(vpp) v(xarray.wl3) v(xarray.vblp) v(xarray.xcol0.xamp.up1) v(xarray.xcol0.xamp.dn1)
 + v(xarray.xcol0.blt) v(xarray.xcol0.blb) v(xarray.xcol15.blt) v(xarray.xcol15.blb)
 .endc
 .end

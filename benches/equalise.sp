@@ -19,14 +19,14 @@ xschedule zero wl_sel eq sae csel wen vddl 0 schedule t0={t0}
 xlines eq sae sae2_raw sae2_b_raw eq_a eq_b sae_a sae_b sae2 sae2_b full full_b vdd 0 line_driver
 xlead sae_a sae2_raw sae2_b_raw vdd 0 lead_delay
 xvblp vblp vdd 0 vblp
-xvsl vsl vdd 0 vblp
 
 * BITLINE PAIRS
-* Each pair carries its column's cells, dummies, column_io, precharge and amplifier, the
-* amplifier held off with its sense lines equalised as in the array. A kit tristate driver
-* restores in its place: it holds the pair at the rails while sae is high and lets go as
-* sae falls.
-.subckt pair data data_b sae_b eq eq_b vblp vsl vdd vss
+* Each pair carries its column's cells, dummies, column_io and precharge. A kit tristate
+* driver stands in for the amplifier: it holds the pair at the rails while sae is high and
+* lets go as sae falls, and about 16 fF on each bitline (estimated from the amplifier's
+* gates and drains) for its load. An amplifier held off in its place is no load to judge
+* by, since its floating sense lines share charge with the bitlines.
+.subckt pair data data_b sae_b eq eq_b vblp vdd vss
 xcell0 blt vss vss bitcell
 xcell1 blt vss vss bitcell
 xcell2 blt vss vss bitcell
@@ -43,47 +43,33 @@ xcell12 blt vss vss bitcell
 xcell13 blt vss vss bitcell
 xcell14 blt vss vss bitcell
 xcell15 blt vss vss bitcell
-xdummy0 blb vss dummy
-xdummy1 blb vss dummy
-xdummy2 blb vss dummy
-xdummy3 blb vss dummy
-xdummy4 blb vss dummy
-xdummy5 blb vss dummy
-xdummy6 blb vss dummy
-xdummy7 blb vss dummy
-xdummy8 blb vss dummy
-xdummy9 blb vss dummy
-xdummy10 blb vss dummy
-xdummy11 blb vss dummy
-xdummy12 blb vss dummy
-xdummy13 blb vss dummy
-xdummy14 blb vss dummy
-xdummy15 blb vss dummy
+xdummy blb vss dummy
 xprecharge blt blb eq eq_b vblp vdd vss precharge
 xio blt blb dl vss vss vss vdd vss column_io
 xrestore_t data sae_b vss vss vdd vdd blt sky130_fd_sc_hd__ebufn_2
 xrestore_b data_b sae_b vss vss vdd vdd blb sky130_fd_sc_hd__ebufn_2
-xamp blt blb vss vdd vss vdd vss vdd vss eq eq_b vsl vdd vss sense_amp
+xamp_t blt vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+xamp_b blb vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 cwire_t blt vss 15f
 cwire_b blb vss 15f
 .ends pair
 
-xpair0 data data_b sae_b eq_a eq_b vblp vsl vdd 0 pair
-xpair1 data data_b sae_b eq_a eq_b vblp vsl vdd 0 pair
-xpair2 data data_b sae_b eq_a eq_b vblp vsl vdd 0 pair
-xpair3 data data_b sae_b eq_a eq_b vblp vsl vdd 0 pair
-xpair4 data data_b sae_b eq_a eq_b vblp vsl vdd 0 pair
-xpair5 data data_b sae_b eq_a eq_b vblp vsl vdd 0 pair
-xpair6 data data_b sae_b eq_a eq_b vblp vsl vdd 0 pair
-xpair7 data data_b sae_b eq_a eq_b vblp vsl vdd 0 pair
-xpair8 data data_b sae_b eq_a eq_b vblp vsl vdd 0 pair
-xpair9 data data_b sae_b eq_a eq_b vblp vsl vdd 0 pair
-xpair10 data data_b sae_b eq_a eq_b vblp vsl vdd 0 pair
-xpair11 data data_b sae_b eq_a eq_b vblp vsl vdd 0 pair
-xpair12 data data_b sae_b eq_a eq_b vblp vsl vdd 0 pair
-xpair13 data data_b sae_b eq_a eq_b vblp vsl vdd 0 pair
-xpair14 data data_b sae_b eq_a eq_b vblp vsl vdd 0 pair
-xpair15 data data_b sae_b eq_a eq_b vblp vsl vdd 0 pair
+xpair0 data data_b sae_b eq_a eq_b vblp vdd 0 pair
+xpair1 data data_b sae_b eq_a eq_b vblp vdd 0 pair
+xpair2 data data_b sae_b eq_a eq_b vblp vdd 0 pair
+xpair3 data data_b sae_b eq_a eq_b vblp vdd 0 pair
+xpair4 data data_b sae_b eq_a eq_b vblp vdd 0 pair
+xpair5 data data_b sae_b eq_a eq_b vblp vdd 0 pair
+xpair6 data data_b sae_b eq_a eq_b vblp vdd 0 pair
+xpair7 data data_b sae_b eq_a eq_b vblp vdd 0 pair
+xpair8 data data_b sae_b eq_a eq_b vblp vdd 0 pair
+xpair9 data data_b sae_b eq_a eq_b vblp vdd 0 pair
+xpair10 data data_b sae_b eq_a eq_b vblp vdd 0 pair
+xpair11 data data_b sae_b eq_a eq_b vblp vdd 0 pair
+xpair12 data data_b sae_b eq_a eq_b vblp vdd 0 pair
+xpair13 data data_b sae_b eq_a eq_b vblp vdd 0 pair
+xpair14 data data_b sae_b eq_a eq_b vblp vdd 0 pair
+xpair15 data data_b sae_b eq_a eq_b vblp vdd 0 pair
 
 .save v(half) v(eq_a) v(eq_b) v(vblp) v(xpair0.blt) v(xpair0.blb) v(xpair15.blt) v(xpair15.blb)
 .tran 100p {t0+16*taccess+tcq}

@@ -7,12 +7,12 @@ xequal blt eq blb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=
 * CANCELLERS
 * Half the equaliser on each bitline, source tied to drain and switched by eq_b, takes back
 * the charge the equaliser injects as eq falls. A canceller is also on while its bitline sits
-* low, so each access it leaves the pair lower, and the PMOS balancers, on while their
-* bitline sits high, make that good
+* low, so every access it leaves the pair lower; the PMOS balancers, on while their bitline
+* sits high, make that good. Low-threshold balancers overdid it at tt
 xcancel_t blt eq_b blt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcancel_b blb eq_b blb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbalance_t blt eq blt vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbalance_b blb eq blb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbalance_t blt eq blt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbalance_b blb eq blb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * LINKS TO VBLP
 * NMOS and PMOS on each bitline: NMOS links alone pumped VBLP down at every equalise

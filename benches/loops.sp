@@ -15,7 +15,7 @@ lbreak ota fb 1g
 cinject fb inject 1
 vinject inject 0 dc 0 ac 1
 .subckt feet nbias vblp vsl vdd vss
-xamp vblp vblp vss vdd vss vdd vss vdd nbias vdd vss vsl vdd vss sense_amp
+xamp vblp vblp vss vdd vss vdd vss nbias vdd vss vsl vdd vss sense_amp
 .ends feet
 xfeet0 ota vblp vsl vdd 0 feet
 xfeet1 ota vblp vsl vdd 0 feet

@@ -17,14 +17,14 @@ xsource_eq eq_src 0 0 vddl vddl eq_in sky130_fd_sc_hd__buf_2
 xsource_sae sae_src 0 0 vddl vddl sae_in sky130_fd_sc_hd__buf_2
 
 * CONTROL PATH AS IN THE ARRAY
-xlines eq_in sae_in sae2_raw sae2_b_raw eq eq_b sae sae_b sae2 sae2_b full full_b vdd 0 line_driver
+xlines eq_in sae_in sae2_raw sae2_b_raw eq eq_b sae sae_b sae2 sae2_b full vdd 0 line_driver
 xservo nbias nbias vblp vdd 0 servo
 xvblp vblp vdd 0 vblp
 xvsl vsl vdd 0 vblp
 
 * TARGET COLUMN
 * wordlines, select and write held off
-xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl 0 0 0 dl vdd 0 column
+xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 eq eq_b sae sae_b sae2 sae2_b full nbias vblp vsl 0 0 0 dl vdd 0 column
 xload dl 0 0 vddl vddl dl_out sky130_fd_sc_hd__buf_2
 
 * SIGNAL INJECTION
@@ -44,7 +44,7 @@ esplit split 0 xcol.blt xcol.blb 1
 * does not enter the target's offset.
 .include $ROOT/build/bench/sense_amp_x15.spice
 .include $ROOT/build/bench/precharge_x15.spice
-xothers_amp blt_others blb_others sae sae_b sae2 sae2_b full full_b nbias eq eq_b vsl vdd 0 sense_amp_x15
+xothers_amp blt_others blb_others sae sae_b sae2 sae2_b full nbias eq eq_b vsl vdd 0 sense_amp_x15
 xothers_precharge blt_others blb_others eq vblp 0 precharge_x15
 * rest of each column's bitline, about 30 fF, and the data coupling
 xothers_load_t blt_others 0 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 m=15
@@ -56,8 +56,8 @@ xothers_couple_b hold blb_others sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=15
 * Two more amplifiers on the same bias, input tied to output, one with only its first
 * inverter fired and one with only its second. Each is its own mismatch draw, so they show
 * the thresholds the servo gives, not the target's.
-xfirst first first vdd 0 0 vdd 0 vdd nbias 0 vdd vsl vdd 0 sense_amp
-xsecond second second 0 vdd vdd 0 0 vdd nbias 0 vdd vsl vdd 0 sense_amp
+xfirst first first vdd 0 0 vdd 0 nbias 0 vdd vsl vdd 0 sense_amp
+xsecond second second 0 vdd vdd 0 0 nbias 0 vdd vsl vdd 0 sense_amp
 
 * KLU is a quarter faster here than the default solver
 .options klu

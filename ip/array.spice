@@ -29,7 +29,7 @@ xbuf_wdata2 wdata2 vss vss vdd vdd wdata2_a sky130_fd_sc_hd__buf_2
 xbuf_wdata3 wdata3 vss vss vdd vdd wdata3_a sky130_fd_sc_hd__buf_2
 
 * SHARED BLOCKS
-xlines eq sae sae2_raw sae2_b_raw eq_a eq_b sae_a sae_b sae2 sae2_b full full_b vdd vss line_driver
+xlines eq sae sae2_raw sae2_b_raw eq_a eq_b sae_a sae_b sae2 sae2_b full vdd vss line_driver
 xlead sae_a eq sae2_raw sae2_b_raw vdd vss lead_delay
 xservo nbias nbias vblp vdd vss servo
 xvblp vblp vdd vss vblp
@@ -37,22 +37,22 @@ xvblp vblp vdd vss vblp
 xvsl vsl vdd vss vblp
 
 * COLUMNS, bit b of word c in column 4b+c
-xcol0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel0_a wen_a wdata0_a dl0 vdd vss column
-xcol1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel1_a wen_a wdata0_a dl0 vdd vss column
-xcol2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel2_a wen_a wdata0_a dl0 vdd vss column
-xcol3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel3_a wen_a wdata0_a dl0 vdd vss column
-xcol4 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel0_a wen_a wdata1_a dl1 vdd vss column
-xcol5 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel1_a wen_a wdata1_a dl1 vdd vss column
-xcol6 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel2_a wen_a wdata1_a dl1 vdd vss column
-xcol7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel3_a wen_a wdata1_a dl1 vdd vss column
-xcol8 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel0_a wen_a wdata2_a dl2 vdd vss column
-xcol9 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel1_a wen_a wdata2_a dl2 vdd vss column
-xcol10 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel2_a wen_a wdata2_a dl2 vdd vss column
-xcol11 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel3_a wen_a wdata2_a dl2 vdd vss column
-xcol12 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel0_a wen_a wdata3_a dl3 vdd vss column
-xcol13 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel1_a wen_a wdata3_a dl3 vdd vss column
-xcol14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel2_a wen_a wdata3_a dl3 vdd vss column
-xcol15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel3_a wen_a wdata3_a dl3 vdd vss column
+xcol0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full nbias vblp vsl csel0_a wen_a wdata0_a dl0 vdd vss column
+xcol1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full nbias vblp vsl csel1_a wen_a wdata0_a dl0 vdd vss column
+xcol2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full nbias vblp vsl csel2_a wen_a wdata0_a dl0 vdd vss column
+xcol3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full nbias vblp vsl csel3_a wen_a wdata0_a dl0 vdd vss column
+xcol4 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full nbias vblp vsl csel0_a wen_a wdata1_a dl1 vdd vss column
+xcol5 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full nbias vblp vsl csel1_a wen_a wdata1_a dl1 vdd vss column
+xcol6 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full nbias vblp vsl csel2_a wen_a wdata1_a dl1 vdd vss column
+xcol7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full nbias vblp vsl csel3_a wen_a wdata1_a dl1 vdd vss column
+xcol8 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full nbias vblp vsl csel0_a wen_a wdata2_a dl2 vdd vss column
+xcol9 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full nbias vblp vsl csel1_a wen_a wdata2_a dl2 vdd vss column
+xcol10 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full nbias vblp vsl csel2_a wen_a wdata2_a dl2 vdd vss column
+xcol11 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full nbias vblp vsl csel3_a wen_a wdata2_a dl2 vdd vss column
+xcol12 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full nbias vblp vsl csel0_a wen_a wdata3_a dl3 vdd vss column
+xcol13 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full nbias vblp vsl csel1_a wen_a wdata3_a dl3 vdd vss column
+xcol14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full nbias vblp vsl csel2_a wen_a wdata3_a dl3 vdd vss column
+xcol15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full nbias vblp vsl csel3_a wen_a wdata3_a dl3 vdd vss column
 
 * estimated wire loads, control lines across 16 columns and data lines across 4
 cwire_wen_a wen_a vss 30f

@@ -1,4 +1,4 @@
-.subckt column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq eq_b sae sae_b sae2 sae2_b full full_b nbias vblp vsl csel wen wdata dl vdd vss
+.subckt column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq eq_b sae sae_b sae2 sae2_b full nbias vblp vsl csel wen wdata dl vdd vss
 * CELLS ON BLT
 xcell0 blt wl0 vss bitcell
 xcell1 blt wl1 vss bitcell
@@ -22,7 +22,7 @@ xdummy blb vss dummy
 
 * PERIPHERY
 xprecharge blt blb eq vblp vss precharge
-xamp blt blb sae sae_b sae2 sae2_b full full_b nbias eq eq_b vsl vdd vss sense_amp
+xamp blt blb sae sae_b sae2 sae2_b full nbias eq eq_b vsl vdd vss sense_amp
 xio blt blb dl csel wen wdata vdd vss column_io
 
 * estimated wire load, 100 um of bitline each

@@ -1,4 +1,4 @@
-.subckt line_driver eq_in sae_in sae2_in sae2_b_in eq eq_b sae sae_b sae2 sae2_b full full_b vdd vss
+.subckt line_driver eq_in sae_in sae2_in sae2_b_in eq eq_b sae sae_b sae2 sae2_b full vdd vss
 * FIRING CONTROLS
 * Each drives 16 switch gates and a line across the columns, about 40 fF.
 xbuf_sae sae_in vss vss vdd vdd sae sky130_fd_sc_hd__buf_4
@@ -7,10 +7,11 @@ xbuf_sae2 sae2_in vss vss vdd vdd sae2 sky130_fd_sc_hd__buf_4
 xbuf_sae2_b sae2_b_in vss vss vdd vdd sae2_b sky130_fd_sc_hd__buf_4
 
 * RESTORE
-* The full-on devices close a delay cell after sae2, once the latch has split
+* The full-on devices close a delay cell after sae2, once the latch has split. full_b only
+* gates eq, so it is a small inverter.
 xdelay_full sae2_in vss vss vdd vdd full_d sky130_fd_sc_hd__dlygate4sd3_1
 xbuf_full full_d vss vss vdd vdd full sky130_fd_sc_hd__buf_4
-xinv_full full_d vss vss vdd vdd full_b sky130_fd_sc_hd__inv_4
+xinv_full full_d vss vss vdd vdd full_b sky130_fd_sc_hd__inv_1
 
 * EQUALISE
 * eq reaches 16 precharges and 32 sense-line equalisers, about 100 fF. It waits until the
@@ -25,7 +26,6 @@ cwire_sae_b sae_b vss 20f
 cwire_sae2 sae2 vss 20f
 cwire_sae2_b sae2_b vss 20f
 cwire_full full vss 20f
-cwire_full_b full_b vss 20f
 cwire_eq eq vss 30f
 cwire_eq_b eq_b vss 30f
 .ends line_driver

@@ -1,31 +1,31 @@
-.subckt sense_amp blt blb sae sae_b sae2 sae2_b full full_b nbias eq eq_b vsl vdd vss
+.subckt sense_amp blt blb sae sae_b sae2 sae2_b full nbias eq eq_b vsl vdd vss
 * FIRST INVERTER, BLT IN, BLB OUT
-xmp1 blb blt up1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn1 blb blt dn1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp1 blb blt up1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn1 blb blt dn1 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * head and foot, fired at sae
 * The servo sets only the foot. A starved head as well would make both sides current
-* sources, and the inverter would lose its gain over the lead.
-xhead1 up1 sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sources, and the inverter would lose its gain over the lead. The head is a plain switch,
+* since its gate swings every access on 16 columns.
+xhead1 up1 sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfire1 dn1 sae foot1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfoot1 foot1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfoot1 foot1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SECOND INVERTER, BLB IN, BLT OUT
 * Same devices as the first, on the same bias, so the two thresholds track.
-xmp2 blt blb up2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn2 blt blb dn2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp2 blt blb up2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2 blt blb dn2 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * head and foot, fired at sae2
-xhead2 up2 sae2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhead2 up2 sae2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfire2 dn2 sae2 foot2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfoot2 foot2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfoot2 foot2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * RESTORE
-* full-on devices, closed once the latch has decided
-xfull_p1 up1 full_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfull_n1 dn1 full vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfull_p2 up2 full_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfull_n2 dn2 full vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The feet are starved, so full-on devices beside them close once the latch has decided.
+* The heads already switch at full strength.
+xfull_n1 dn1 full vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xfull_n2 dn2 full vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * SENSE LINES AT REST
 * Each pair is shorted while eq is high and linked to VSL, a mid-rail of its own, so every

@@ -45,7 +45,7 @@ esplit split 0 xcol.blt xcol.blb 1
 .include $ROOT/build/bench/sense_amp_x15.spice
 .include $ROOT/build/bench/precharge_x15.spice
 xothers_amp blt_others blb_others sae sae_b sae2 sae2_b full nbias eq eq_b vsl vdd 0 sense_amp_x15
-xothers_precharge blt_others blb_others eq vblp 0 precharge_x15
+xothers_precharge blt_others blb_others eq eq_b vblp vdd 0 precharge_x15
 * rest of each column's bitline, about 30 fF, and the data coupling
 xothers_load_t blt_others 0 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 m=15
 xothers_load_b blb_others 0 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 m=15

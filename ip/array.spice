@@ -30,7 +30,7 @@ xbuf_wdata3 wdata3 vss vss vdd vdd wdata3_a sky130_fd_sc_hd__buf_2
 
 * SHARED BLOCKS
 xlines eq sae sae2_raw sae2_b_raw eq_a eq_b sae_a sae_b sae2 sae2_b full vdd vss line_driver
-xlead sae_a eq sae2_raw sae2_b_raw vdd vss lead_delay
+xlead sae_a sae2_raw sae2_b_raw vdd vss lead_delay
 xservo nbias nbias vblp vdd vss servo
 xvblp vblp vdd vss vblp
 * the sense lines' own mid-rail, so their charge stays off VBLP

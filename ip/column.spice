@@ -21,7 +21,7 @@ xcell15 blt wl15 vss bitcell
 xdummy blb vss dummy
 
 * PERIPHERY
-xprecharge blt blb eq vblp vss precharge
+xprecharge blt blb eq eq_b vblp vdd vss precharge
 xamp blt blb sae sae_b sae2 sae2_b full nbias eq eq_b vsl vdd vss sense_amp
 xio blt blb dl csel wen wdata vdd vss column_io
 

@@ -1,17 +1,17 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/sukdrive.toml
-SEQUENCES := $(wildcard benches/*.seq)
+SEQUENCES := $(filter-out benches/checkerboard_inverse.seq,$(wildcard benches/*.seq))
 STIMULI := $(patsubst benches/%.seq,build/stim/%.spice,$(SEQUENCES))
 
 export TMPDIR := /tmp
 export TERM := xterm
 
-.PHONY: all build rtl cosim stimuli tables deps unit signoff test demo clean
+.PHONY: all build rtl cosim stimuli levels tables deps unit signoff test demo clean
 
 all: build
 
-build: rtl cosim stimuli
+build: rtl cosim stimuli levels
 
 # SEQUENCER NETLIST
 rtl: build/syn/sequencer.spice
@@ -37,6 +37,17 @@ stimuli: $(STIMULI)
 build/stim/%.spice: benches/%.seq measure/stimulus.py measure/sequence.py
 	@mkdir -p build/stim
 	$(PYTHON) -m measure.stimulus $< $@
+
+# one drive for both checkerboard runs, chosen by the deck's pattern parameter
+build/stim/checkerboard.spice: benches/checkerboard.seq benches/checkerboard_inverse.seq measure/stimulus.py measure/sequence.py
+	@mkdir -p build/stim
+	$(PYTHON) -m measure.stimulus --param pattern benches/checkerboard.seq benches/checkerboard_inverse.seq $@
+
+# LEVELS WITH A PROBE ON EACH BLOCK'S SUPPLY
+levels: build/energy/levels.spice
+
+build/energy/levels.spice: ip/column.spice ip/array.spice measure/supplies.py
+	$(PYTHON) -m measure.supplies ip/column.spice ip/array.spice -o $@
 
 # DEVICE TABLES
 tables:

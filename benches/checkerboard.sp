@@ -1,29 +1,8 @@
-* checkerboard: all 256 cells and the inverse, sequencer in Icarus through d_cosim
+* checkerboard: all 256 cells, the pattern or its inverse, sequencer in Icarus through d_cosim
 .include $ROOT/ip/column.spice
 .include $ROOT/ip/array.spice
+.include $ROOT/benches/port.spice
 .include $ROOT/build/stim/checkerboard.spice
-
-* SUPPLIES
-vdd vdd 0 {vdd}
-vpp vpp 0 {vpp}
-vddl vddl 0 {vdd}
-vbench vbench 0 {vdd}
-
-* INPUT DRIVERS
-xdrive_clk clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__clkbuf_4
-xdrive_rst_n rst_n_src 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
-xdrive_req req_src 0 0 vbench vbench req sky130_fd_sc_hd__buf_2
-xdrive_we we_src 0 0 vbench vbench we sky130_fd_sc_hd__buf_2
-xdrive_row0 row0_src 0 0 vbench vbench row0 sky130_fd_sc_hd__buf_2
-xdrive_row1 row1_src 0 0 vbench vbench row1 sky130_fd_sc_hd__buf_2
-xdrive_row2 row2_src 0 0 vbench vbench row2 sky130_fd_sc_hd__buf_2
-xdrive_row3 row3_src 0 0 vbench vbench row3 sky130_fd_sc_hd__buf_2
-xdrive_col0 col0_src 0 0 vbench vbench col0 sky130_fd_sc_hd__buf_2
-xdrive_col1 col1_src 0 0 vbench vbench col1 sky130_fd_sc_hd__buf_2
-xdrive_din0 din0_src 0 0 vbench vbench din0 sky130_fd_sc_hd__buf_2
-xdrive_din1 din1_src 0 0 vbench vbench din1 sky130_fd_sc_hd__buf_2
-xdrive_din2 din2_src 0 0 vbench vbench din2 sky130_fd_sc_hd__buf_2
-xdrive_din3 din3_src 0 0 vbench vbench din3 sky130_fd_sc_hd__buf_2
 
 * SEQUENCER
 * The synthesised netlist runs in Icarus. The bridges switch in 20 ps, and every output
@@ -93,19 +72,13 @@ xarray wl_sel0 wl_sel1 wl_sel2 wl_sel3 wl_sel4 wl_sel5 wl_sel6 wl_sel7 wl_sel8 w
 + wl_sel11 wl_sel12 wl_sel13 wl_sel14 wl_sel15 eq sae csel0 csel1 csel2 csel3 wen wdata0 wdata1
 + wdata2 wdata3 dl0 dl1 dl2 dl3 vdd vpp 0 array
 
-* OUTPUT LOADS
-xload_ready ready 0 0 vbench vbench ready_in sky130_fd_sc_hd__buf_2
-xload_dout0 dout0 0 0 vbench vbench dout0_in sky130_fd_sc_hd__buf_2
-xload_dout1 dout1 0 0 vbench vbench dout1_in sky130_fd_sc_hd__buf_2
-xload_dout2 dout2 0 0 vbench vbench dout2_in sky130_fd_sc_hd__buf_2
-xload_dout3 dout3 0 0 vbench vbench dout3_in sky130_fd_sc_hd__buf_2
-xload_dvalid dvalid 0 0 vbench vbench dvalid_in sky130_fd_sc_hd__buf_2
-
 .save v(clk) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3)
 * XSPICE cuts trtol to 1 for the whole circuit once a code model is present, which made
 * this run four times longer. The bridges switch digitally, so the usual 7 is restored.
-.options xtrtol=7 klu
-.tran 100p {tstop}
+* Device bypass and a 1 ns step limit (the clock's edges still set the steps) cut the first
+* 300 ns at tt from 153 s to 105 s of CPU.
+.options xtrtol=7 klu bypass=1
+.tran 1n {tstop}
 .control
 run
 set wr_singlescale

@@ -1,5 +1,6 @@
-* retention: stored levels, read signal and cell leakage of one column at 85 C
+* retention: stored levels, read signal, store capacitance and cell leakage at 85 C
 .include $ROOT/ip/column.spice
+.include $ROOT/ip/array.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -7,58 +8,54 @@ vpp vpp 0 {vpp}
 vddl vddl 0 {vdd}
 
 * CONTROLS
-* Four accesses, 20 ns apart from t0 = 2 ns: write 1 to row 0, write 0 to row 1, read row 0,
-* read row 1.
+* Three accesses on the sequencer's schedule, 20 ns apart from t0 = 2 ns, all on word 0
+* (columns 0, 4, 8 and 12): write 0101 to row 0, write 1010 to row 1, read row 0.
 .param t0=2n tw=20n edge=0.1n
-vsel0 sel0_src 0 pwl(0 0 {t0} 0 {t0+edge} {vdd} {t0+15n} {vdd} {t0+15n+edge} 0
-+ {t0+2*tw} 0 {t0+2*tw+edge} {vdd} {t0+2*tw+15n} {vdd} {t0+2*tw+15n+edge} 0)
-vsel1 sel1_src 0 pwl(0 0 {t0+tw} 0 {t0+tw+edge} {vdd} {t0+tw+15n} {vdd} {t0+tw+15n+edge} 0
-+ {t0+3*tw} 0 {t0+3*tw+edge} {vdd} {t0+3*tw+15n} {vdd} {t0+3*tw+15n+edge} 0)
-veq eq_src 0 pwl(0 {vdd} {t0} {vdd} {t0+edge} 0 {t0+16.25n} 0 {t0+16.25n+edge} {vdd}
-+ {t0+tw} {vdd} {t0+tw+edge} 0 {t0+tw+16.25n} 0 {t0+tw+16.25n+edge} {vdd}
-+ {t0+2*tw} {vdd} {t0+2*tw+edge} 0 {t0+2*tw+16.25n} 0 {t0+2*tw+16.25n+edge} {vdd}
-+ {t0+3*tw} {vdd} {t0+3*tw+edge} 0 {t0+3*tw+16.25n} 0 {t0+3*tw+16.25n+edge} {vdd})
-vsae sae_src 0 pwl(0 0 {t0+5n} 0 {t0+5n+edge} {vdd} {t0+16.25n} {vdd} {t0+16.25n+edge} 0
-+ {t0+tw+5n} 0 {t0+tw+5n+edge} {vdd} {t0+tw+16.25n} {vdd} {t0+tw+16.25n+edge} 0
-+ {t0+2*tw+5n} 0 {t0+2*tw+5n+edge} {vdd} {t0+2*tw+16.25n} {vdd} {t0+2*tw+16.25n+edge} 0
-+ {t0+3*tw+5n} 0 {t0+3*tw+5n+edge} {vdd} {t0+3*tw+16.25n} {vdd} {t0+3*tw+16.25n+edge} 0)
-vcsel csel_src 0 pwl(0 0 {t0+7.5n} 0 {t0+7.5n+edge} {vdd} {t0+15n} {vdd} {t0+15n+edge} 0
-+ {t0+tw+7.5n} 0 {t0+tw+7.5n+edge} {vdd} {t0+tw+15n} {vdd} {t0+tw+15n+edge} 0)
-vwen wen_src 0 pwl(0 0 {t0+7.5n} 0 {t0+7.5n+edge} {vdd} {t0+12.5n} {vdd} {t0+12.5n+edge} 0
-+ {t0+tw+7.5n} 0 {t0+tw+7.5n+edge} {vdd} {t0+tw+12.5n} {vdd} {t0+tw+12.5n+edge} 0)
-vdata wdata_src 0 pwl(0 {vdd} {t0+tw} {vdd} {t0+tw+edge} 0)
+.param ta={t0} tb={t0+tw} tc={t0+2*tw}
+vwl_sel0 sel0_src 0 pwl(0 0 {ta} 0 {ta+edge} {vdd} {ta+12.5n} {vdd} {ta+12.5n+edge} 0
++ {tc} 0 {tc+edge} {vdd} {tc+12.5n} {vdd} {tc+12.5n+edge} 0)
+vwl_sel1 sel1_src 0 pwl(0 0 {tb} 0 {tb+edge} {vdd} {tb+12.5n} {vdd} {tb+12.5n+edge} 0)
+veq eq_src 0 pwl(0 {vdd} {ta} {vdd} {ta+edge} 0 {ta+13.75n} 0 {ta+13.75n+edge} {vdd}
++ {tb} {vdd} {tb+edge} 0 {tb+13.75n} 0 {tb+13.75n+edge} {vdd}
++ {tc} {vdd} {tc+edge} 0 {tc+13.75n} 0 {tc+13.75n+edge} {vdd})
+vsae sae_src 0 pwl(0 0 {ta+3.75n} 0 {ta+3.75n+edge} {vdd} {ta+13.75n} {vdd} {ta+13.75n+edge} 0
++ {tb+3.75n} 0 {tb+3.75n+edge} {vdd} {tb+13.75n} {vdd} {tb+13.75n+edge} 0
++ {tc+3.75n} 0 {tc+3.75n+edge} {vdd} {tc+13.75n} {vdd} {tc+13.75n+edge} 0)
+vcsel csel_src 0 pwl(0 0 {ta+5n} 0 {ta+5n+edge} {vdd} {ta+10n} {vdd} {ta+10n+edge} 0
++ {tb+5n} 0 {tb+5n+edge} {vdd} {tb+10n} {vdd} {tb+10n+edge} 0
++ {tc+10n} 0 {tc+10n+edge} {vdd} {tc+12.5n} {vdd} {tc+12.5n+edge} 0)
+vwen wen_src 0 pwl(0 0 {ta+5n} 0 {ta+5n+edge} {vdd} {ta+10n} {vdd} {ta+10n+edge} 0
++ {tb+5n} 0 {tb+5n+edge} {vdd} {tb+10n} {vdd} {tb+10n+edge} 0)
+vdata_even data_even_src 0 pwl(0 {vdd} {tb} {vdd} {tb+edge} 0)
+vdata_odd data_odd_src 0 pwl(0 0 {tb} 0 {tb+edge} {vdd})
 
-xb_sel0 sel0_src 0 0 vddl vddl sel0 sky130_fd_sc_hd__buf_2
-xb_sel1 sel1_src 0 0 vddl vddl sel1 sky130_fd_sc_hd__buf_2
-xb_eq eq_src 0 0 vddl vddl eq_in sky130_fd_sc_hd__buf_2
-xb_sae sae_src 0 0 vddl vddl sae_in sky130_fd_sc_hd__buf_2
-xb_csel csel_src 0 0 vddl vddl csel sky130_fd_sc_hd__buf_2
+* kit buffers give the controls real edges and source impedance
+xb_sel0 sel0_src 0 0 vddl vddl wl_sel0 sky130_fd_sc_hd__buf_2
+xb_sel1 sel1_src 0 0 vddl vddl wl_sel1 sky130_fd_sc_hd__buf_2
+xb_eq eq_src 0 0 vddl vddl eq sky130_fd_sc_hd__buf_2
+xb_sae sae_src 0 0 vddl vddl sae sky130_fd_sc_hd__buf_2
+xb_csel csel_src 0 0 vddl vddl csel0 sky130_fd_sc_hd__buf_2
 xb_wen wen_src 0 0 vddl vddl wen sky130_fd_sc_hd__buf_2
-xb_data wdata_src 0 0 vddl vddl wdata sky130_fd_sc_hd__buf_2
+xb_data0 data_even_src 0 0 vddl vddl wdata0 sky130_fd_sc_hd__buf_2
+xb_data1 data_odd_src 0 0 vddl vddl wdata1 sky130_fd_sc_hd__buf_2
+xb_data2 data_even_src 0 0 vddl vddl wdata2 sky130_fd_sc_hd__buf_2
+xb_data3 data_odd_src 0 0 vddl vddl wdata3 sky130_fd_sc_hd__buf_2
+xb_zero 0 0 0 vddl vddl zero sky130_fd_sc_hd__buf_2
 
-* PERIPHERY AS IN THE ARRAY
-xgate_eq eq_in sae2_b_raw 0 0 vdd vdd eq sky130_fd_sc_hd__and2_4
-xinv_eq eq 0 0 vdd vdd eq_b sky130_fd_sc_hd__inv_4
-xbuf_sae sae_in 0 0 vdd vdd sae sky130_fd_sc_hd__buf_8
-xinv_sae sae_in 0 0 vdd vdd sae_b sky130_fd_sc_hd__inv_8
-xbuf_sae2 sae2_raw 0 0 vdd vdd sae2 sky130_fd_sc_hd__buf_8
-xbuf_sae2_b sae2_b_raw 0 0 vdd vdd sae2_b sky130_fd_sc_hd__buf_8
-xlines up1 dn1 sae sae_b eq eq_b vblp vdd 0 line_driver
-xlead sae eq_in sae2_raw sae2_b_raw vdd 0 lead_delay
-xvblp vblp vdd 0 vblp
-xwl0 sel0 wl0 vdd vpp 0 wl_driver
-xwl1 sel1 wl1 vdd vpp 0 wl_driver
+* ARRAY
+xarray wl_sel0 wl_sel1 zero zero zero zero zero zero zero zero zero zero zero zero zero zero
++ eq sae csel0 zero zero zero wen wdata0 wdata1 wdata2 wdata3 dl0 dl1 dl2 dl3 vdd vpp 0 array
+xload0 dl0 0 0 vddl vddl rd0 sky130_fd_sc_hd__buf_2
+xload1 dl1 0 0 vddl vddl rd1 sky130_fd_sc_hd__buf_2
+xload2 dl2 0 0 vddl vddl rd2 sky130_fd_sc_hd__buf_2
+xload3 dl3 0 0 vddl vddl rd3 sky130_fd_sc_hd__buf_2
 
-* COLUMN
-xcol wl0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 eq eq_b up1 dn1 sae2 sae2_b vblp csel wen wdata dl vdd 0 column
-xload dl 0 0 vddl vddl dl_in sky130_fd_sc_hd__buf_2
-
-* LEAKAGE CELLS
-* Two more cells with the wordline off, each store held by a probe source, the bitline at VBLP.
-xleak1 vblp 0 0 store1 bitcell_probe
-xleak0 vblp 0 0 store0 bitcell_probe
-vhold1 store1 0 0
-vhold0 store0 0 0
+* LEAKAGE CELL
+* The cell's access device with its wordline off and its bitline at VDD/2, where VBLP holds an
+* idle bitline. The store is swept after the transient.
+xleak leak_bl 0 0 leak_store bitcell_probe
+vleak_bl leak_bl 0 {vdd/2}
+vhold leak_store 0 0
 .subckt bitcell_probe bl wl vss store
 xaccess bl wl store vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6
 .ends bitcell_probe
@@ -66,47 +63,21 @@ xaccess bl wl store vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15
 * STORE CAPACITANCE
 * The cell's MIM alone, ramped 1 V in 10 ns.
 xstore_copy ramp 0 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-vramp ramp 0 pwl(0 0 {4*tw+4n} 0 {4*tw+14n} 1)
+vramp ramp 0 pwl(0 0 4n 0 14n 1)
 
-.save v(vdd) v(xcol.xcell0.store) v(xcol.xcell1.store) v(xcol.blt) v(xcol.blb) v(sae) i(vramp) i(vhold1) i(vhold0)
-.tran 100p {4*tw+15n}
+.save v(vdd) v(vpp) v(ramp) i(vramp) v(xarray.wl0) v(xarray.up1) v(xarray.dn1)
++ v(xarray.xcol0.blt) v(xarray.xcol0.blb) v(xarray.xcol4.blt) v(xarray.xcol4.blb)
++ v(xarray.xcol0.xcell0.store) v(xarray.xcol4.xcell0.store) i(vhold) v(leak_store)
+.tran 20p {tc+tw}
 .control
 run
-let half = v(vdd)[0]/2
-let split = v(xcol.blt)-v(xcol.blb)
-
-* STORED LEVELS
-meas tran level1 find v(xcol.xcell0.store) at=19n
-meas tran level0 find v(xcol.xcell1.store) at=39n
-
-* SIGNAL OF EACH LEVEL
-meas tran tfire1 when v(sae)=$&half rise=1 from=46n
-meas tran tfire0 when v(sae)=$&half rise=1 from=66n
-meas tran signal1 find split at=$&tfire1
-meas tran signal0 find split at=$&tfire0
-let ratio = (signal1 - signal0)/(level1 - level0)
-let droop1 = (signal1 - 0.150)/ratio
-let droop0 = (-signal0 - 0.150)/ratio
-
-* STORE CAPACITANCE
-meas tran ramp_current avg i(vramp) from=86n to=95n
-let store_cap = abs(ramp_current)*10n
-
-* LEAKAGE AT EACH LEVEL
-alter vhold1 dc = $&level1
-alter vhold0 dc = $&level0
-op
-let leak1 = abs(i(vhold1))
-let leak0 = abs(i(vhold0))
-let time1 = 1e6*tran1.store_cap*tran1.droop1/leak1
-let time0 = 1e6*tran1.store_cap*tran1.droop0/leak0
-let retention = min(time1, time0)
-let store_ff = 1e15*tran1.store_cap
-let leak1_pa = 1e12*leak1
-let leak0_pa = 1e12*leak0
-echo "store_ff = $&store_ff"
-echo "leak1_pa = $&leak1_pa"
-echo "leak0_pa = $&leak0_pa"
-echo "retention_us = $&retention"
+set wr_singlescale
+set wr_vecnames
+wrdata retention.dat v(vdd) v(vpp) v(ramp) i(vramp) v(xarray.wl0) v(xarray.up1) v(xarray.dn1)
++ v(xarray.xcol0.blt) v(xarray.xcol0.blb) v(xarray.xcol4.blt) v(xarray.xcol4.blb)
++ v(xarray.xcol0.xcell0.store) v(xarray.xcol4.xcell0.store)
+let top = v(vdd)[0] + 0.1
+dc vhold 0 $&top 0.02
+wrdata leak.dat i(vhold) v(leak_store)
 .endc
 .end

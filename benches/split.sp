@@ -8,39 +8,52 @@ vpp vpp 0 {vpp}
 vddl vddl 0 {vdd}
 
 * CONTROLS
-* Four accesses of row 3 on the sequencer's schedule, 20 ns apart from t0 = 2 ns: a write
-* of 0101 to word 0, two reads, and a read with the amplifier held off.
+* Five accesses on the sequencer's schedule, 20 ns apart from t0 = 2 ns, all on word 0
+* (columns 0, 4, 8 and 12): write 0101 to row 3, write 1010 to row 5, read row 5, read row 3,
+* and read row 5 with the amplifier held off. Each read so follows an access that left the
+* opposite data on its bitlines.
 .param t0=2n tw=20n edge=0.1n
-vwl_sel wl_sel_src 0 pwl(0 0 {t0} 0 {t0+edge} {vdd} {t0+15n} {vdd} {t0+15n+edge} 0
-+ {t0+tw} 0 {t0+tw+edge} {vdd} {t0+tw+15n} {vdd} {t0+tw+15n+edge} 0
-+ {t0+2*tw} 0 {t0+2*tw+edge} {vdd} {t0+2*tw+15n} {vdd} {t0+2*tw+15n+edge} 0
-+ {t0+3*tw} 0 {t0+3*tw+edge} {vdd} {t0+3*tw+15n} {vdd} {t0+3*tw+15n+edge} 0)
-veq eq_src 0 pwl(0 {vdd} {t0} {vdd} {t0+edge} 0 {t0+16.25n} 0 {t0+16.25n+edge} {vdd}
-+ {t0+tw} {vdd} {t0+tw+edge} 0 {t0+tw+16.25n} 0 {t0+tw+16.25n+edge} {vdd}
-+ {t0+2*tw} {vdd} {t0+2*tw+edge} 0 {t0+2*tw+16.25n} 0 {t0+2*tw+16.25n+edge} {vdd}
-+ {t0+3*tw} {vdd} {t0+3*tw+edge} 0 {t0+3*tw+16.25n} 0 {t0+3*tw+16.25n+edge} {vdd})
-vsae sae_src 0 pwl(0 0 {t0+5n} 0 {t0+5n+edge} {vdd} {t0+16.25n} {vdd} {t0+16.25n+edge} 0
-+ {t0+tw+5n} 0 {t0+tw+5n+edge} {vdd} {t0+tw+16.25n} {vdd} {t0+tw+16.25n+edge} 0
-+ {t0+2*tw+5n} 0 {t0+2*tw+5n+edge} {vdd} {t0+2*tw+16.25n} {vdd} {t0+2*tw+16.25n+edge} 0)
-vcsel csel_src 0 pwl(0 0 {t0+7.5n} 0 {t0+7.5n+edge} {vdd} {t0+15n} {vdd} {t0+15n+edge} 0
-+ {t0+tw+10n} 0 {t0+tw+10n+edge} {vdd} {t0+tw+15n} {vdd} {t0+tw+15n+edge} 0
-+ {t0+2*tw+10n} 0 {t0+2*tw+10n+edge} {vdd} {t0+2*tw+15n} {vdd} {t0+2*tw+15n+edge} 0)
-vwen wen_src 0 pwl(0 0 {t0+7.5n} 0 {t0+7.5n+edge} {vdd} {t0+12.5n} {vdd} {t0+12.5n+edge} 0)
-vone one_src 0 {vdd}
+.param ta={t0} tb={t0+tw} tc={t0+2*tw} td={t0+3*tw} te={t0+4*tw}
+vwl_sel3 sel3_src 0 pwl(0 0 {ta} 0 {ta+edge} {vdd} {ta+12.5n} {vdd} {ta+12.5n+edge} 0
++ {td} 0 {td+edge} {vdd} {td+12.5n} {vdd} {td+12.5n+edge} 0)
+vwl_sel5 sel5_src 0 pwl(0 0 {tb} 0 {tb+edge} {vdd} {tb+12.5n} {vdd} {tb+12.5n+edge} 0
++ {tc} 0 {tc+edge} {vdd} {tc+12.5n} {vdd} {tc+12.5n+edge} 0
++ {te} 0 {te+edge} {vdd} {te+12.5n} {vdd} {te+12.5n+edge} 0)
+veq eq_src 0 pwl(0 {vdd} {ta} {vdd} {ta+edge} 0 {ta+13.75n} 0 {ta+13.75n+edge} {vdd}
++ {tb} {vdd} {tb+edge} 0 {tb+13.75n} 0 {tb+13.75n+edge} {vdd}
++ {tc} {vdd} {tc+edge} 0 {tc+13.75n} 0 {tc+13.75n+edge} {vdd}
++ {td} {vdd} {td+edge} 0 {td+13.75n} 0 {td+13.75n+edge} {vdd}
++ {te} {vdd} {te+edge} 0 {te+13.75n} 0 {te+13.75n+edge} {vdd})
+vsae sae_src 0 pwl(0 0 {ta+3.75n} 0 {ta+3.75n+edge} {vdd} {ta+13.75n} {vdd} {ta+13.75n+edge} 0
++ {tb+3.75n} 0 {tb+3.75n+edge} {vdd} {tb+13.75n} {vdd} {tb+13.75n+edge} 0
++ {tc+3.75n} 0 {tc+3.75n+edge} {vdd} {tc+13.75n} {vdd} {tc+13.75n+edge} 0
++ {td+3.75n} 0 {td+3.75n+edge} {vdd} {td+13.75n} {vdd} {td+13.75n+edge} 0)
+vcsel csel_src 0 pwl(0 0 {ta+5n} 0 {ta+5n+edge} {vdd} {ta+10n} {vdd} {ta+10n+edge} 0
++ {tb+5n} 0 {tb+5n+edge} {vdd} {tb+10n} {vdd} {tb+10n+edge} 0
++ {tc+10n} 0 {tc+10n+edge} {vdd} {tc+12.5n} {vdd} {tc+12.5n+edge} 0
++ {td+10n} 0 {td+10n+edge} {vdd} {td+12.5n} {vdd} {td+12.5n+edge} 0)
+vwen wen_src 0 pwl(0 0 {ta+5n} 0 {ta+5n+edge} {vdd} {ta+10n} {vdd} {ta+10n+edge} 0
++ {tb+5n} 0 {tb+5n+edge} {vdd} {tb+10n} {vdd} {tb+10n+edge} 0)
+vdata_even data_even_src 0 pwl(0 {vdd} {tb} {vdd} {tb+edge} 0)
+vdata_odd data_odd_src 0 pwl(0 0 {tb} 0 {tb+edge} {vdd})
 
 * kit buffers give the controls real edges and source impedance
-xb_sel wl_sel_src 0 0 vddl vddl wl_sel3 sky130_fd_sc_hd__buf_2
+xb_sel3 sel3_src 0 0 vddl vddl wl_sel3 sky130_fd_sc_hd__buf_2
+xb_sel5 sel5_src 0 0 vddl vddl wl_sel5 sky130_fd_sc_hd__buf_2
 xb_eq eq_src 0 0 vddl vddl eq sky130_fd_sc_hd__buf_2
 xb_sae sae_src 0 0 vddl vddl sae sky130_fd_sc_hd__buf_2
 xb_csel csel_src 0 0 vddl vddl csel0 sky130_fd_sc_hd__buf_2
 xb_wen wen_src 0 0 vddl vddl wen sky130_fd_sc_hd__buf_2
-xb_one one_src 0 0 vddl vddl one sky130_fd_sc_hd__buf_2
+xb_data0 data_even_src 0 0 vddl vddl wdata0 sky130_fd_sc_hd__buf_2
+xb_data1 data_odd_src 0 0 vddl vddl wdata1 sky130_fd_sc_hd__buf_2
+xb_data2 data_even_src 0 0 vddl vddl wdata2 sky130_fd_sc_hd__buf_2
+xb_data3 data_odd_src 0 0 vddl vddl wdata3 sky130_fd_sc_hd__buf_2
 xb_zero 0 0 0 vddl vddl zero sky130_fd_sc_hd__buf_2
 
 * ARRAY
-* Data 0101 on wdata3..0. Unused selects and rows are held low by the zero buffer.
-xarray zero zero zero wl_sel3 zero zero zero zero zero zero zero zero zero zero zero zero
-+ eq sae csel0 zero zero zero wen one zero one zero dl0 dl1 dl2 dl3 vdd vpp 0 array
+* Unused selects and rows are held low by the zero buffer.
+xarray zero zero zero wl_sel3 zero wl_sel5 zero zero zero zero zero zero zero zero zero zero
++ eq sae csel0 zero zero zero wen wdata0 wdata1 wdata2 wdata3 dl0 dl1 dl2 dl3 vdd vpp 0 array
 
 * data lines load the sequencer's flops
 xload0 dl0 0 0 vddl vddl rd0 sky130_fd_sc_hd__buf_2
@@ -48,34 +61,16 @@ xload1 dl1 0 0 vddl vddl rd1 sky130_fd_sc_hd__buf_2
 xload2 dl2 0 0 vddl vddl rd2 sky130_fd_sc_hd__buf_2
 xload3 dl3 0 0 vddl vddl rd3 sky130_fd_sc_hd__buf_2
 
-.save v(vdd) v(vpp) v(xarray.wl3) v(xarray.sae_a) v(xarray.xcol0.blt) v(xarray.xcol0.blb) v(xarray.xcol4.blt) v(xarray.xcol4.blb)
+.save v(vpp) v(xarray.wl3) v(xarray.wl5) v(xarray.up1) v(xarray.dn1)
++ v(xarray.xcol0.blt) v(xarray.xcol0.blb) v(xarray.xcol4.blt) v(xarray.xcol4.blb)
++ v(xarray.xcol8.blt) v(xarray.xcol8.blb) v(xarray.xcol12.blt) v(xarray.xcol12.blb)
+.tran 20p {te+tw}
 .control
-tran 100p 80n
-let half = v(vdd)[0]/2
-let wl10 = v(vpp)[0]/10
-let one = v(xarray.xcol0.blt)-v(xarray.xcol0.blb)
-let zero = v(xarray.xcol4.blb)-v(xarray.xcol4.blt)
-
-* SIGNAL AT FIRING
-* UP1/DN1 start to fire at the buffered sae's half-VDD crossing
-meas tran tfire_w when v(xarray.sae_a)=$&half rise=1 from=22n
-meas tran tfire_r when v(xarray.sae_a)=$&half rise=1 from=42n
-meas tran one_w find one at=$&tfire_w
-meas tran zero_w find zero at=$&tfire_w
-meas tran one_r find one at=$&tfire_r
-meas tran zero_r find zero at=$&tfire_r
-let signal = 1000*min(min(one_w, zero_w), min(one_r, zero_r))
-echo "signal_mv = $&signal"
-
-* SPLIT WITH THE AMPLIFIER OFF
-meas tran twl when v(xarray.wl3)=$&wl10 rise=1 from=62n
-meas tran one_end find one at=75n
-meas tran zero_end find zero at=75n
-let one90 = 0.9*one_end
-let zero90 = 0.9*zero_end
-meas tran tone when one=$&one90 rise=1 from=$&twl
-meas tran tzero when zero=$&zero90 rise=1 from=$&twl
-let split = 1e9*(max(tone, tzero) - twl)
-echo "wl_to_split_ns = $&split"
+run
+set wr_singlescale
+set wr_vecnames
+wrdata split.dat v(vpp) v(xarray.wl3) v(xarray.wl5) v(xarray.up1) v(xarray.dn1)
++ v(xarray.xcol0.blt) v(xarray.xcol0.blb) v(xarray.xcol4.blt) v(xarray.xcol4.blb)
++ v(xarray.xcol8.blt) v(xarray.xcol8.blb) v(xarray.xcol12.blt) v(xarray.xcol12.blb)
 .endc
 .end

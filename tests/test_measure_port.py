@@ -167,3 +167,58 @@ def test_fails_on_missing_or_garbled_input(tmp_path, capsys, monkeypatch, change
     assert code != 0
     assert out == ""
     assert message in err
+
+
+# PATTERN PARAMETER
+INVERSE = CASES / "seq_port_inverse.txt"
+
+
+@pytest.mark.parametrize("pattern, words", [("0", EXPECTED), ("1.0", [0x5, 0xA, 0xE, 0xA])])
+def test_parameter_picks_the_sequence(tmp_path, capsys, monkeypatch, pattern, words):
+    monkeypatch.setenv("SIGNOFF_PATTERN", pattern)
+    path = tmp_path / "waves.txt"
+    write_waves(path, read_port(words))
+    code = port.main([str(path), str(SEQ), str(INVERSE), "--param", "pattern", "--vdd", str(VDD)])
+    out = capsys.readouterr().out
+    assert code == 0
+    assert figures(out) == {"bit_errors": "0", "reads": "4"}
+
+
+@pytest.mark.parametrize("pattern, errors", [("0", 16), ("1", 0)])
+def test_inverse_read_against_each_pattern(tmp_path, capsys, monkeypatch, pattern, errors):
+    monkeypatch.setenv("SIGNOFF_PATTERN", pattern)
+    path = tmp_path / "waves.txt"
+    write_waves(path, read_port([0x5, 0xA, 0xE, 0xA]))
+    code = port.main([str(path), str(SEQ), str(INVERSE), "--param", "pattern", "--vdd", str(VDD)])
+    assert code == 0
+    assert figures(capsys.readouterr().out)["bit_errors"] == str(errors)
+
+
+@pytest.mark.parametrize("pattern, message", [
+    (None, "SIGNOFF_PATTERN is not set"),
+    ("2", "picks none of the 2 sequences"),
+    ("0.5", "picks none"),
+    ("-1", "picks none"),
+    ("one", "not a number"),
+])
+def test_parameter_must_pick_one_sequence(tmp_path, capsys, monkeypatch, pattern, message):
+    if pattern is None:
+        monkeypatch.delenv("SIGNOFF_PATTERN", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_PATTERN", pattern)
+    path = tmp_path / "waves.txt"
+    write_waves(path, read_port(EXPECTED))
+    code = port.main([str(path), str(SEQ), str(INVERSE), "--param", "pattern", "--vdd", str(VDD)])
+    captured = capsys.readouterr()
+    assert code != 0
+    assert captured.out == ""
+    assert message in captured.err
+
+
+def test_several_sequences_need_the_parameter(tmp_path, capsys):
+    path = tmp_path / "waves.txt"
+    write_waves(path, read_port(EXPECTED))
+    code = port.main([str(path), str(SEQ), str(INVERSE), "--vdd", str(VDD)])
+    captured = capsys.readouterr()
+    assert code != 0 and captured.out == ""
+    assert "need --param" in captured.err

@@ -152,3 +152,62 @@ def test_default_reset_outlasts_an_access():
     pwl, _ = sources(stimulus.render(ops, "short.txt"))
     assert edges(pwl, "rst_n_src", "rise") == pytest.approx([25 * NS])
     assert stimulus.access_times(ops) == pytest.approx([31.25 * NS])
+
+
+# VARIANTS CHOSEN BY A PARAMETER
+def variant_sources(text, pattern):
+    """PWL points of every node with the level expressions evaluated for one pattern."""
+    def level(cell):
+        if cell == "{vdd}":
+            return VDD
+        match = re.fullmatch(r"\{vdd\*\(?([^{}]*?)\)?\}", cell)
+        if not match:
+            return float(cell)
+        terms = re.findall(r"\(pattern==(\d+)\)", "(" + match.group(1) + ")")
+        return VDD * sum(int(term) == pattern for term in terms)
+
+    joined = re.sub(r"\n\+", " ", text)
+    pwl = {}
+    for node, body in re.findall(r"^V\w+ (\w+) 0 PWL\((.*)\)$", joined, re.M):
+        cells = body.split()
+        pwl[node] = (np.array([seconds(cell) for cell in cells[0::2]]),
+                     np.array([level(cell) for cell in cells[1::2]]))
+    return pwl
+
+
+def test_variants_drive_each_sequence_by_the_parameter():
+    first = sequence.parse(CASES / "seq_port.txt")
+    second = sequence.parse(CASES / "seq_port_inverse.txt")
+    text = stimulus.render_variants([first, second], ["a.seq", "b.seq"], "pattern", 4, 2)
+    assert "(pattern==1)" in text and "(pattern==0)" in text
+    starts = stimulus.access_times(first, 4, 2)
+    for pattern, ops in enumerate((first, second)):
+        pwl = variant_sources(text, pattern)
+        for op, start in zip(ops, starts):
+            din = sum(level_at(pwl, f"din{i}_src", start) << i for i in range(4))
+            row = sum(level_at(pwl, f"row{i}_src", start) << i for i in range(4))
+            assert (row, din) == (op.row, op.data or 0)
+
+
+def test_single_sequence_has_no_parameter():
+    ops = sequence.parse(CASES / "seq_port.txt")
+    assert "pattern" not in stimulus.render(ops, "a.seq", 4, 2)
+
+
+def test_variants_must_match_in_length():
+    first = sequence.parse(CASES / "seq_port.txt")
+    with pytest.raises(ValueError, match="differ in length"):
+        stimulus.render_variants([first, first[:-1]], ["a", "b"], "pattern")
+    with pytest.raises(ValueError, match="parameter"):
+        stimulus.render_variants([first, first], ["a", "b"], None)
+
+
+def test_cli_writes_variants(tmp_path):
+    out = tmp_path / "stimulus.sp"
+    result = subprocess.run([sys.executable, "-m", "measure.stimulus", "--param", "pattern",
+                             str(CASES / "seq_port.txt"), str(CASES / "seq_port_inverse.txt"), str(out)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    pwl = variant_sources(out.read_text(), 1)
+    starts = stimulus.access_times(sequence.parse(CASES / "seq_port.txt"))
+    assert sum(level_at(pwl, f"din{i}_src", starts[0]) << i for i in range(4)) == 0x5

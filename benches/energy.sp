@@ -12,9 +12,10 @@ xsukdrive clk rst_n req we row0 row1 row2 row3 col0 col1 din0 din1 din2 din3
 
 .save v(clk) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(vdd) v(vpp) v(vddl) i(vdd) i(vpp) i(vddl)
 + i(vprobe_vdd_wordline) i(vprobe_vpp_wordline) i(vprobe_vdd_column) i(vprobe_vpp_column)
-+ i(vprobe_vdd_sense) i(vprobe_vpp_sense) i(vprobe_vdd_precharge) i(vprobe_vpp_precharge)
-+ i(vprobe_vdd_vblp) i(vprobe_vpp_vblp) i(vprobe_vdd_servo) i(vprobe_vpp_servo)
-+ i(vprobe_vdd_lead) i(vprobe_vpp_lead) i(vprobe_vdd_control) i(vprobe_vpp_control)
++ i(vprobe_vdd_sense) i(vprobe_vpp_sense) i(vprobe_vdd_firing) i(vprobe_vpp_firing)
++ i(vprobe_vdd_precharge) i(vprobe_vpp_precharge) i(vprobe_vdd_vblp) i(vprobe_vpp_vblp)
++ i(vprobe_vdd_servo) i(vprobe_vpp_servo) i(vprobe_vdd_lead) i(vprobe_vpp_lead)
++ i(vprobe_vdd_control) i(vprobe_vpp_control)
 .tran 100p {tstop}
 .control
 run
@@ -22,8 +23,9 @@ set wr_singlescale
 set wr_vecnames
 wrdata energy.dat v(clk) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(vdd) v(vpp) v(vddl) i(vdd) i(vpp) i(vddl)
 + i(vprobe_vdd_wordline) i(vprobe_vpp_wordline) i(vprobe_vdd_column) i(vprobe_vpp_column)
-+ i(vprobe_vdd_sense) i(vprobe_vpp_sense) i(vprobe_vdd_precharge) i(vprobe_vpp_precharge)
-+ i(vprobe_vdd_vblp) i(vprobe_vpp_vblp) i(vprobe_vdd_servo) i(vprobe_vpp_servo)
-+ i(vprobe_vdd_lead) i(vprobe_vpp_lead) i(vprobe_vdd_control) i(vprobe_vpp_control)
++ i(vprobe_vdd_sense) i(vprobe_vpp_sense) i(vprobe_vdd_firing) i(vprobe_vpp_firing)
++ i(vprobe_vdd_precharge) i(vprobe_vpp_precharge) i(vprobe_vdd_vblp) i(vprobe_vpp_vblp)
++ i(vprobe_vdd_servo) i(vprobe_vpp_servo) i(vprobe_vdd_lead) i(vprobe_vpp_lead)
++ i(vprobe_vdd_control) i(vprobe_vpp_control)
 .endc
 .end

@@ -65,19 +65,20 @@ xaccess bl wl store vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15
 xstore_copy ramp 0 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 vramp ramp 0 pwl(0 0 4n 0 14n 1)
 
-.save v(vdd) v(vpp) v(ramp) i(vramp) v(xarray.wl0) v(xarray.up1) v(xarray.dn1)
-+ v(xarray.xcol0.blt) v(xarray.xcol0.blb) v(xarray.xcol4.blt) v(xarray.xcol4.blb)
-+ v(xarray.xcol0.xcell0.store) v(xarray.xcol4.xcell0.store) i(vhold) v(leak_store)
-.tran 20p {tc+tw}
+.save v(vdd) v(vpp) v(ramp) i(vramp) v(xarray.wl0)
++ v(xarray.xcol0.blt) v(xarray.xcol0.blb) v(xarray.xcol0.xamp.up1) v(xarray.xcol0.xamp.dn1) v(xarray.xcol0.xcell0.store)
++ v(xarray.xcol4.blt) v(xarray.xcol4.blb) v(xarray.xcol4.xamp.up1) v(xarray.xcol4.xamp.dn1) v(xarray.xcol4.xcell0.store)
++ i(vhold) v(leak_store)
+.tran 100p {tc+tw}
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata retention.dat v(vdd) v(vpp) v(ramp) i(vramp) v(xarray.wl0) v(xarray.up1) v(xarray.dn1)
-+ v(xarray.xcol0.blt) v(xarray.xcol0.blb) v(xarray.xcol4.blt) v(xarray.xcol4.blb)
-+ v(xarray.xcol0.xcell0.store) v(xarray.xcol4.xcell0.store)
+wrdata retention.dat v(vdd) v(vpp) v(ramp) i(vramp) v(xarray.wl0)
++ v(xarray.xcol0.blt) v(xarray.xcol0.blb) v(xarray.xcol0.xamp.up1) v(xarray.xcol0.xamp.dn1) v(xarray.xcol0.xcell0.store)
++ v(xarray.xcol4.blt) v(xarray.xcol4.blb) v(xarray.xcol4.xamp.up1) v(xarray.xcol4.xamp.dn1) v(xarray.xcol4.xcell0.store)
 let top = v(vdd)[0] + 0.1
-dc vhold 0 $&top 0.02
+dc vhold -0.3 $&top 0.02
 wrdata leak.dat i(vhold) v(leak_store)
 .endc
 .end

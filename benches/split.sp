@@ -61,16 +61,20 @@ xload1 dl1 0 0 vddl vddl rd1 sky130_fd_sc_hd__buf_2
 xload2 dl2 0 0 vddl vddl rd2 sky130_fd_sc_hd__buf_2
 xload3 dl3 0 0 vddl vddl rd3 sky130_fd_sc_hd__buf_2
 
-.save v(vpp) v(xarray.wl3) v(xarray.wl5) v(xarray.up1) v(xarray.dn1)
-+ v(xarray.xcol0.blt) v(xarray.xcol0.blb) v(xarray.xcol4.blt) v(xarray.xcol4.blb)
-+ v(xarray.xcol8.blt) v(xarray.xcol8.blb) v(xarray.xcol12.blt) v(xarray.xcol12.blb)
-.tran 20p {te+tw}
+.save v(vpp) v(xarray.wl3) v(xarray.wl5) v(xarray.xcol0.blt)
++ v(xarray.xcol0.blb) v(xarray.xcol0.xamp.up1) v(xarray.xcol0.xamp.dn1) v(xarray.xcol4.blt)
++ v(xarray.xcol4.blb) v(xarray.xcol4.xamp.up1) v(xarray.xcol4.xamp.dn1) v(xarray.xcol8.blt)
++ v(xarray.xcol8.blb) v(xarray.xcol8.xamp.up1) v(xarray.xcol8.xamp.dn1) v(xarray.xcol12.blt)
++ v(xarray.xcol12.blb) v(xarray.xcol12.xamp.up1) v(xarray.xcol12.xamp.dn1)
+.tran 100p {te+tw}
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata split.dat v(vpp) v(xarray.wl3) v(xarray.wl5) v(xarray.up1) v(xarray.dn1)
-+ v(xarray.xcol0.blt) v(xarray.xcol0.blb) v(xarray.xcol4.blt) v(xarray.xcol4.blb)
-+ v(xarray.xcol8.blt) v(xarray.xcol8.blb) v(xarray.xcol12.blt) v(xarray.xcol12.blb)
+wrdata split.dat v(vpp) v(xarray.wl3) v(xarray.wl5) v(xarray.xcol0.blt)
++ v(xarray.xcol0.blb) v(xarray.xcol0.xamp.up1) v(xarray.xcol0.xamp.dn1) v(xarray.xcol4.blt)
++ v(xarray.xcol4.blb) v(xarray.xcol4.xamp.up1) v(xarray.xcol4.xamp.dn1) v(xarray.xcol8.blt)
++ v(xarray.xcol8.blb) v(xarray.xcol8.xamp.up1) v(xarray.xcol8.xamp.dn1) v(xarray.xcol12.blt)
++ v(xarray.xcol12.blb) v(xarray.xcol12.xamp.up1) v(xarray.xcol12.xamp.dn1)
 .endc
 .end

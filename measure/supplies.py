@@ -4,12 +4,12 @@ from pathlib import Path
 
 RAILS = ("vdd", "vpp")
 LEVELS = ("column", "array")
-GROUPS = ("wordline", "column", "sense", "precharge", "vblp", "servo", "lead", "control")
+GROUPS = ("wordline", "column", "sense", "firing", "precharge", "vblp", "servo", "lead", "control")
 BLOCKS = {
     "wl_driver": "wordline",
     "column_io": "column",
     "sense_amp": "sense",
-    "line_driver": "sense",
+    "line_driver": "firing",
     "precharge": "precharge",
     "vblp": "vblp",
     "servo": "servo",

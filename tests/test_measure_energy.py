@@ -17,8 +17,8 @@ def write_waves(path, columns):
 
 
 # share of the VDD current that each block draws; VPP goes to the wordline drivers alone
-SHARES = {"wordline": 0.1, "column": 0.2, "sense": 0.3, "precharge": 0.0, "vblp": 0.05, "servo": 0.0,
-          "lead": 0.05, "control": 0.3}
+SHARES = {"wordline": 0.1, "column": 0.2, "sense": 0.2, "firing": 0.1, "precharge": 0.0, "vblp": 0.05,
+          "servo": 0.0, "lead": 0.05, "control": 0.3}
 
 
 def waves(read_start, array_ma=1.0, vpp_ma=0.2, logic_ma=0.5, word=0x5, shares=SHARES):
@@ -129,7 +129,8 @@ def test_known_breakdown(tmp_path, capsys):
     assert code == 0, out.err
     found = figures(out.out)
     # 1.8 V x 0.3 mA over 20 ns, 3.3 V x 0.2 mA over 20 ns
-    assert found["sense_vdd_pj"] == pytest.approx(10.8, rel=2e-3)
+    assert found["sense_vdd_pj"] == pytest.approx(7.2, rel=2e-3)
+    assert found["firing_vdd_pj"] == pytest.approx(3.6, rel=2e-3)
     assert found["control_vdd_pj"] == pytest.approx(10.8, rel=2e-3)
     assert found["wordline_vpp_pj"] == pytest.approx(13.2, rel=2e-3)
     assert found["wordline_vdd_pj"] == pytest.approx(3.6, rel=2e-3)
@@ -140,12 +141,12 @@ def test_known_breakdown(tmp_path, capsys):
 def test_breakdown_follows_each_block(tmp_path, capsys):
     seq = tmp_path / "seq.txt"
     seq.write_text("write 3 0 0x5\nread 3 0\n")
-    shares = dict(SHARES, sense=0.05, vblp=0.3)
+    shares = dict(SHARES, sense=0.05, vblp=0.2)
     code, out = run(tmp_path, capsys, waves(read_start(seq), shares=shares), seq)
     assert code == 0, out.err
     found = figures(out.out)
     assert found["sense_vdd_pj"] == pytest.approx(1.8, rel=2e-3)
-    assert found["vblp_vdd_pj"] == pytest.approx(10.8, rel=2e-3)
+    assert found["vblp_vdd_pj"] == pytest.approx(7.2, rel=2e-3)
 
 
 def test_unprobed_draw_fails(tmp_path, capsys):

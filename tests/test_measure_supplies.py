@@ -21,6 +21,7 @@ ARRAY = """.subckt array wl_sel0 eq csel dl vdd vpp vss
 xwl0 wl_sel0 wl0 vdd vpp vss wl_driver
 xbuf_eq eq vss vss vdd vdd eq_a sky130_fd_sc_hd__buf_4
 xvblp vblp vdd vss vblp
+xlines eq sae eq_a sae_a vdd vss line_driver
 xcol0 wl0 eq_a vblp csel dl vdd vss column
 .ends array
 """
@@ -38,6 +39,7 @@ def test_each_block_gets_its_own_rail_nodes():
     assert "xwl0 wl_sel0 wl0 vdd_wordline vpp_wordline vss wl_driver" in found
     assert "xbuf_eq eq vss vss vdd_control vdd_control eq_a sky130_fd_sc_hd__buf_4" in found
     assert "xvblp vblp vdd_vblp vss vblp" in found
+    assert "xlines eq sae eq_a sae_a vdd_firing vss line_driver" in found
     # levels and rail-free cells keep their nodes
     assert "xcol0 wl0 eq_a vblp csel dl vdd vss column" in found
     assert "xcell0 blt wl0 vss bitcell" in found

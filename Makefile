@@ -7,11 +7,11 @@ STIMULI := $(patsubst benches/%.seq,build/stim/%.spice,$(SEQUENCES))
 export TMPDIR := /tmp
 export TERM := xterm
 
-.PHONY: all build rtl cosim stimuli levels tables deps unit signoff test demo clean
+.PHONY: all build rtl cosim stimuli scaled levels tables deps unit signoff test demo clean
 
 all: build
 
-build: rtl cosim stimuli levels
+build: rtl cosim stimuli scaled levels
 
 # SEQUENCER NETLIST
 rtl: build/syn/sequencer.spice
@@ -48,6 +48,13 @@ levels: build/energy/levels.spice
 
 build/energy/levels.spice: ip/column.spice ip/array.spice measure/supplies.py
 	$(PYTHON) -m measure.supplies ip/column.spice ip/array.spice -o $@
+
+# SCALED COPIES FOR BENCH LOADS
+SCALED := build/bench/sense_amp_x15.spice build/bench/precharge_x15.spice
+scaled: $(SCALED)
+
+build/bench/%_x15.spice: ip/%.spice scripts/scale.py
+	$(PYTHON) scripts/scale.py $< $* 15 $@
 
 # DEVICE TABLES
 tables:

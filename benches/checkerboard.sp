@@ -75,8 +75,8 @@ xarray wl_sel0 wl_sel1 wl_sel2 wl_sel3 wl_sel4 wl_sel5 wl_sel6 wl_sel7 wl_sel8 w
 .save v(clk) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3)
 * XSPICE cuts trtol to 1 for the whole circuit once a code model is present, which made
 * this run four times longer. The bridges switch digitally, so the usual 7 is restored.
-* Device bypass and a 1 ns step limit (the clock's edges still set the steps) cut the first
-* 300 ns at tt from 153 s to 105 s of CPU.
+* Device bypass and a 1 ns step limit cut the first 300 ns at tt from 153 s to 105 s of CPU
+* (schematic, amplifier before the servo). The clock's edges still set the steps.
 .options xtrtol=7 klu bypass=1
 .tran 1n {tstop}
 .control

@@ -15,7 +15,7 @@ WORDS = {3: 0x5, 5: 0xA}
 READS = {"after_write": (2, 5), "after_restore": (3, 3)}
 HELD_OFF = (4, 5)
 
-FIRE_V = 0.020      # a firing line that has left its rest level by this much has fired
+FIRE_V = 0.020      # V, a firing line that has moved this far from its rest has fired
 WORDLINE_ON = 0.1   # share of VPP that starts the wordline-to-split time
 # The wordline's edge kicks the floating lines by about 20 mV (tt -40 C), so they are at rest
 # only once it is up.

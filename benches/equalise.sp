@@ -16,14 +16,14 @@ xb_zero 0 0 0 vddl vddl zero sky130_fd_sc_hd__buf_2
 xschedule zero wl_sel eq sae csel wen vddl 0 schedule t0={t0}
 
 * CONTROL BUFFERS AND LEAD AS IN THE ARRAY
-xlines eq sae sae2_raw sae2_b_raw eq_a eq_b sae_a sae_b sae2 sae2_b full full_b vdd 0 line_driver
+xlines eq sae sae2_raw sae2_b_raw eq_a eq_b sae_a sae_b sae2 sae2_b full vdd 0 line_driver
 xlead sae_a sae2_raw sae2_b_raw vdd 0 lead_delay
 xvblp vblp vdd 0 vblp
 
 * BITLINE PAIRS
 * Each pair carries its column's cells, dummies, column_io and precharge. A kit tristate
 * driver stands in for the amplifier: it holds the pair at the rails while sae is high and
-* lets go as sae falls, and about 16 fF on each bitline (estimated from the amplifier's
+* lets go as sae falls, and about 8 fF on each bitline (estimated from the amplifier's
 * gates and drains) for its load. An amplifier held off in its place is no load to judge
 * by, since its floating sense lines share charge with the bitlines.
 .subckt pair data data_b sae_b eq eq_b vblp vdd vss
@@ -48,8 +48,8 @@ xprecharge blt blb eq eq_b vblp vdd vss precharge
 xio blt blb dl vss vss vss vdd vss column_io
 xrestore_t data sae_b vss vss vdd vdd blt sky130_fd_sc_hd__ebufn_2
 xrestore_b data_b sae_b vss vss vdd vdd blb sky130_fd_sc_hd__ebufn_2
-xamp_t blt vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-xamp_b blb vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+xamp_t blt vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xamp_b blb vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 cwire_t blt vss 15f
 cwire_b blb vss 15f
 .ends pair

@@ -22,7 +22,7 @@ xb_sae sae_src 0 0 vddl vddl sae sky130_fd_sc_hd__buf_2
 * The line driver buffers sae and the lead's outputs onto the column lines, with their
 * estimated wire loads
 xb_eq one 0 0 vddl vddl eq sky130_fd_sc_hd__buf_2
-xlines eq sae sae2_raw sae2_b_raw eq_a eq_b sae_a sae_b sae2 sae2_b full full_b vdd 0 line_driver
+xlines eq sae sae2_raw sae2_b_raw eq_a eq_b sae_a sae_b sae2 sae2_b full vdd 0 line_driver
 xlead sae_a sae2_raw sae2_b_raw vdd 0 lead_delay
 
 * LOADS

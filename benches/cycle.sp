@@ -3,7 +3,7 @@
 .include $ROOT/build/stim/cycle.spice
 
 .save v(clk) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(vpp) v(xsukdrive.xarray.wl7)
-+ v(xsukdrive.xarray.dl0) v(xsukdrive.xarray.dl1) v(xsukdrive.xarray.dl2) v(xsukdrive.xarray.dl3)
++ v(xsukdrive.dl0) v(xsukdrive.dl1) v(xsukdrive.dl2) v(xsukdrive.dl3)
 + v(xsukdrive.xarray.xcol0.blt) v(xsukdrive.xarray.xcol0.blb) v(xsukdrive.xarray.xcol3.blt) v(xsukdrive.xarray.xcol3.blb)
 + v(xsukdrive.xarray.xcol12.blt) v(xsukdrive.xarray.xcol12.blb) v(xsukdrive.xarray.xcol15.blt) v(xsukdrive.xarray.xcol15.blb)
 .tran 100p {tstop}
@@ -12,7 +12,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata cycle.dat v(clk) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(vpp) v(xsukdrive.xarray.wl7)
-+ v(xsukdrive.xarray.dl0) v(xsukdrive.xarray.dl1) v(xsukdrive.xarray.dl2) v(xsukdrive.xarray.dl3)
++ v(xsukdrive.dl0) v(xsukdrive.dl1) v(xsukdrive.dl2) v(xsukdrive.dl3)
 + v(xsukdrive.xarray.xcol0.blt) v(xsukdrive.xarray.xcol0.blb) v(xsukdrive.xarray.xcol3.blt) v(xsukdrive.xarray.xcol3.blb)
 + v(xsukdrive.xarray.xcol12.blt) v(xsukdrive.xarray.xcol12.blb) v(xsukdrive.xarray.xcol15.blt) v(xsukdrive.xarray.xcol15.blb)
 .endc

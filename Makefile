@@ -7,7 +7,7 @@ STIMULI := $(patsubst benches/%.seq,build/stim/%.spice,$(SEQUENCES))
 export TMPDIR := /tmp
 export TERM := xterm
 
-.PHONY: all build rtl cosim stimuli tables deps unit signoff test demo clean
+.PHONY: all build rtl cosim stimuli tables deps unit signoff test demo clean layout picture
 
 all: build
 
@@ -60,3 +60,14 @@ demo: build
 
 clean:
 	rm -rf build
+
+# DRAWN COLUMN
+layout: build/gds/column.gds
+
+build/gds/column.gds: layout/column.py ip/column.spice ip/bitcell.spice ip/dummy.spice ip/precharge.spice ip/sense_amp.spice ip/column_io.spice
+	$(PYTHON) layout/column.py $@
+
+picture: doc/column.png
+
+doc/column.png: build/gds/column.gds layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@ -rd width=360

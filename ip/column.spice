@@ -40,7 +40,4 @@ xprecharge blt blb eq vblp vss precharge
 xamp blt blb up1 dn1 sae2 sae2_b eq eq_b vblp vdd vss sense_amp
 xio blt blb dl csel wen wdata vdd vss column_io
 
-* estimated wire load, 100 um of bitline each
-cwire_t blt vss 15f
-cwire_b blb vss 15f
 .ends column

@@ -1,0 +1,665 @@
+"""Draws the column of ip/column.spice for SKY130 with gdstk, sizes read from the schematics."""
+
+import argparse
+import dataclasses
+import math
+import pathlib
+import re
+
+import gdstk
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+IP = ROOT / "ip"
+
+# LAYERS
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+HVI = (75, 20)
+LVTN = (125, 44)
+HVTP = (78, 44)
+TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
+
+GRID = 0.005
+
+# RULES, in um
+CUT = 0.17  # licon and mcon
+CUT_PITCH = 0.36
+GATE_TO_CUT = 0.055
+DIFF_GAP = 0.27
+POLY_END = 0.14
+IMPLANT = 0.125
+WELL = 0.18
+TRACK_WIDTH = 0.30
+TRACK_PITCH = 0.46
+STUB = 0.26  # met1 stubs, wide enough for a via on top
+RISER = 0.37
+RISER_PITCH = 0.70
+
+FLAVOURS = {
+    "nfet_01v8": ("n", None, 0.29),
+    "nfet_01v8_lvt": ("n", LVTN, 0.29),
+    "pfet_01v8": ("p", None, 0.29),
+    "pfet_01v8_lvt": ("p", LVTN, 0.29),
+    "pfet_01v8_hvt": ("p", HVTP, 0.29),
+    "nfet_g5v0d10v5": ("n", HVI, 0.30),
+    "pfet_g5v0d10v5": ("p", HVI, 0.30),
+}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def up(value):
+    return math.ceil(value / GRID - 1e-6) * GRID
+
+
+# SCHEMATIC
+@dataclasses.dataclass
+class Element:
+    name: str
+    nets: list
+    model: str
+    params: dict
+
+    def size(self, key):
+        return number(self.params[key])
+
+
+@dataclasses.dataclass
+class Subckt:
+    name: str
+    ports: list
+    elements: list
+
+    def element(self, name):
+        for element in self.elements:
+            if element.name.lower() == name.lower():
+                return element
+        raise KeyError(f"{self.name} has no element {name}")
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+?)(meg|[fpnumk])?", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
+def read_spice(path):
+    lines = []
+    for raw in pathlib.Path(path).read_text().splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line.strip())
+    subckts, current = {}, None
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            current = Subckt(words[1].lower(), [w.lower() for w in words[2:] if "=" not in w], [])
+            subckts[current.name] = current
+        elif head == ".ends":
+            current = None
+        elif current is not None and head[0] in "xmc":
+            params = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            plain = [w.lower() for w in words[1:] if "=" not in w]
+            current.elements.append(Element(head, plain[:-1], plain[-1], params))
+    return subckts
+
+
+def load(name):
+    subckts = read_spice(IP / f"{name}.spice")
+    if name not in subckts:
+        raise ValueError(f"ip/{name}.spice holds no .subckt {name}")
+    return subckts[name]
+
+
+def flavour(element):
+    model = element.model.removeprefix("sky130_fd_pr__")
+    if model not in FLAVOURS:
+        raise ValueError(f"{element.name}: no drawing for {element.model}")
+    return model, FLAVOURS[model]
+
+
+# SHAPES
+class Canvas:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 - x0 < GRID / 2 or y1 - y0 < GRID / 2:
+            return
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, half):
+        self.rect(layer, x - half, y - half, x + half, y + half)
+
+    def label(self, layer, text, x, y):
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+
+    def via1(self, x, y):
+        self.square(VIA1, x, y, 0.075)
+        self.rect(MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        self.rect(MET2, x - 0.16, y - 0.15, x + 0.16, y + 0.15)
+
+    def via2(self, x, y):
+        self.square(VIA2, x, y, 0.10)
+        self.rect(MET2, x - 0.185, y - 0.15, x + 0.185, y + 0.15)
+        self.rect(MET3, x - RISER / 2, y - 0.185, x + RISER / 2, y + 0.185)
+
+    def via3(self, x, y):
+        self.square(VIA3, x, y, 0.10)
+        self.rect(MET3, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+        self.rect(MET4, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+class Flipped:
+    """A canvas seen with y mirrored about base, so a P row is drawn with the code of an N row."""
+
+    def __init__(self, canvas, base, flip):
+        self.canvas, self.base, self.sign = canvas, base, -1 if flip else 1
+
+    def y(self, y):
+        return self.base + self.sign * y
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.canvas.rect(layer, x0, self.y(y0), x1, self.y(y1))
+
+    def square(self, layer, x, y, half):
+        self.canvas.square(layer, x, self.y(y), half)
+
+
+def cuts(low, high, pitch=CUT_PITCH, cut=CUT, margin=0.0):
+    """Centres of cuts in a column from low to high."""
+    span = high - low - 2 * margin
+    count = max(1, int((span - cut) / pitch + 1e-6) + 1)
+    first = (low + high) / 2 - (count - 1) * pitch / 2
+    return [snap(first + k * pitch) for k in range(count)]
+
+
+def contact_column(canvas, layer, x, low, high, enclosure):
+    """licon, li and mcon over a strip of diffusion or tap from low to high."""
+    centres = cuts(low, high, margin=enclosure)
+    for y in centres:
+        canvas.square(LICON, x, y, CUT / 2)
+        canvas.square(MCON, x, y, CUT / 2)
+    canvas.rect(LI, x - CUT / 2, centres[0] - CUT / 2 - 0.08, x + CUT / 2, centres[-1] + CUT / 2 + 0.08)
+    return centres[0] - CUT / 2 - 0.06, centres[-1] + CUT / 2 + 0.06
+
+
+# ROWS OF DEVICES
+# A row is drawn in its own frame: diffusion from y = 0 up to the device's width, gate
+# contacts below at GATE_Y, source and drain stubs leaving upward. A row with its gates on
+# top is the same drawing mirrored.
+GATE_Y = -0.40
+PAD_LOW = -0.565
+PAD_HIGH = -0.235
+
+
+@dataclasses.dataclass
+class Pin:
+    net: str
+    x: float
+    side: str  # "sd" or "gate"
+
+
+@dataclasses.dataclass
+class Finger:
+    element: Element
+    width: float
+    length: float
+
+
+def fingers(element, count=1):
+    return [Finger(element, snap(element.size("w") / count), element.size("l")) for _ in range(count)]
+
+
+def single(sub, name):
+    return {"fingers": fingers(sub.element(name)), "dummies": False}
+
+
+def matched(sub, names):
+    """One run with dummy poly at both ends: ABBA where every device can be halved, else in order."""
+    elements = [sub.element(n) for n in names]
+    if len(elements) == 2 and all(e.size("w") / 2 >= 0.42 for e in elements):
+        a, b = (fingers(e, 2) for e in elements)
+        order = [a[0], b[0], b[1], a[1]]
+    else:
+        order = [f for e in elements for f in fingers(e)]
+    return {"fingers": order, "dummies": True}
+
+
+class Row:
+    def __init__(self, kind, items, body, gates_up=None):
+        self.kind, self.items, self.body = kind, items, body
+        self.gates_up = kind == "p" if gates_up is None else gates_up
+
+    def layout(self, net):
+        self.pins, self.shapes = [], []
+        self.height = max([f.width for item in self.items for f in item["fingers"]] + [0.42])
+        tap = 0.45
+        self.pins.append(Pin(net(self.body), tap, "sd"))
+        self.shapes.append(("tap", tap))
+        x, last = tap + 0.15 + 0.34, None
+        for item in self.items:
+            models = [flavour(f.element)[0] for f in item["fingers"]]
+            if last is not None and FLAVOURS[models[0]][1] != FLAVOURS[last][1]:
+                x += 0.55  # unlike threshold markers apart
+            last = models[-1]
+            run = item["fingers"]
+            slots = ([None] if item["dummies"] else []) + run + ([None] if item["dummies"] else [])
+            for k, f in enumerate(slots):
+                if f is None:
+                    near = run[0] if k == 0 else run[-1]
+                    extension = FLAVOURS[flavour(near.element)[0]][2]
+                    self.shapes.append(("dummy", x + extension, near.length))
+                    x += 2 * extension + near.length + DIFF_GAP
+                    continue
+                model = flavour(f.element)[0]
+                extension = FLAVOURS[model][2]
+                drain, gate, source = (net(n) for n in f.element.nets[:3])
+                self.pins.append(Pin(source, x + extension - GATE_TO_CUT - CUT / 2, "sd"))
+                self.pins.append(Pin(drain, x + extension + f.length + GATE_TO_CUT + CUT / 2, "sd"))
+                self.pins.append(Pin(gate, x + extension + f.length / 2, "gate"))
+                self.shapes.append(("mos", x, f.width, f.length, extension, model))
+                x += 2 * extension + f.length + DIFF_GAP
+        tap = x - DIFF_GAP + 0.34 + 0.15
+        self.pins.append(Pin(net(self.body), tap, "sd"))
+        self.shapes.append(("tap", tap))
+        self.width = tap + 0.45
+        return self.pins
+
+    def draw(self, canvas, frame):
+        c = frame
+        implant = NSDM if self.kind == "n" else PSDM
+        tap_implant = PSDM if self.kind == "n" else NSDM
+        h, tall = self.height, max(self.height, 0.41)
+        right, runs = None, []
+        for shape in self.shapes:
+            if shape[0] == "tap":
+                x = shape[1]
+                c.rect(TAP, x - 0.15, 0, x + 0.15, tall)
+                contact_column(c, x, 0, tall, 0.12)
+                if right is None:
+                    c.rect(tap_implant, x - 0.15 - IMPLANT, -IMPLANT, x + 0.32, tall + IMPLANT)
+                    start = x + 0.32
+                else:
+                    c.rect(tap_implant, x - 0.32, -IMPLANT, x + 0.15 + IMPLANT, tall + IMPLANT)
+                    c.rect(implant, start, -IMPLANT, x - 0.32, h + IMPLANT)
+            elif shape[0] == "mos":
+                _, x, width, length, extension, model = shape
+                right = x + 2 * extension + length
+                c.rect(DIFF, x, 0, right, width)
+                gx = x + extension + length / 2
+                c.rect(POLY, gx - length / 2, PAD_LOW, gx + length / 2, width + POLY_END)
+                pad = max(0.135, length / 2)
+                c.rect(POLY, gx - pad, PAD_LOW, gx + pad, PAD_HIGH)
+                c.square(LICON, gx, GATE_Y, CUT / 2)
+                c.square(NPC, gx, GATE_Y, 0.185)
+                c.rect(LI, gx - CUT / 2, PAD_LOW, gx + CUT / 2, PAD_HIGH)
+                c.square(MCON, gx, GATE_Y, CUT / 2)
+                for cx in (x + extension - GATE_TO_CUT - CUT / 2, right - extension + GATE_TO_CUT + CUT / 2):
+                    contact_column(c, cx, 0, width, 0.04)
+                marker = FLAVOURS[model][1]
+                if marker is not None:
+                    if runs and runs[-1][0] == marker and x - runs[-1][2] < 1.2:
+                        runs[-1][2:] = [right, max(runs[-1][3], width)]
+                    else:
+                        runs.append([marker, x, right, width])
+            elif shape[0] == "dummy":
+                _, x0, length = shape
+                c.rect(POLY, x0, -0.3, x0 + length, h + POLY_END)
+        for layer, x0, x1, width in runs:
+            grow = 0.18
+            c.rect(layer, x0 - grow, PAD_LOW - 0.1, x1 + grow, width + POLY_END + grow)
+        if self.kind == "p":
+            c.rect(NWELL, 0.1, PAD_LOW - 0.2, self.width - 0.1, tall + 0.4)
+
+
+def contact_column(c, x, low, high, enclosure):
+    """licon, li and mcon over a strip of diffusion or tap from low to high."""
+    centres = cuts(low, high, margin=enclosure)
+    for y in centres:
+        c.square(LICON, x, y, CUT / 2)
+        c.square(MCON, x, y, CUT / 2)
+    c.rect(LI, x - CUT / 2, centres[0] - CUT / 2 - 0.08, x + CUT / 2, centres[-1] + CUT / 2 + 0.08)
+
+
+# BLOCKS
+@dataclasses.dataclass
+class Segment:
+    net: str
+    y: float
+    x0: float
+    x1: float
+
+
+class Block:
+    """Rows of devices, each with a channel of met2 tracks for its gates and one for its sources
+    and drains. Every net has its own track in a channel; met3 risers join a net's tracks."""
+
+    def __init__(self, instance, sub, connections, rows):
+        if len(connections) != len(sub.ports):
+            raise ValueError(f"{instance}: {len(connections)} nets for the {len(sub.ports)} ports of {sub.name}")
+        self.instance, self.sub, self.rows = instance, sub, rows
+        self.connections = dict(zip(sub.ports, connections))
+
+    def net(self, local):
+        return self.connections.get(local, f"{self.instance}_{local}")
+
+    def place(self, top, shared):
+        """Stacks the rows downward from top; returns the block's lowest y."""
+        self.frames, self.segments, y = [], [], top
+        for row in self.rows:
+            pins = row.layout(self.net)
+            order = lambda nets: sorted(nets, key=lambda n: (n not in shared, n))
+            sd = order({p.net for p in pins if p.side == "sd"})
+            gate = order({p.net for p in pins if p.side == "gate"})
+            above, below = (gate, sd) if row.gates_up else (sd, gate)
+            tracks = {}
+            for k, net in enumerate(above):
+                tracks[net, "gate" if row.gates_up else "sd"] = y - 0.15 - k * TRACK_PITCH
+            edge = y - len(above) * TRACK_PITCH - 0.1
+            if row.gates_up:
+                base = edge + PAD_LOW - 0.1  # frame y = base - local y
+                low = base - max(row.height, 0.41) - 0.4
+            else:
+                base = edge - max(row.height, 0.41) - 0.4
+                low = base + PAD_LOW - 0.1
+            for k, net in enumerate(below):
+                tracks[net, "sd" if row.gates_up else "gate"] = low - 0.15 - k * TRACK_PITCH
+            y = low - len(below) * TRACK_PITCH - 0.25
+            self.frames.append((row, base, tracks))
+        self.bottom = y
+        self.width = max(row.width for row in self.rows)
+        return y
+
+    def draw(self, canvas):
+        spans = {}
+        for row, base, tracks in self.frames:
+            sign = -1 if row.gates_up else 1
+            frame = Flipped(canvas, base, row.gates_up)
+            row.draw(canvas, frame)
+            for pin in row.pins:
+                ty = tracks[pin.net, pin.side]
+                start = frame.y(-0.02 if pin.side == "sd" else GATE_Y + 0.16)
+                end = ty + math.copysign(0.16, ty - start)
+                canvas.rect(MET1, pin.x - STUB / 2, start, pin.x + STUB / 2, end)
+                canvas.via1(pin.x, ty)
+                low, high = spans.get((pin.net, ty), (pin.x, pin.x))
+                spans[pin.net, ty] = (min(low, pin.x), max(high, pin.x))
+        return [Segment(net, ty, low, high) for (net, ty), (low, high) in spans.items()]
+
+
+# PERIPHERY BLOCKS
+def draw_precharge(instance, connections):
+    sub = load("precharge")
+    row = Row("n", [matched(sub, ["xlink_t", "xequal", "xlink_b"])], "vss")
+    return Block(instance, sub, connections, [row])
+
+
+def draw_sense_amp(instance, connections):
+    sub = load("sense_amp")
+    pmos = Row("p", [single(sub, "xup2"), matched(sub, ["xmp1", "xmp2"]), single(sub, "xbal_p"),
+                     single(sub, "xeq2_p"), single(sub, "xcap_dn2")], "vdd")
+    nmos = Row("n", [single(sub, "xdn2"), matched(sub, ["xmn1", "xmn2"]), single(sub, "xeq2_n")], "vss")
+    return Block(instance, sub, connections, [pmos, nmos])
+
+
+def draw_column_io(instance, connections):
+    sub = load("column_io")
+    pmos = Row("p", [single(sub, "xread_p"), single(sub, "xcsel_p"), single(sub, "xdata_p")], "vdd")
+    nmos = Row("n", [single(sub, n) for n in ("xwrite_t", "xwrite_en_t", "xwrite_sel_t", "xwrite_sel_b",
+                                              "xwrite_en_b", "xwrite_b", "xread_n", "xcsel_n", "xdata_n")], "vss")
+    return Block(instance, sub, connections, [pmos, nmos])
+
+
+BLOCKS = {"precharge": draw_precharge, "sense_amp": draw_sense_amp, "column_io": draw_column_io}
+
+
+# BITCELLS
+@dataclasses.dataclass
+class Cell:
+    width: float  # access device, across the column
+    length: float
+    cap_width: float
+    cap_length: float
+
+    @property
+    def pitch(self):
+        return snap(self.cap_length + 1.1)
+
+
+def bitcell_sizes():
+    sub = load("bitcell")
+    access = next(e for e in sub.elements if "g5v0d10v5" in e.model)
+    store = next(e for e in sub.elements if "cap_mim" in e.model)
+    dummy = load("dummy").elements[0]
+    if (dummy.size("w"), dummy.size("l")) != (access.size("w"), access.size("l")):
+        raise ValueError("the dummy must be drawn like the access device")
+    return Cell(access.size("w"), access.size("l"), store.size("w"), store.size("l"))
+
+
+BL_X = 0.35  # BLT at -BL_X, BLB at +BL_X from the column's centre
+SHIELD_X = 1.05
+BL_FOOT = -1.9  # bitlines turn to met3 here, 1.2 um under the MIM's bottom plate
+
+
+def draw_bitcells(canvas, xc, cell, wordlines, dummies, column_width):
+    """Cells on BLT at the left, dummies on BLB mirrored at the right, one row per wordline."""
+    pitch, half = cell.pitch, cell.cap_width / 2
+    device_x = half + 1.54  # store island clear of the MIM (1.34) and of its bottom plate (1.2)
+    extension = FLAVOURS["nfet_g5v0d10v5"][2]
+    rows = max(len(wordlines), dummies)
+    top = rows * pitch
+    labels = []
+    for k in range(rows):
+        y0 = k * pitch
+        diff_low = y0 + snap(pitch / 2 - extension - cell.length / 2 + 0.3)
+        source_y = diff_low + extension / 2
+        gate_low = diff_low + extension
+        gate_y = gate_low + cell.length / 2
+        drain_y = gate_low + cell.length + extension / 2
+        diff_high = gate_low + cell.length + extension
+        stack_y = source_y - 0.25
+        for side in (-1, 1):
+            is_cell = side < 0 and k < len(wordlines)
+            if side > 0 and k >= dummies or side < 0 and not is_cell:
+                continue
+            x = xc + side * device_x
+            w = cell.width
+            canvas.rect(DIFF, x - w / 2, diff_low, x + w / 2, diff_high)
+            canvas.rect(NSDM, x - w / 2 - IMPLANT, diff_low - IMPLANT, x + w / 2 + IMPLANT, diff_high + IMPLANT)
+            for y in (source_y, drain_y):
+                canvas.square(LICON, x, y, CUT / 2)
+            # gate strip out to its contact
+            contact_x = x + side * (w / 2 + 0.35)
+            canvas.rect(POLY, contact_x + side * 0.135, gate_low, x - side * (w / 2 + POLY_END), gate_low + cell.length)
+            canvas.square(LICON, contact_x, gate_y, CUT / 2)
+            canvas.square(NPC, contact_x, gate_y, 0.185)
+            # drain to the bitline
+            bl = xc + side * BL_X
+            pad_y = drain_y + 0.35
+            canvas.rect(LI, min(x, bl) - CUT / 2, drain_y - 0.165, max(x, bl) + CUT / 2, drain_y + 0.165)
+            canvas.rect(LI, bl - CUT / 2, drain_y - 0.165, bl + CUT / 2, pad_y + 0.165)
+            canvas.square(MCON, bl, pad_y, CUT / 2)
+            canvas.via1(bl, pad_y)
+            # source stack: store island on BLT's side, the VSS plate on BLB's
+            canvas.rect(LI, x - CUT / 2, stack_y - 0.165, x + CUT / 2, source_y + 0.165)
+            canvas.square(MCON, x, stack_y, CUT / 2)
+            canvas.via1(x, stack_y)
+            canvas.rect(MET2, x - 0.16, stack_y - 0.85, x + 0.16, stack_y + 0.15)
+            canvas.via2(x, stack_y - 0.5)
+            if is_cell:
+                canvas.square(LI, contact_x, gate_y, 0.165)
+                canvas.square(MCON, contact_x, gate_y, CUT / 2)
+                island = (stack_y - 0.9, stack_y - 0.1)
+                canvas.rect(MET3, x - 0.2, island[0], x + 0.2, island[1])
+                canvas.via3(x, stack_y - 0.7)
+                canvas.rect(MET4, x - 0.165, stack_y - 0.865, xc - half + 0.4, stack_y - 0.535)
+            else:
+                # gate and source of the dummy to VSS, with the substrate tap below
+                tap_y = y0 + 0.85
+                canvas.rect(LI, contact_x - CUT / 2, tap_y - 0.165, contact_x + CUT / 2, gate_y + 0.165)
+                canvas.rect(LI, x - CUT / 2, stack_y - 0.165, contact_x + CUT / 2, stack_y + 0.005)
+                canvas.rect(TAP, contact_x - 0.15, tap_y - 0.25, contact_x + 0.15, tap_y + 0.25)
+                canvas.square(LICON, contact_x, tap_y, CUT / 2)
+                canvas.rect(PSDM, contact_x - 0.275, tap_y - 0.375, contact_x + 0.275, tap_y + 0.375)
+        if k < len(wordlines):
+            canvas.rect(MET1, 0, gate_y - 0.115, column_width, gate_y + 0.115)
+            labels.append((wordlines[k], gate_y))
+        if k < len(wordlines):
+            # store: MIM over the column's centre, top plate reached through via3
+            cap_low = y0 + 0.55
+            canvas.rect(CAPM, xc - half, cap_low, xc + half, cap_low + cell.cap_length)
+            canvas.rect(MET4, xc - half + 0.05, cap_low + 0.05, xc + half - 0.05, cap_low + cell.cap_length - 0.05)
+            for vx in cuts(xc - half, xc + half, pitch=0.8, cut=0.2, margin=0.3):
+                for vy in cuts(cap_low, cap_low + cell.cap_length, pitch=0.8, cut=0.2, margin=0.3):
+                    canvas.square(VIA3, vx, vy, 0.1)
+
+    # bottom plate, bitlines and shields
+    canvas.rect(MET3, xc - half - 0.14, -0.3, xc + device_x + 0.25, top - 0.3)
+    for side in (-1, 1):
+        canvas.rect(MET2, xc + side * BL_X - 0.13, BL_FOOT - 0.2, xc + side * BL_X + 0.13, top - 0.2)
+        canvas.via2(xc + side * BL_X, BL_FOOT)
+        shield = xc + side * SHIELD_X
+        canvas.rect(MET2, shield - 0.13, BL_FOOT - 0.2, shield + 0.13, top - 0.2)
+        for k in range(rows):
+            canvas.via2(shield, k * pitch)
+    edge = device_x + cell.width / 2 + 0.6
+    canvas.rect(HVI, xc - edge - 0.2, -0.1, xc + edge + 0.2, top - 0.1)
+    for net, y in labels:
+        canvas.label(MET1, net, 0.2, y)
+    return xc + edge + 0.4
+
+
+# COLUMN
+OWN_PORTS = {"csel", "wdata", "dl"}  # differ from column to column, so kept off the column's edges
+
+
+def draw_column(out):
+    column = load("column")
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    top = library.new_cell("column")
+    canvas = Canvas(top)
+
+    wordlines, dummies, blocks = [], 0, []
+    for element in column.elements:
+        if element.model == "bitcell":
+            if element.nets[0] != "blt":
+                raise ValueError(f"{element.name}: every cell hangs on BLT")
+            wordlines.append(element.nets[1])
+        elif element.model == "dummy":
+            dummies += 1
+        elif "g5v0d10v5" in element.model:
+            dummies += int(number(element.params.get("m", "1")))
+        elif element.model in BLOCKS:
+            blocks.append(BLOCKS[element.model](element.name, element.nets))
+        else:
+            raise ValueError(f"column: no drawing for {element.name} ({element.model})")
+    cell = bitcell_sizes()
+
+    shared = set(column.ports) - OWN_PORTS
+    y = BL_FOOT - 0.5
+    for block in blocks:
+        y = block.place(y, shared)
+    width = snap(max([block.width for block in blocks] + [2 * (cell.cap_width / 2 + 1.54 + cell.width / 2 + 1.3)]))
+    width = up(width)
+    xc = snap(width / 2)
+    draw_bitcells(canvas, xc, cell, wordlines, dummies, width)
+
+    segments = [segment for block in blocks for segment in block.draw(canvas)]
+    by_net = {}
+    for segment in segments:
+        by_net.setdefault(segment.net, []).append(segment)
+
+    # fixed risers: the bitlines, equal in length, between VSS shields
+    bl_low = min(s.y for s in segments if s.net in ("blt", "blb")) - 0.2
+    vss_low = min([s.y for s in by_net.get("vss", [])] + [bl_low]) - 0.2
+    risers = {("blt", xc - BL_X): (bl_low, BL_FOOT), ("blb", xc + BL_X): (bl_low, BL_FOOT),
+              ("vss", xc - SHIELD_X): (vss_low, 0.0), ("vss", xc + SHIELD_X): (vss_low, 0.0)}
+    fixed = [xc - SHIELD_X, xc - BL_X, xc + BL_X, xc + SHIELD_X]
+    slots = [snap(0.5 + k * RISER_PITCH) for k in range(int((width - 1.0) / RISER_PITCH) + 1)]
+    slots = [x for x in slots if all(abs(x - f) >= RISER_PITCH - 1e-6 for f in fixed)]
+    taken = {x: [] for x in slots}
+    for net in sorted(by_net, key=lambda n: -len(by_net[n])):
+        if net in ("blt", "blb", "vss") or len(by_net[net]) < 2:
+            continue
+        ys = [s.y for s in by_net[net]]
+        low, high = min(ys) - 0.2, max(ys) + 0.2
+        centre = sum((s.x0 + s.x1) / 2 for s in by_net[net]) / len(by_net[net])
+        free = [x for x in slots if all(high + 0.4 < a or low - 0.4 > b for a, b in taken[x])]
+        if not free:
+            raise ValueError(f"no room for a riser of {net}; widen the column")
+        x = min(free, key=lambda x: abs(x - centre))
+        taken[x].append((low, high))
+        risers[net, x] = (low, high)
+
+    # tracks, extended to their risers
+    for net, group in by_net.items():
+        xs = [x for (n, x) in risers if n == net]
+        for s in group:
+            if net in shared:
+                low, high = 0.0, width
+            else:
+                low, high = min([s.x0] + xs) - 0.2, max([s.x1] + xs) + 0.2
+            canvas.rect(MET2, low, s.y - TRACK_WIDTH / 2, high, s.y + TRACK_WIDTH / 2)
+            for x in xs:
+                if risers[net, x][0] <= s.y <= risers[net, x][1]:
+                    canvas.via2(x, s.y)
+    for (net, x), (low, high) in risers.items():
+        canvas.rect(MET3, x - RISER / 2, low - 0.0, x + RISER / 2, high + 0.0)
+
+    # port labels
+    for port in column.ports:
+        if port in wordlines:
+            continue
+        if port not in by_net:
+            raise ValueError(f"column port {port} reaches no block")
+        s = max(by_net[port], key=lambda s: s.y)
+        canvas.label(MET2, port, s.x0 + 0.25 if port in shared else (s.x0 + s.x1) / 2, s.y)
+
+    out = pathlib.Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out)
+    return top
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("gds", nargs="?", default=str(ROOT / "build/gds/column.gds"))
+    args = parser.parse_args()
+    cell = draw_column(args.gds)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{args.gds}: column {x1 - x0:.2f} x {y1 - y0:.2f} um")
+
+
+if __name__ == "__main__":
+    main()

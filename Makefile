@@ -7,11 +7,11 @@ STIMULI := $(patsubst benches/%.seq,build/stim/%.spice,$(SEQUENCES))
 export TMPDIR := /tmp
 export TERM := xterm
 
-.PHONY: all build rtl cosim stimuli tables deps unit signoff test demo clean layout picture
+.PHONY: all build rtl cosim stimuli bench_loads tables deps unit signoff test demo clean layout picture
 
 all: build
 
-build: rtl cosim stimuli
+build: rtl cosim stimuli bench_loads
 
 # SEQUENCER NETLIST
 rtl: build/syn/sequencer.spice
@@ -61,6 +61,12 @@ demo: build
 clean:
 	rm -rf build
 
+# COLUMN BENCH ARRAY
+bench_loads: build/bench/array_column.spice
+
+build/bench/array_column.spice: ip/array.spice ip/column.spice scripts/column_loads.py
+	$(PYTHON) scripts/column_loads.py $@
+
 # DRAWN COLUMN
 layout: build/gds/column.gds
 
@@ -70,4 +76,4 @@ build/gds/column.gds: layout/column.py ip/column.spice ip/bitcell.spice ip/dummy
 picture: doc/column.png
 
 doc/column.png: build/gds/column.gds layout/picture.py
-	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@ -rd width=360
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@ -rd width=720

@@ -359,6 +359,20 @@ class Segment:
     y: float
     x0: float
     x1: float
+    channel: tuple
+
+
+def channel_order(nets, shared):
+    """Tracks of a channel from the row outward: shared nets first, and a VSS track between BLT
+    and BLB wherever a channel holds both, so that the bitlines do not couple."""
+    nets = set(nets)
+    pair = {"blt", "blb"} <= nets
+    if pair:
+        nets |= {"vss"}
+    order = sorted(nets - {"blt", "blb", "vss"}, key=lambda n: (n not in shared, n))
+    if pair:
+        return order + ["blt", "vss", "blb"]
+    return sorted(nets & {"vss"}) + order + sorted(nets & {"blt", "blb"})
 
 
 class Block:
@@ -379,9 +393,8 @@ class Block:
         self.frames, self.segments, y = [], [], top
         for row in self.rows:
             pins = row.layout(self.net)
-            order = lambda nets: sorted(nets, key=lambda n: (n not in shared, n))
-            sd = order({p.net for p in pins if p.side == "sd"})
-            gate = order({p.net for p in pins if p.side == "gate"})
+            sd = channel_order({p.net for p in pins if p.side == "sd"}, shared)
+            gate = channel_order({p.net for p in pins if p.side == "gate"}, shared)
             above, below = (gate, sd) if row.gates_up else (sd, gate)
             tracks = {}
             for k, net in enumerate(above):
@@ -402,8 +415,8 @@ class Block:
         return y
 
     def draw(self, canvas):
-        spans = {}
-        for row, base, tracks in self.frames:
+        spans, channels = {}, {}
+        for index, (row, base, tracks) in enumerate(self.frames):
             sign = -1 if row.gates_up else 1
             frame = Flipped(canvas, base, row.gates_up)
             row.draw(canvas, frame)
@@ -415,7 +428,12 @@ class Block:
                 canvas.via1(pin.x, ty)
                 low, high = spans.get((pin.net, ty), (pin.x, pin.x))
                 spans[pin.net, ty] = (min(low, pin.x), max(high, pin.x))
-        return [Segment(net, ty, low, high) for (net, ty), (low, high) in spans.items()]
+                channels[pin.net, ty] = (self.instance, index, pin.side)
+            for (net, side), ty in tracks.items():
+                if (net, ty) not in spans:  # a shield track between the bitlines
+                    spans[net, ty] = (0.0, 0.0)
+                    channels[net, ty] = (self.instance, index, side)
+        return [Segment(net, ty, low, high, channels[net, ty]) for (net, ty), (low, high) in spans.items()]
 
 
 # PERIPHERY BLOCKS
@@ -467,8 +485,8 @@ def bitcell_sizes():
     return Cell(access.size("w"), access.size("l"), store.size("w"), store.size("l"))
 
 
-BL_X = 0.35  # BLT at -BL_X, BLB at +BL_X from the column's centre
-SHIELD_X = 1.05
+BL_X = 0.7  # BLT at -BL_X, BLB at +BL_X from the column's centre
+SHIELDS = (-1.4, 0.0, 1.4)  # VSS lines on both sides of each bitline
 BL_FOOT = -1.9  # bitlines turn to met3 here, 1.2 um under the MIM's bottom plate
 
 
@@ -547,10 +565,11 @@ def draw_bitcells(canvas, xc, cell, wordlines, dummies, column_width):
     # bottom plate, bitlines and shields
     canvas.rect(MET3, xc - half - 0.14, -0.3, xc + device_x + 0.25, top - 0.3)
     for side in (-1, 1):
-        canvas.rect(MET2, xc + side * BL_X - 0.13, BL_FOOT - 0.2, xc + side * BL_X + 0.13, top - 0.2)
+        canvas.rect(MET2, xc + side * BL_X - 0.07, BL_FOOT - 0.2, xc + side * BL_X + 0.07, top - 0.2)
         canvas.via2(xc + side * BL_X, BL_FOOT)
-        shield = xc + side * SHIELD_X
-        canvas.rect(MET2, shield - 0.13, BL_FOOT - 0.2, shield + 0.13, top - 0.2)
+    for offset in SHIELDS:
+        shield = xc + offset
+        canvas.rect(MET2, shield - 0.07, BL_FOOT - 0.2, shield + 0.07, top - 0.2)
         for k in range(rows):
             canvas.via2(shield, k * pitch)
     edge = device_x + cell.width / 2 + 0.6
@@ -603,9 +622,9 @@ def draw_column(out):
     # fixed risers: the bitlines, equal in length, between VSS shields
     bl_low = min(s.y for s in segments if s.net in ("blt", "blb")) - 0.2
     vss_low = min([s.y for s in by_net.get("vss", [])] + [bl_low]) - 0.2
-    risers = {("blt", xc - BL_X): (bl_low, BL_FOOT), ("blb", xc + BL_X): (bl_low, BL_FOOT),
-              ("vss", xc - SHIELD_X): (vss_low, 0.0), ("vss", xc + SHIELD_X): (vss_low, 0.0)}
-    fixed = [xc - SHIELD_X, xc - BL_X, xc + BL_X, xc + SHIELD_X]
+    risers = {("blt", xc - BL_X): (bl_low, BL_FOOT), ("blb", xc + BL_X): (bl_low, BL_FOOT)}
+    risers |= {("vss", xc + offset): (vss_low, 0.0) for offset in SHIELDS}
+    fixed = [x for _, x in risers]
     slots = [snap(0.5 + k * RISER_PITCH) for k in range(int((width - 1.0) / RISER_PITCH) + 1)]
     slots = [x for x in slots if all(abs(x - f) >= RISER_PITCH - 1e-6 for f in fixed)]
     taken = {x: [] for x in slots}
@@ -622,14 +641,21 @@ def draw_column(out):
         taken[x].append((low, high))
         risers[net, x] = (low, high)
 
-    # tracks, extended to their risers
+    # tracks, extended to their risers; BLT and BLB tracks of a channel alike
+    extent = {}
+    for s in segments:
+        xs = [x for (n, x) in risers if n == s.net]
+        key = (s.channel, "bitline") if s.net in ("blt", "blb") else (s.channel, s.net)
+        low, high = extent.get(key, (math.inf, -math.inf))
+        extent[key] = (min([low, s.x0] + xs), max([high, s.x1] + xs))
     for net, group in by_net.items():
         xs = [x for (n, x) in risers if n == net]
         for s in group:
             if net in shared:
                 low, high = 0.0, width
             else:
-                low, high = min([s.x0] + xs) - 0.2, max([s.x1] + xs) + 0.2
+                low, high = extent[(s.channel, "bitline") if net in ("blt", "blb") else (s.channel, net)]
+                low, high = low - 0.2, high + 0.2
             canvas.rect(MET2, low, s.y - TRACK_WIDTH / 2, high, s.y + TRACK_WIDTH / 2)
             for x in xs:
                 if risers[net, x][0] <= s.y <= risers[net, x][1]:

@@ -17,6 +17,9 @@ LAYERS = {  # layer: (colour, dither pattern)
 def render(gds, png, width, box=None):
     view = pya.LayoutView()
     view.load_layout(str(gds), 0)
+    # the column lies on its side, bitcells to the right
+    layout = view.cellview(0).layout()
+    layout.top_cell().transform(pya.Trans(pya.Trans.R270))
     view.max_hier()
     for (layer, datatype), (colour, dither) in LAYERS.items():
         props = pya.LayerPropertiesNode()
@@ -27,11 +30,8 @@ def render(gds, png, width, box=None):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    if box:
-        view.zoom_box(pya.DBox(*box))
-    else:
-        view.zoom_fit()
-    bbox = view.box()
+    bbox = pya.DBox(*box) if box else layout.top_cell().dbbox().enlarged(1.0, 1.0)
+    view.zoom_box(bbox)
     height = int(width * bbox.height() / bbox.width())
     view.save_image(str(png), width, height)
 

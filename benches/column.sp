@@ -6,6 +6,7 @@
 .include $ROOT/ip/column_io.spice
 .include $ROOT/ip/column.spice
 .include $ROOT/ip/line_driver.spice
+.include $ROOT/ip/servo.spice
 .include $ROOT/ip/lead_delay.spice
 .include $ROOT/ip/vblp.spice
 .include $ROOT/ip/wl_driver.spice
@@ -49,9 +50,14 @@ xb_wdata wdata_src 0 0 vddl vddl wdata sky130_fd_sc_hd__buf_4
 xb_zero 0 0 0 vddl vddl zero sky130_fd_sc_hd__buf_2
 
 * ARRAY
-* Word 0 only: columns 0, 4, 8 and 12 are written, the rest read and restore.
+* Word 0 only: columns 0, 4, 8 and 12 are written, the rest read and restore. Column 0 is
+* the drawn one, on the array's own nets.
 xarray zero zero zero wl_sel3 zero zero zero zero zero zero zero zero wl_sel12 zero zero zero
-+ eq sae csel0 zero zero zero wen wdata wdata wdata wdata dl0 dl1 dl2 dl3 vdd vpp 0 array_column
++ eq sae csel0 zero zero zero wen wdata wdata wdata wdata dl0 dl1 dl2 dl3 vdd vpp 0
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel0_a wen_a wdata0_a array_column
+xcol0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ eq_a eq_b sae_a sae_b sae2 sae2_b full full_b nbias vblp vsl csel0_a wen_a wdata0_a dl0 vdd 0 column
 
 * data lines load the sequencer's flops
 xload0 dl0 0 0 vddl vddl rd0 sky130_fd_sc_hd__buf_2
@@ -59,11 +65,15 @@ xload1 dl1 0 0 vddl vddl rd1 sky130_fd_sc_hd__buf_2
 xload2 dl2 0 0 vddl vddl rd2 sky130_fd_sc_hd__buf_2
 xload3 dl3 0 0 vddl vddl rd3 sky130_fd_sc_hd__buf_2
 
-.save v(xarray.xcol0.blt) v(xarray.xcol0.blb) v(xarray.up1) v(xarray.dn1)
+.save v(xcol0.blt) v(xcol0.blb) v(xcol0.xamp.up1) v(xcol0.xamp.dn1)
 .control
 tran 50p 122n
 set wr_singlescale
 set wr_vecnames
-wrdata column.dat v(xarray.xcol0.blt) v(xarray.xcol0.blb) v(xarray.up1) v(xarray.dn1)
+let blt = v(xcol0.blt)
+let blb = v(xcol0.blb)
+let up1 = v(xcol0.xamp.up1)
+let dn1 = v(xcol0.xamp.dn1)
+wrdata column.dat blt blb up1 dn1
 .endc
 .end

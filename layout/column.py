@@ -34,7 +34,6 @@ HVI = (75, 20)
 LVTN = (125, 44)
 HVTP = (78, 44)
 TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
-PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
 
 GRID = 0.005
 
@@ -80,7 +79,12 @@ class Element:
     params: dict
 
     def size(self, key):
-        return number(self.params[key])
+        value = number(self.params[key])
+        return value * 1e6 if 0 < value < 1e-3 else value  # the kit's models take um
+
+    @property
+    def count(self):
+        return int(number(self.params.get("m", "1")))
 
 
 @dataclasses.dataclass
@@ -204,16 +208,6 @@ def cuts(low, high, pitch=CUT_PITCH, cut=CUT, margin=0.0):
     return [snap(first + k * pitch) for k in range(count)]
 
 
-def contact_column(canvas, layer, x, low, high, enclosure):
-    """licon, li and mcon over a strip of diffusion or tap from low to high."""
-    centres = cuts(low, high, margin=enclosure)
-    for y in centres:
-        canvas.square(LICON, x, y, CUT / 2)
-        canvas.square(MCON, x, y, CUT / 2)
-    canvas.rect(LI, x - CUT / 2, centres[0] - CUT / 2 - 0.08, x + CUT / 2, centres[-1] + CUT / 2 + 0.08)
-    return centres[0] - CUT / 2 - 0.06, centres[-1] + CUT / 2 + 0.06
-
-
 # ROWS OF DEVICES
 # A row is drawn in its own frame: diffusion from y = 0 up to the device's width, gate
 # contacts below at GATE_Y, source and drain stubs leaving upward. A row with its gates on
@@ -238,7 +232,8 @@ class Finger:
 
 
 def fingers(element, count=1):
-    return [Finger(element, snap(element.size("w") / count), element.size("l")) for _ in range(count)]
+    """The device as count fingers of equal width, for each of its m copies."""
+    return [Finger(element, snap(element.size("w") / count), element.size("l")) for _ in range(count * element.count)]
 
 
 def single(sub, name):
@@ -296,8 +291,7 @@ class Row:
         self.width = tap + 0.45
         return self.pins
 
-    def draw(self, canvas, frame):
-        c = frame
+    def draw(self, c):
         implant = NSDM if self.kind == "n" else PSDM
         tap_implant = PSDM if self.kind == "n" else NSDM
         h, tall = self.height, max(self.height, 0.41)
@@ -339,8 +333,7 @@ class Row:
         for layer, x0, x1, width in runs:
             grow = 0.18
             c.rect(layer, x0 - grow, PAD_LOW - 0.1, x1 + grow, width + POLY_END + grow)
-        if self.kind == "p":
-            c.rect(NWELL, 0.1, PAD_LOW - 0.2, self.width - 0.1, tall + 0.4)
+        self.extent = sorted((c.y(PAD_LOW - 0.2), c.y(tall + 0.4)))
 
 
 def contact_column(c, x, low, high, enclosure):
@@ -419,7 +412,7 @@ class Block:
         for index, (row, base, tracks) in enumerate(self.frames):
             sign = -1 if row.gates_up else 1
             frame = Flipped(canvas, base, row.gates_up)
-            row.draw(canvas, frame)
+            row.draw(frame)
             for pin in row.pins:
                 ty = tracks[pin.net, pin.side]
                 start = frame.y(-0.02 if pin.side == "sd" else GATE_Y + 0.16)
@@ -433,6 +426,17 @@ class Block:
                 if (net, ty) not in spans:  # a shield track between the bitlines
                     spans[net, ty] = (0.0, 0.0)
                     channels[net, ty] = (self.instance, index, side)
+        # one well over each run of PMOS rows
+        wells = []
+        for row, _, _ in self.frames:
+            if row.kind == "p" and wells and wells[-1][2]:
+                wells[-1][0:2] = [min(wells[-1][0], row.extent[0]), max(wells[-1][1], row.extent[1])]
+            elif row.kind == "p":
+                wells.append([*row.extent, True])
+            elif wells:
+                wells[-1][2] = False
+        for low, high, _ in wells:
+            canvas.rect(NWELL, 0.1, low, self.width - 0.1, high)
         return [Segment(net, ty, low, high, channels[net, ty]) for (net, ty), (low, high) in spans.items()]
 
 
@@ -445,10 +449,14 @@ def draw_precharge(instance, connections):
 
 def draw_sense_amp(instance, connections):
     sub = load("sense_amp")
-    pmos = Row("p", [single(sub, "xup2"), matched(sub, ["xmp1", "xmp2"]), single(sub, "xbal_p"),
-                     single(sub, "xeq2_p"), single(sub, "xcap_dn2")], "vdd")
-    nmos = Row("n", [single(sub, "xdn2"), matched(sub, ["xmn1", "xmn2"]), single(sub, "xeq2_n")], "vss")
-    return Block(instance, sub, connections, [pmos, nmos])
+    rows = [
+        Row("p", [single(sub, n) for n in ("xhead1", "xfull_p1", "xrest_p1", "xrest_p2", "xfull_p2", "xhead2")], "vdd"),
+        Row("p", [matched(sub, ["xmp1", "xmp2"])], "vdd"),
+        Row("n", [matched(sub, ["xmn1", "xmn2"])], "vss"),
+        Row("n", [single(sub, n) for n in ("xfoot1", "xfire1", "xfull_n1", "xfull_n2", "xfire2", "xfoot2")], "vss"),
+        Row("n", [single(sub, n) for n in ("xrest_n1", "xlink1", "xlink2", "xrest_n2")], "vss"),
+    ]
+    return Block(instance, sub, connections, rows)
 
 
 def draw_column_io(instance, connections):
@@ -596,7 +604,7 @@ def draw_column(out):
                 raise ValueError(f"{element.name}: every cell hangs on BLT")
             wordlines.append(element.nets[1])
         elif element.model == "dummy":
-            dummies += 1
+            dummies += sum(e.count for e in load("dummy").elements)
         elif "g5v0d10v5" in element.model:
             dummies += int(number(element.params.get("m", "1")))
         elif element.model in BLOCKS:

@@ -71,9 +71,9 @@ def main(argv=None):
     parser.add_argument("waves")
     parser.add_argument("--reads", required=True, help="1@22n,0@42n: stored value and start of each read")
     parser.add_argument("--rest", default="3n", help="rest sample after each read's start")
-    parser.add_argument("--blt", default="xcol.blt")
-    parser.add_argument("--blb", default="xcol.blb")
-    parser.add_argument("--sense", default="xcol.xamp.up1,xcol.xamp.dn1")
+    parser.add_argument("--blt", default="blt")
+    parser.add_argument("--blb", default="blb")
+    parser.add_argument("--sense", default="up1,dn1")
     parser.add_argument("--name", default="signal_mv")
     args = parser.parse_args(argv)
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the array for the column bench: column 0 as drawn, the other fifteen as schematic loads."""
+"""Writes the array for the column bench: fifteen schematic columns, and column 0 left to the bench."""
 
 import argparse
 import re
@@ -28,12 +28,20 @@ def renamed(text, old, new):
 
 
 def loaded_array(text):
+    """The array without column 0, whose nets become ports so the bench can place the drawn
+    column itself, and with the other fifteen as schematic loads."""
     text = renamed(text, "array", "array_column")
     pattern = re.compile(r"^(xcol(\d+) .*) column\s*$", re.M)
     columns = sorted(int(match[2]) for match in pattern.finditer(text))
     if columns != list(range(16)):
         raise ValueError(f"the array holds columns {columns}, not 0 to 15")
-    return pattern.sub(lambda m: m[0] if m[2] == "0" else f"{m[1]} column_load", text)
+    lines = text.splitlines()
+    ports = lines[0].split()[2:]
+    drawn = next(line for line in lines if line.startswith("xcol0 ")).split()[1:-1]
+    exposed = [net for net in dict.fromkeys(drawn) if net not in ports]
+    lines[0] = " ".join([lines[0]] + exposed)
+    lines = [line for line in lines if not line.startswith("xcol0 ")]
+    return pattern.sub(lambda m: f"{m[1]} column_load", "\n".join(lines) + "\n")
 
 
 def main(argv=None):

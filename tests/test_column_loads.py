@@ -15,7 +15,7 @@ xcell0 a b vss bitcell
 
 
 def array(count):
-    lines = [".subckt array p vss"] + [f"xcol{k} p p vss column" for k in range(count)] + [".ends array"]
+    lines = [".subckt array p vss"] + [f"xcol{k} p n{k} vss column" for k in range(count)] + [".ends array"]
     return "\n".join(lines) + "\n"
 
 
@@ -24,12 +24,12 @@ def test_column_renamed():
     assert text.splitlines() == [".subckt column_load a b vss", "xcell0 a b vss bitcell", ".ends column_load"]
 
 
-def test_only_column_zero_stays_drawn():
+def test_column_zero_left_to_the_bench():
     text = column_loads.loaded_array(array(16))
     lines = [line for line in text.splitlines() if line.startswith("xcol")]
-    assert lines[0] == "xcol0 p p vss column"
-    assert all(line.endswith(" column_load") for line in lines[1:]) and len(lines) == 16
-    assert text.splitlines()[0] == ".subckt array_column p vss"
+    assert lines[0] == "xcol1 p n1 vss column_load"
+    assert all(line.endswith(" column_load") for line in lines) and len(lines) == 15
+    assert text.splitlines()[0] == ".subckt array_column p vss n0"
 
 
 @pytest.mark.parametrize("text, message", [(array(15), "not 0 to 15"), ("", "0 definitions")])

@@ -26,24 +26,24 @@ def read_waves(fires, splits, first="up1"):
         moving = window & (T > fire)
         line = up1 if first == "up1" else dn1
         line[moving] = MIDDLE - 0.2 * (T[moving] - fire) / NS
-    return {"time": T, "xcol.blt": blt, "xcol.blb": blb, "xcol.xamp.up1": up1, "xcol.xamp.dn1": dn1}
+    return {"time": T, "blt": blt, "blb": blb, "up1": up1, "dn1": dn1}
 
 
 def write_waves(path, data):
     names = list(data)
-    lines = [" " + " ".join(n if n == "time" else f"v({n})" for n in names)]
+    lines = [" " + " ".join(names)]
     lines += [" " + " ".join(f"{v:.10e}" for v in row) for row in np.column_stack([data[n] for n in names])[::4]]
     path.write_text("\n".join(lines) + "\n")
 
 
-SENSE = ["xcol.xamp.up1", "xcol.xamp.dn1"]
+SENSE = ["up1", "dn1"]
 
 
 @pytest.mark.parametrize("first", ["up1", "dn1"])
 def test_split_at_firing_is_known(first):
     # fires at 4 ns, 20 mV later at 4.1 ns, where a pair opening 50 mV/ns has split 205 mV
     data = read_waves([4 * NS, 24 * NS], [0.05, 0.05], first)
-    results = firing.signal(data, [(1, 0.0), (1, 20 * NS)], 3 * NS, "xcol.blt", "xcol.blb", SENSE)
+    results = firing.signal(data, [(1, 0.0), (1, 20 * NS)], 3 * NS, "blt", "blb", SENSE)
     for _, start, fire, split in results:
         assert fire == pytest.approx(start + 4.1 * NS, abs=2e-12)
         assert split == pytest.approx(0.205, abs=1e-4)
@@ -51,9 +51,9 @@ def test_split_at_firing_is_known(first):
 
 def test_stored_zero_wants_blb_high():
     data = read_waves([4 * NS, 24 * NS], [0.05, -0.05])
-    results = firing.signal(data, [(1, 0.0), (0, 20 * NS)], 3 * NS, "xcol.blt", "xcol.blb", SENSE)
+    results = firing.signal(data, [(1, 0.0), (0, 20 * NS)], 3 * NS, "blt", "blb", SENSE)
     assert [round(split, 4) for *_, split in results] == [0.205, 0.205]
-    wrong = firing.signal(data, [(0, 0.0), (1, 20 * NS)], 3 * NS, "xcol.blt", "xcol.blb", SENSE)
+    wrong = firing.signal(data, [(0, 0.0), (1, 20 * NS)], 3 * NS, "blt", "blb", SENSE)
     assert [round(split, 4) for *_, split in wrong] == [-0.205, -0.205]
 
 
@@ -71,14 +71,14 @@ def test_prints_the_smaller_read_in_either_order(tmp_path, splits, smallest):
 
 def test_later_firing_gives_more_signal():
     data = read_waves([6 * NS, 24 * NS], [0.05, 0.05])
-    (_, _, fire, split), _ = firing.signal(data, [(1, 0.0), (1, 20 * NS)], 3 * NS, "xcol.blt", "xcol.blb", SENSE)
+    (_, _, fire, split), _ = firing.signal(data, [(1, 0.0), (1, 20 * NS)], 3 * NS, "blt", "blb", SENSE)
     assert fire == pytest.approx(6.1 * NS, abs=2e-12)
     assert split == pytest.approx(0.305, abs=1e-4)
 
 
 @pytest.mark.parametrize("change, message", [
     ("no_fire", "no sense line leaves"),
-    ("no_column", "no column xcol.xamp.dn1"),
+    ("no_column", "no column dn1"),
     ("bad_reads", "bad read"),
     ("late_read", "outside the waveform"),
     ("garbled", "non-numeric cell"),
@@ -87,9 +87,9 @@ def test_fails_loudly(tmp_path, capsys, change, message):
     data = read_waves([4 * NS, 24 * NS], [0.05, 0.05])
     reads = "1@0n,1@20n"
     if change == "no_fire":
-        data["xcol.xamp.up1"] = np.full_like(T, MIDDLE)
+        data["up1"] = np.full_like(T, MIDDLE)
     elif change == "no_column":
-        del data["xcol.xamp.dn1"]
+        del data["dn1"]
     elif change == "bad_reads":
         reads = "1:0n,2@20n"
     elif change == "late_read":

@@ -185,19 +185,20 @@ class Canvas:
 
 
 class Flipped:
-    """A canvas seen with y mirrored about base, so a P row is drawn with the code of an N row."""
+    """A canvas seen moved right by shift and with y mirrored about base where flip is set,
+    so that a P row is drawn with the code of an N row."""
 
-    def __init__(self, canvas, base, flip):
-        self.canvas, self.base, self.sign = canvas, base, -1 if flip else 1
+    def __init__(self, canvas, base, flip, shift=0.0):
+        self.canvas, self.base, self.sign, self.shift = canvas, base, -1 if flip else 1, shift
 
     def y(self, y):
         return self.base + self.sign * y
 
     def rect(self, layer, x0, y0, x1, y1):
-        self.canvas.rect(layer, x0, self.y(y0), x1, self.y(y1))
+        self.canvas.rect(layer, x0 + self.shift, self.y(y0), x1 + self.shift, self.y(y1))
 
     def square(self, layer, x, y, half):
-        self.canvas.square(layer, x, self.y(y), half)
+        self.canvas.square(layer, x + self.shift, self.y(y), half)
 
 
 def cuts(low, high, pitch=CUT_PITCH, cut=CUT, margin=0.0):
@@ -356,15 +357,12 @@ class Segment:
 
 
 def channel_order(nets, shared):
-    """Tracks of a channel from the row outward: shared nets first, and a VSS track between BLT
-    and BLB wherever a channel holds both, so that the bitlines do not couple."""
+    """Tracks of a channel: shared nets, then others. Where a channel holds both bitlines, a VSS
+    track runs between them and an empty track outside each, so that both see alike."""
     nets = set(nets)
-    pair = {"blt", "blb"} <= nets
-    if pair:
-        nets |= {"vss"}
     order = sorted(nets - {"blt", "blb", "vss"}, key=lambda n: (n not in shared, n))
-    if pair:
-        return order + ["blt", "vss", "blb"]
+    if {"blt", "blb"} <= nets:
+        return order + ["~1", "blt", "vss", "blb", "~2"]
     return sorted(nets & {"vss"}) + order + sorted(nets & {"blt", "blb"})
 
 
@@ -407,23 +405,28 @@ class Block:
         self.width = max(row.width for row in self.rows)
         return y
 
-    def draw(self, canvas):
+    def draw(self, canvas, width):
+        """Draws the rows centred in width; returns the tracks that their pins reach."""
         spans, channels = {}, {}
+        self.shifts = []
         for index, (row, base, tracks) in enumerate(self.frames):
-            sign = -1 if row.gates_up else 1
-            frame = Flipped(canvas, base, row.gates_up)
+            shift = snap((width - row.width) / 2)
+            self.shifts.append(shift)
+            frame = Flipped(canvas, base, row.gates_up, shift)
             row.draw(frame)
             for pin in row.pins:
-                ty = tracks[pin.net, pin.side]
+                ty, x = tracks[pin.net, pin.side], pin.x + shift
                 start = frame.y(-0.02 if pin.side == "sd" else GATE_Y + 0.16)
                 end = ty + math.copysign(0.16, ty - start)
-                canvas.rect(MET1, pin.x - STUB / 2, start, pin.x + STUB / 2, end)
-                canvas.via1(pin.x, ty)
-                low, high = spans.get((pin.net, ty), (pin.x, pin.x))
-                spans[pin.net, ty] = (min(low, pin.x), max(high, pin.x))
+                canvas.rect(MET1, x - STUB / 2, start, x + STUB / 2, end)
+                canvas.via1(x, ty)
+                low, high = spans.get((pin.net, ty), (x, x))
+                spans[pin.net, ty] = (min(low, x), max(high, x))
                 channels[pin.net, ty] = (self.instance, index, pin.side)
             for (net, side), ty in tracks.items():
-                if (net, ty) not in spans:  # a shield track between the bitlines
+                if net.startswith("~"):
+                    continue
+                if (net, ty) not in spans:  # the shield track between the bitlines
                     spans[net, ty] = (0.0, 0.0)
                     channels[net, ty] = (self.instance, index, side)
         # one well over each run of PMOS rows
@@ -436,7 +439,7 @@ class Block:
             elif wells:
                 wells[-1][2] = False
         for low, high, _ in wells:
-            canvas.rect(NWELL, 0.1, low, self.width - 0.1, high)
+            canvas.rect(NWELL, 0.1, low, width - 0.1, high)
         return [Segment(net, ty, low, high, channels[net, ty]) for (net, ty), (low, high) in spans.items()]
 
 
@@ -532,11 +535,9 @@ def draw_bitcells(canvas, xc, cell, wordlines, dummies, column_width):
             canvas.square(NPC, contact_x, gate_y, 0.185)
             # drain to the bitline
             bl = xc + side * BL_X
-            pad_y = drain_y + 0.35
             canvas.rect(LI, min(x, bl) - CUT / 2, drain_y - 0.165, max(x, bl) + CUT / 2, drain_y + 0.165)
-            canvas.rect(LI, bl - CUT / 2, drain_y - 0.165, bl + CUT / 2, pad_y + 0.165)
-            canvas.square(MCON, bl, pad_y, CUT / 2)
-            canvas.via1(bl, pad_y)
+            canvas.square(MCON, bl, drain_y, CUT / 2)
+            canvas.rect(MET1, bl - 0.13, drain_y - 0.145, bl + 0.13, drain_y + 0.145)
             # source stack: store island on BLT's side, the VSS plate on BLB's
             canvas.rect(LI, x - CUT / 2, stack_y - 0.165, x + CUT / 2, source_y + 0.165)
             canvas.square(MCON, x, stack_y, CUT / 2)
@@ -546,6 +547,7 @@ def draw_bitcells(canvas, xc, cell, wordlines, dummies, column_width):
             if is_cell:
                 canvas.square(LI, contact_x, gate_y, 0.165)
                 canvas.square(MCON, contact_x, gate_y, CUT / 2)
+                canvas.via1(contact_x, gate_y)
                 island = (stack_y - 0.9, stack_y - 0.1)
                 canvas.rect(MET3, x - 0.2, island[0], x + 0.2, island[1])
                 canvas.via3(x, stack_y - 0.7)
@@ -559,7 +561,7 @@ def draw_bitcells(canvas, xc, cell, wordlines, dummies, column_width):
                 canvas.square(LICON, contact_x, tap_y, CUT / 2)
                 canvas.rect(PSDM, contact_x - 0.275, tap_y - 0.375, contact_x + 0.275, tap_y + 0.375)
         if k < len(wordlines):
-            canvas.rect(MET1, 0, gate_y - 0.115, column_width, gate_y + 0.115)
+            canvas.rect(MET2, 0, gate_y - 0.15, column_width, gate_y + 0.15)
             labels.append((wordlines[k], gate_y))
         if k < len(wordlines):
             # store: MIM over the column's centre, top plate reached through via3
@@ -570,24 +572,63 @@ def draw_bitcells(canvas, xc, cell, wordlines, dummies, column_width):
                 for vy in cuts(cap_low, cap_low + cell.cap_length, pitch=0.8, cut=0.2, margin=0.3):
                     canvas.square(VIA3, vx, vy, 0.1)
 
-    # bottom plate, bitlines and shields
+    # bottom plate, and bitlines and shields in met1, as far from the plate as they can be
     canvas.rect(MET3, xc - half - 0.14, -0.3, xc + device_x + 0.25, top - 0.3)
     for side in (-1, 1):
-        canvas.rect(MET2, xc + side * BL_X - 0.07, BL_FOOT - 0.2, xc + side * BL_X + 0.07, top - 0.2)
+        canvas.rect(MET1, xc + side * BL_X - 0.07, BL_FOOT - 0.2, xc + side * BL_X + 0.07, top - 0.2)
+        canvas.via1(xc + side * BL_X, BL_FOOT + 0.3)
+        canvas.rect(MET2, xc + side * BL_X - 0.16, BL_FOOT - 0.15, xc + side * BL_X + 0.16, BL_FOOT + 0.45)
         canvas.via2(xc + side * BL_X, BL_FOOT)
     for offset in SHIELDS:
         shield = xc + offset
-        canvas.rect(MET2, shield - 0.07, BL_FOOT - 0.2, shield + 0.07, top - 0.2)
+        canvas.rect(MET1, shield - 0.07, BL_FOOT - 0.2, shield + 0.07, top - 0.2)
         for k in range(rows):
-            canvas.via2(shield, k * pitch)
+            canvas.via1(shield, k * pitch - 0.25)
+            canvas.rect(MET2, shield - 0.16, k * pitch - 0.4, shield + 0.16, k * pitch + 0.25)
+            canvas.via2(shield, k * pitch + 0.1)
     edge = device_x + cell.width / 2 + 0.6
     canvas.rect(HVI, xc - edge - 0.2, -0.1, xc + edge + 0.2, top - 0.1)
     for net, y in labels:
-        canvas.label(MET1, net, 0.2, y)
+        canvas.label(MET2, net, 0.2, y)
     return xc + edge + 0.4
 
 
 # COLUMN
+def plan_risers(segments, xc, width):
+    """A met3 riser for every net with tracks in more than one channel, in slots across the
+    column; None where they do not fit."""
+    by_net = {}
+    for segment in segments:
+        by_net.setdefault(segment.net, []).append(segment)
+
+    # fixed risers: the bitlines, equal in length, between VSS shields
+    bl_low = min(s.y for s in segments if s.net in ("blt", "blb")) - 0.2
+    vss_low = min([s.y for s in by_net.get("vss", [])] + [bl_low]) - 0.2
+    risers = {("blt", xc - BL_X): (bl_low, BL_FOOT), ("blb", xc + BL_X): (bl_low, BL_FOOT)}
+    # Below the array the outer shields step out by one slot, which stays empty, so that
+    # each bitline riser has VSS on its inner side and no neighbour on its outer side.
+    outer = 2 * BL_X + SHIELDS[2]
+    risers |= {("vss", xc): (vss_low, 0.0), ("vss", xc - outer): (vss_low, BL_FOOT),
+               ("vss", xc + outer): (vss_low, BL_FOOT)}
+    fixed = [x for _, x in risers] + [xc + offset for offset in SHIELDS]
+    slots = [snap(0.5 + k * RISER_PITCH) for k in range(int((width - 1.0) / RISER_PITCH) + 1)]
+    slots = [x for x in slots if all(abs(x - f) >= RISER_PITCH - 1e-6 for f in fixed)]
+    taken = {x: [] for x in slots}
+    for net in sorted(by_net, key=lambda n: -len(by_net[n])):
+        if net in ("blt", "blb", "vss") or len(by_net[net]) < 2:
+            continue
+        ys = [s.y for s in by_net[net]]
+        low, high = min(ys) - 0.2, max(ys) + 0.2
+        centre = sum((s.x0 + s.x1) / 2 for s in by_net[net]) / len(by_net[net])
+        free = [x for x in slots if all(high + 0.4 < a or low - 0.4 > b for a, b in taken[x])]
+        if not free:
+            return None
+        x = min(free, key=lambda x: abs(x - centre))
+        taken[x].append((low, high))
+        risers[net, x] = (low, high)
+    return risers
+
+
 OWN_PORTS = {"csel", "wdata", "dl"}  # differ from column to column, so kept off the column's edges
 
 
@@ -617,37 +658,20 @@ def draw_column(out):
     y = BL_FOOT - 0.5
     for block in blocks:
         y = block.place(y, shared)
-    width = snap(max([block.width for block in blocks] + [2 * (cell.cap_width / 2 + 1.54 + cell.width / 2 + 1.3)]))
-    width = up(width)
+    width = up(max([block.width for block in blocks] + [2 * (cell.cap_width / 2 + 1.54 + cell.width / 2 + 1.3)]))
+    while True:
+        scratch = Canvas(gdstk.Cell("scratch"))
+        segments = [segment for block in blocks for segment in block.draw(scratch, width)]
+        risers = plan_risers(segments, snap(width / 2), width)
+        if risers is not None:
+            break
+        width = snap(width + RISER_PITCH)
     xc = snap(width / 2)
     draw_bitcells(canvas, xc, cell, wordlines, dummies, width)
-
-    segments = [segment for block in blocks for segment in block.draw(canvas)]
+    segments = [segment for block in blocks for segment in block.draw(canvas, width)]
     by_net = {}
     for segment in segments:
         by_net.setdefault(segment.net, []).append(segment)
-
-    # fixed risers: the bitlines, equal in length, between VSS shields
-    bl_low = min(s.y for s in segments if s.net in ("blt", "blb")) - 0.2
-    vss_low = min([s.y for s in by_net.get("vss", [])] + [bl_low]) - 0.2
-    risers = {("blt", xc - BL_X): (bl_low, BL_FOOT), ("blb", xc + BL_X): (bl_low, BL_FOOT)}
-    risers |= {("vss", xc + offset): (vss_low, 0.0) for offset in SHIELDS}
-    fixed = [x for _, x in risers]
-    slots = [snap(0.5 + k * RISER_PITCH) for k in range(int((width - 1.0) / RISER_PITCH) + 1)]
-    slots = [x for x in slots if all(abs(x - f) >= RISER_PITCH - 1e-6 for f in fixed)]
-    taken = {x: [] for x in slots}
-    for net in sorted(by_net, key=lambda n: -len(by_net[n])):
-        if net in ("blt", "blb", "vss") or len(by_net[net]) < 2:
-            continue
-        ys = [s.y for s in by_net[net]]
-        low, high = min(ys) - 0.2, max(ys) + 0.2
-        centre = sum((s.x0 + s.x1) / 2 for s in by_net[net]) / len(by_net[net])
-        free = [x for x in slots if all(high + 0.4 < a or low - 0.4 > b for a, b in taken[x])]
-        if not free:
-            raise ValueError(f"no room for a riser of {net}; widen the column")
-        x = min(free, key=lambda x: abs(x - centre))
-        taken[x].append((low, high))
-        risers[net, x] = (low, high)
 
     # tracks, extended to their risers; BLT and BLB tracks of a channel alike
     extent = {}

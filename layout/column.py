@@ -357,11 +357,12 @@ class Segment:
 
 
 def channel_order(nets, shared):
-    """Tracks of a channel: shared nets, then others. Where a channel holds both bitlines, a VSS
-    track runs between them and an empty track outside each, so that both see alike."""
+    """Tracks of a channel: shared nets, then others. Where a channel holds a bitline, both
+    bitlines get a track, with a VSS track between them and an empty one outside each, so that
+    both see alike."""
     nets = set(nets)
     order = sorted(nets - {"blt", "blb", "vss"}, key=lambda n: (n not in shared, n))
-    if {"blt", "blb"} <= nets:
+    if nets & {"blt", "blb"}:  # the other bitline gets a track of the same length as well
         return order + ["~1", "blt", "vss", "blb", "~2"]
     return sorted(nets & {"vss"}) + order + sorted(nets & {"blt", "blb"})
 
@@ -426,7 +427,7 @@ class Block:
             for (net, side), ty in tracks.items():
                 if net.startswith("~"):
                     continue
-                if (net, ty) not in spans:  # the shield track between the bitlines
+                if (net, ty) not in spans:  # a shield, or a bitline's twin track
                     spans[net, ty] = (0.0, 0.0)
                     channels[net, ty] = (self.instance, index, side)
         # one well over each run of PMOS rows

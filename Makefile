@@ -11,7 +11,7 @@ export TERM := xterm
 
 all: build
 
-build: rtl cosim stimuli scaled bench_loads
+build: rtl cosim stimuli scaled bench_loads layout
 
 # SEQUENCER NETLIST
 rtl: build/syn/sequencer.spice

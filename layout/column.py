@@ -446,9 +446,16 @@ class Block:
 
 # PERIPHERY BLOCKS
 def draw_precharge(instance, connections):
+    """Each polarity in one run, the BLT device first and the BLB device last."""
     sub = load("precharge")
-    row = Row("n", [matched(sub, ["xlink_t", "xequal", "xlink_b"])], "vss")
-    return Block(instance, sub, connections, [row])
+    rows = []
+    for kind in ("p", "n"):
+        names = [e.name for e in sub.elements if flavour(e)[1][0] == kind]
+        names.sort(key=lambda n: (not n.endswith("_t"), n.endswith("_b")))
+        if names:
+            body = sub.element(names[0]).nets[3]
+            rows.append(Row(kind, [matched(sub, names) if len(names) > 1 else single(sub, names[0])], body))
+    return Block(instance, sub, connections, rows)
 
 
 def draw_sense_amp(instance, connections):

@@ -1,6 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/sukdrive.toml
+CONFIGS := $(CONFIG) signoff/column.toml
 SEQUENCES := $(wildcard benches/*.seq)
 STIMULI := $(patsubst benches/%.seq,build/stim/%.spice,$(SEQUENCES))
 
@@ -56,8 +57,9 @@ deps:
 unit: deps build
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs, and any failure fails the target
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 test: unit signoff
 

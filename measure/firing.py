@@ -5,8 +5,8 @@ import numpy as np
 
 from measure import waves
 
-LEAVE = 0.020  # a sense line has fired once it is this far from its rest level
-WINDOW = 10e-9  # a read must fire within this time of its rest sample
+LEAVE = 0.020  # V, a sense line that has moved this far from rest has fired
+WINDOW = 10e-9  # s, from the rest sample to the latest firing
 
 
 def firing_time(t, lines, rest):

@@ -253,6 +253,8 @@ def matched(sub, names):
 
 
 class Row:
+    """Devices of one polarity side by side, with a tap at each end."""
+
     def __init__(self, kind, items, body, gates_up=None):
         self.kind, self.items, self.body = kind, items, body
         self.gates_up = kind == "p" if gates_up is None else gates_up
@@ -382,7 +384,7 @@ class Block:
 
     def place(self, top, shared):
         """Stacks the rows downward from top; returns the block's lowest y."""
-        self.frames, self.segments, y = [], [], top
+        self.frames, y = [], top
         for row in self.rows:
             pins = row.layout(self.net)
             sd = channel_order({p.net for p in pins if p.side == "sd"}, shared)
@@ -409,10 +411,8 @@ class Block:
     def draw(self, canvas, width):
         """Draws the rows centred in width; returns the tracks that their pins reach."""
         spans, channels = {}, {}
-        self.shifts = []
         for index, (row, base, tracks) in enumerate(self.frames):
             shift = snap((width - row.width) / 2)
-            self.shifts.append(shift)
             frame = Flipped(canvas, base, row.gates_up, shift)
             row.draw(frame)
             for pin in row.pins:
@@ -598,7 +598,6 @@ def draw_bitcells(canvas, xc, cell, wordlines, dummies, column_width):
     canvas.rect(HVI, xc - edge - 0.2, -0.1, xc + edge + 0.2, top - 0.1)
     for net, y in labels:
         canvas.label(MET2, net, 0.2, y)
-    return xc + edge + 0.4
 
 
 # COLUMN

@@ -2,7 +2,7 @@ offset: split-driving-line amplifier offset after a full access, bisection over 
 .include $ROOT/benches/offset_harness.spice
 
 * LEAD
-xlead sae eq_in sae2_raw sae2_b_raw vdd 0 lead_delay
+xlead sae sae2_raw sae2_b_raw vdd 0 lead_delay
 
 .control
 .include $ROOT/benches/offset_search.spice

@@ -376,6 +376,10 @@ class Block:
     def __init__(self, instance, sub, connections, rows):
         if len(connections) != len(sub.ports):
             raise ValueError(f"{instance}: {len(connections)} nets for the {len(sub.ports)} ports of {sub.name}")
+        drawn = [f.element.name for row in rows for item in row.items for f in item["fingers"]]
+        missing = [e.name for e in sub.elements if e.name not in drawn]
+        if missing:
+            raise ValueError(f"{sub.name}: {', '.join(missing)} in no row; the block's drawing function needs them")
         self.instance, self.sub, self.rows = instance, sub, rows
         self.connections = dict(zip(sub.ports, connections))
 
@@ -446,22 +450,25 @@ class Block:
 
 # PERIPHERY BLOCKS
 def draw_precharge(instance, connections):
-    """Each polarity in one run, the BLT device first and the BLB device last."""
+    """Each polarity in one run, mirrored about its middle: BLT's devices to the left and BLB's
+    to the right."""
     sub = load("precharge")
     rows = []
     for kind in ("p", "n"):
         names = [e.name for e in sub.elements if flavour(e)[1][0] == kind]
-        names.sort(key=lambda n: (not n.endswith("_t"), n.endswith("_b")))
-        if names:
-            body = sub.element(names[0]).nets[3]
-            rows.append(Row(kind, [matched(sub, names) if len(names) > 1 else single(sub, names[0])], body))
+        left = sorted(n for n in names if n.endswith("t"))
+        right = sorted((n for n in names if n.endswith("b")), reverse=True)
+        order = left + sorted(set(names) - set(left) - set(right)) + right
+        if order:
+            body = sub.element(order[0]).nets[3]
+            rows.append(Row(kind, [matched(sub, order) if len(order) > 1 else single(sub, order[0])], body))
     return Block(instance, sub, connections, rows)
 
 
 def draw_sense_amp(instance, connections):
     sub = load("sense_amp")
     rows = [
-        Row("p", [single(sub, n) for n in ("xhead1", "xfull_p1", "xrest_p1", "xrest_p2", "xfull_p2", "xhead2")], "vdd"),
+        Row("p", [single(sub, n) for n in ("xhead1", "xrest_p1", "xrest_p2", "xhead2")], "vdd"),
         Row("p", [matched(sub, ["xmp1", "xmp2"])], "vdd"),
         Row("n", [matched(sub, ["xmn1", "xmn2"])], "vss"),
         Row("n", [single(sub, n) for n in ("xfoot1", "xfire1", "xfull_n1", "xfull_n2", "xfire2", "xfoot2")], "vss"),
@@ -472,9 +479,10 @@ def draw_sense_amp(instance, connections):
 
 def draw_column_io(instance, connections):
     sub = load("column_io")
-    pmos = Row("p", [single(sub, "xread_p"), single(sub, "xcsel_p"), single(sub, "xdata_p")], "vdd")
+    pmos = Row("p", [single(sub, n) for n in ("xread_p", "xread_copy_p", "xcsel_p", "xdata_p")], "vdd")
     nmos = Row("n", [single(sub, n) for n in ("xwrite_t", "xwrite_en_t", "xwrite_sel_t", "xwrite_sel_b",
-                                              "xwrite_en_b", "xwrite_b", "xread_n", "xcsel_n", "xdata_n")], "vss")
+                                              "xwrite_en_b", "xwrite_b", "xread_n", "xread_copy_n",
+                                              "xcsel_n", "xdata_n")], "vss")
     return Block(instance, sub, connections, [pmos, nmos])
 
 

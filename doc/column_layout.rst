@@ -15,8 +15,8 @@ Floorplan
 The 16 bitcells sit at the top at a pitch of 4.5 um, each on its own wordline. The periphery
 is placed below them in the order precharge, sense amplifier and column I/O. All of it fits
 within one column pitch. The pitch is the widest row, widened by one riser slot at a time
-until every met3 riser fits, which gives 12.91 um for the present circuit. The column is
-136 um tall.
+until every met3 riser fits, which gives 11.61 um for the present circuit. The column is
+141.8 um tall.
 
 .. list-table::
    :header-rows: 1
@@ -26,15 +26,16 @@ until every met3 riser fits, which gives 12.91 um for the present circuit. The c
      - rows, top to bottom
      - height
    * - precharge
-     - NMOS: BLT link, equaliser, BLB link
-     - 6.1 um
+     - PMOS balancers and links; NMOS links, cancellers and the equaliser
+     - 13.1 um
    * - sense amplifier
-     - heads, full-on and rest PMOS; MP1 and MP2; MN1 and MN2; feet, fire and full-on NMOS;
-       rest and link NMOS
-     - 36.5 um
+     - heads and rest PMOS; MP1 and MP2; MN1 and MN2; feet, fire and full-on NMOS; rest and
+       link NMOS
+     - 34.3 um
    * - column I/O
-     - read PMOS and local inverters; write stacks, read NMOS and local inverters
-     - 19.6 um
+     - read PMOS, its copy and the local inverters; write stacks, read NMOS, its copy and the
+       local inverters
+     - 20.5 um
 
 Bitcell
 -------
@@ -58,17 +59,18 @@ the outside of each. Every periphery channel that holds one bitline holds a trac
 length for each, with a VSS track between them and an empty track outside.
 
 The wiring capacitance below is from ``signoff extract signoff/column.toml column`` (Magic,
-capacitance only) on the column as drawn for the amplifier at W = 2 um, L = 1 um.
+capacitance only) on the column as now drawn.
 
 =====  ========  ========
 net    to VSS    total
 =====  ========  ========
-BLT    30.6 fF   44.8 fF
-BLB    31.3 fF   41.9 fF
+BLT    33.0 fF   49.7 fF
+BLB    35.0 fF   47.9 fF
 =====  ========  ========
 
-BLT carries 2.9 fF more than BLB, mostly to DL (the read switch is on BLT alone), VBLP and
-the second inverter's sense lines. BLT and BLB couple by 2.8 fF.
+BLT carries 1.8 fF more than BLB in all, mostly to VBLP, DL and the write stack's enable
+node. BLT and BLB couple to each other by 3.5 fF. The schematic's estimate of 15 fF of
+wiring for each bitline is about a third of what is drawn.
 
 Periphery rows
 --------------
@@ -81,7 +83,8 @@ Periphery rows
   width of the column, so columns abut. CSEL, WDATA and DL differ from column to column and
   stop short of the edges.
 - MP1 with MP2 and MN1 with MN2 are each drawn as ABBA, each device halved, with dummy poly
-  at both ends of the run. The precharge's NMOS form one run with dummy poly at its ends.
+  at both ends of the run. The precharge's devices of each polarity form one run, mirrored
+  about its middle, with dummy poly at its ends.
 - Every row has a substrate or well tap at each end.
 
 Ports
@@ -94,9 +97,33 @@ wl0 to wl15       met2, at the left edge
 every other port  met2, on the port's highest track
 ================  ====================================
 
-Checks
-------
+Checks and results
+------------------
 
 ``signoff run signoff/column.toml`` runs DRC (the kit's KLayout deck and Magic's full rules),
 LVS (Magic and netgen), the extraction and the column bench. The planted layout fault
 straps the dummies' drains to BLT, which LVS must refuse.
+
+The column bench runs the extracted column as column 0 of the array, with the other 15
+columns, the wordline drivers, line driver, lead delay, servo, VBLP and VSL generators and
+control buffers as schematic transistors, driven from the shared access schedule through kit
+cells. It writes A = 1, reads A, writes B = 0, reads B, then reads A and B again, each after
+an access of the other value. The figure is the split at the moment UP1 or DN1 has moved
+20 mV from rest, the least of the four reads.
+
+The figures below are from the ``signoff run signoff/column.toml`` of 2026-12-24 started at
+06:34, on the extracted column. All DRC, LVS and fault items passed. The row asks for at
+least 150 mV.
+
+======  ===============  ==============
+corner  -40 C            85 C
+======  ===============  ==============
+tt      220.5 mV         218.5 mV
+ss      225.3 mV         219.8 mV
+ff      214.6 mV         220.0 mV
+sf      182.8 mV         179.8 mV
+fs      217.6 mV         219.4 mV
+======  ===============  ==============
+
+A stored 0 gives the least signal at every corner except fs 85 C, where the four reads lie
+within 4 mV of each other.

@@ -34,3 +34,11 @@ eight cores, over the 30 minutes that CI aims at. Five checkerboard runs of abou
 minutes each and the 200 offset runs (40 samples at five corners, about 1.5 minutes each
 at tt) take most of it. The CI run of 2026-12-24 on a clean clone (``.ci/run``: build, unit
 tests and the same signoff run) took 3328 s (55 min) in ``make test``.
+
+Column bench
+------------
+
+One run of the column bench at tt and 85 C, on the extracted column, took 91 s of CPU on
+one thread (ngspice alone, 2026-12-24). The ``signoff run signoff/column.toml`` of
+2026-12-24 started at 06:34, with its ten bench runs, DRC, LVS, extraction and planted
+fault, took 9 min 40 s of wall time with two runs at a time, and 18 min 35 s of CPU.

@@ -13,9 +13,10 @@ T = np.arange(0, 45 * NS, 5e-12)
 MIDDLE = 0.9
 
 
-def read_waves(fires, splits, first="up1"):
-    """Two reads from 0 and 20 ns. Read k's pair opens linearly from its start by splits[k] per ns,
-    and its chosen sense line leaves MIDDLE at 0.2 V/ns from fires[k]."""
+def read_waves(fires, splits, first="up1", drift=0.0):
+    """Two reads from 0 and 20 ns. Read k's pair opens linearly from its start by splits[k] per ns.
+    From 3 ns the sense lines drift against their firing way by drift per ns, and from fires[k]
+    the chosen line moves its firing way at 0.2 V/ns more."""
     blt, blb = np.full_like(T, MIDDLE), np.full_like(T, MIDDLE)
     up1, dn1 = np.full_like(T, MIDDLE), np.full_like(T, MIDDLE)
     for start, fire, split in zip((0.0, 20 * NS), fires, splits):
@@ -23,9 +24,14 @@ def read_waves(fires, splits, first="up1"):
         opening = np.clip((T - start) / NS, 0, None) * split / 2
         blt = np.where(window, MIDDLE + opening, blt)
         blb = np.where(window, MIDDLE - opening, blb)
+        drifting = window & (T > start + 3 * NS)
+        up1[drifting] = MIDDLE - drift * (T[drifting] - start - 3 * NS) / NS
+        dn1[drifting] = MIDDLE + drift * (T[drifting] - start - 3 * NS) / NS
         moving = window & (T > fire)
-        line = up1 if first == "up1" else dn1
-        line[moving] = MIDDLE - 0.2 * (T[moving] - fire) / NS
+        if first == "up1":
+            up1[moving] += 0.2 * (T[moving] - fire) / NS
+        else:
+            dn1[moving] -= 0.2 * (T[moving] - fire) / NS
     return {"time": T, "blt": blt, "blb": blb, "up1": up1, "dn1": dn1}
 
 
@@ -36,29 +42,35 @@ def write_waves(path, data):
     path.write_text("\n".join(lines) + "\n")
 
 
-SENSE = ["up1", "dn1"]
+def measured(data, reads):
+    return firing.signal(data, reads, 3 * NS, "blt", "blb", "up1", "dn1")
 
 
 @pytest.mark.parametrize("first", ["up1", "dn1"])
 def test_split_at_firing_is_known(first):
     # fires at 4 ns, 20 mV later at 4.1 ns, where a pair opening 50 mV/ns has split 205 mV
     data = read_waves([4 * NS, 24 * NS], [0.05, 0.05], first)
-    results = firing.signal(data, [(1, 0.0), (1, 20 * NS)], 3 * NS, "blt", "blb", SENSE)
-    for _, start, fire, split in results:
+    for _, start, fire, split in measured(data, [(1, 0.0), (1, 20 * NS)]):
         assert fire == pytest.approx(start + 4.1 * NS, abs=2e-12)
         assert split == pytest.approx(0.205, abs=1e-4)
 
 
+def test_drift_against_the_firing_way_is_not_firing():
+    # The lines drift 50 mV/ns the other way from 3 ns, 50 mV by 4 ns. UP1 then turns at
+    # 0.15 V/ns, so it is 20 mV above its lowest 0.133 ns later.
+    data = read_waves([4 * NS, 24 * NS], [0.05, 0.05], drift=0.05)
+    (_, _, fire, _), _ = measured(data, [(1, 0.0), (1, 20 * NS)])
+    assert fire == pytest.approx(4.0 * NS + 0.02 / 0.15 * NS, abs=2e-12)
+
+
 def test_stored_zero_wants_blb_high():
     data = read_waves([4 * NS, 24 * NS], [0.05, -0.05])
-    results = firing.signal(data, [(1, 0.0), (0, 20 * NS)], 3 * NS, "blt", "blb", SENSE)
-    assert [round(split, 4) for *_, split in results] == [0.205, 0.205]
-    wrong = firing.signal(data, [(0, 0.0), (1, 20 * NS)], 3 * NS, "blt", "blb", SENSE)
-    assert [round(split, 4) for *_, split in wrong] == [-0.205, -0.205]
+    assert [round(s, 4) for *_, s in measured(data, [(1, 0.0), (0, 20 * NS)])] == [0.205, 0.205]
+    assert [round(s, 4) for *_, s in measured(data, [(0, 0.0), (1, 20 * NS)])] == [-0.205, -0.205]
 
 
-@pytest.mark.parametrize("splits, smallest", [((0.05, 0.03), 123.0), ((0.03, 0.05), 123.0)])
-def test_prints_the_smaller_read_in_either_order(tmp_path, splits, smallest):
+@pytest.mark.parametrize("splits", [(0.05, 0.03), (0.03, 0.05)])
+def test_prints_the_smaller_read_in_either_order(tmp_path, splits):
     path = tmp_path / "waves.txt"
     write_waves(path, read_waves([4 * NS, 24 * NS], splits))
     result = subprocess.run([sys.executable, "-m", "measure.firing", str(path), "--reads", "1@0n,1@20n"],
@@ -66,21 +78,21 @@ def test_prints_the_smaller_read_in_either_order(tmp_path, splits, smallest):
     assert result.returncode == 0, result.stderr
     name, value = result.stdout.strip().split(" = ")
     assert name == "signal_mv"
-    assert float(value) == pytest.approx(smallest, abs=0.5)
+    assert float(value) == pytest.approx(123.0, abs=0.5)
 
 
 def test_later_firing_gives_more_signal():
     data = read_waves([6 * NS, 24 * NS], [0.05, 0.05])
-    (_, _, fire, split), _ = firing.signal(data, [(1, 0.0), (1, 20 * NS)], 3 * NS, "blt", "blb", SENSE)
+    (_, _, fire, split), _ = measured(data, [(1, 0.0), (1, 20 * NS)])
     assert fire == pytest.approx(6.1 * NS, abs=2e-12)
     assert split == pytest.approx(0.305, abs=1e-4)
 
 
 @pytest.mark.parametrize("change, message", [
-    ("no_fire", "no sense line leaves"),
+    ("no_fire", "never move by 20 mV"),
     ("no_column", "no column dn1"),
     ("bad_reads", "bad read"),
-    ("late_read", "outside the waveform"),
+    ("late_read", "no samples between"),
     ("garbled", "non-numeric cell"),
 ])
 def test_fails_loudly(tmp_path, capsys, change, message):

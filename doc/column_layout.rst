@@ -112,17 +112,17 @@ an access of the other value. The figure is the split at the moment UP1 or DN1 h
 20 mV from rest, the least of the four reads.
 
 The figures below are from the ``signoff run signoff/column.toml`` of 2026-12-24 started at
-06:34, on the extracted column. All DRC, LVS and fault items passed. The row asks for at
+06:48, on the extracted column. All DRC, LVS and fault items passed. The row asks for at
 least 150 mV.
 
 ======  ===============  ==============
 corner  -40 C            85 C
 ======  ===============  ==============
 tt      220.5 mV         218.5 mV
-ss      225.3 mV         219.8 mV
+ss      225.4 mV         219.8 mV
 ff      214.6 mV         220.0 mV
 sf      182.8 mV         179.8 mV
-fs      217.6 mV         219.4 mV
+fs      217.6 mV         219.5 mV
 ======  ===============  ==============
 
 A stored 0 gives the least signal at every corner except fs 85 C, where the four reads lie

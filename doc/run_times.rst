@@ -40,5 +40,5 @@ Column bench
 
 One run of the column bench at tt and 85 C, on the extracted column, took 91 s of CPU on
 one thread (ngspice alone, 2026-12-24). The ``signoff run signoff/column.toml`` of
-2026-12-24 started at 06:34, with its ten bench runs, DRC, LVS, extraction and planted
-fault, took 9 min 40 s of wall time with two runs at a time, and 18 min 35 s of CPU.
+2026-12-24 started at 06:48, with its ten bench runs, DRC, LVS, extraction and planted
+fault, took 7 min 1 s of wall time with two runs at a time, and 13 min 32 s of CPU.

@@ -69,8 +69,8 @@ BLB    35.0 fF   47.9 fF
 =====  ========  ========
 
 BLT carries 1.8 fF more than BLB in all, mostly to VBLP, DL and the write stack's enable
-node. BLT and BLB couple to each other by 3.5 fF. The schematic's estimate of 15 fF of
-wiring for each bitline is about a third of what is drawn.
+node. BLT and BLB couple to each other by 3.5 fF. The 15 fF for each bitline that the
+schematic carried as an estimate is about a third of what is drawn.
 
 Periphery rows
 --------------
@@ -109,11 +109,10 @@ columns, the wordline drivers, line driver, lead delay, servo, VBLP and VSL gene
 control buffers as schematic transistors, driven from the shared access schedule through kit
 cells. It writes A = 1, reads A, writes B = 0, reads B, then reads A and B again, each after
 an access of the other value. The figure is the split at the moment UP1 or DN1 has moved
-20 mV from rest, the least of the four reads.
+20 mV the firing way after its rest 3 ns past T0, the least of the four reads.
 
 The figures below are from the ``signoff run signoff/column.toml`` of 2026-12-24 started at
-06:48, on the extracted column. All DRC, LVS and fault items passed. The row asks for at
-least 150 mV.
+06:48, on the extracted column. All DRC, LVS and fault items passed.
 
 ======  ===============  ==============
 corner  -40 C            85 C

@@ -1,5 +1,3 @@
-"""Draws the column of ip/column.spice for SKY130 with gdstk, sizes read from the schematics."""
-
 import argparse
 import dataclasses
 import math
@@ -726,7 +724,7 @@ def draw_column(out):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Draws the column of ip/column.spice as GDS.")
     parser.add_argument("gds", nargs="?", default=str(ROOT / "build/gds/column.gds"))
     args = parser.parse_args()
     cell = draw_column(args.gds)

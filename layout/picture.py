@@ -1,7 +1,4 @@
-"""Renders a GDS cell to a PNG with KLayout's layer colours (run under klayout -zz)."""
-
 import pathlib
-import sys
 
 import pya
 

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Writes the array for the column bench: fifteen schematic columns, and column 0 left to the bench."""
-
 import argparse
 import re
 import sys
@@ -45,7 +43,7 @@ def loaded_array(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Writes the array for the column bench: fifteen schematic columns, column 0 left to the bench.")
     parser.add_argument("out")
     args = parser.parse_args(argv)
     try:

@@ -25,7 +25,4 @@ xprecharge blt blb eq eq_b vblp vdd vss precharge
 xamp blt blb sae sae_b sae2 sae2_b full nbias eq eq_b vsl vdd vss sense_amp
 xio blt blb dl csel wen wdata vdd vss column_io
 
-* estimated wire load, 100 um of bitline each
-cwire_t blt vss 15f
-cwire_b blb vss 15f
 .ends column

@@ -26,6 +26,10 @@ xvsl vsl vdd 0 vblp
 * wordlines, select and write held off
 xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 eq eq_b sae sae_b sae2 sae2_b full nbias vblp vsl 0 0 0 dl vdd 0 column
 xload dl 0 0 vddl vddl dl_out sky130_fd_sc_hd__buf_2
+* the drawn column's bitline wiring, as in the array
+cwire_t xcol.blt 0 33f
+cwire_b xcol.blb 0 35f
+cwire_pair xcol.blt xcol.blb 3.5f
 
 * SIGNAL INJECTION
 * The column has no bitline ports, so the coupling reaches them by hierarchical name.
@@ -46,9 +50,9 @@ esplit split 0 xcol.blt xcol.blb 1
 .include $ROOT/build/bench/precharge_x15.spice
 xothers_amp blt_others blb_others sae sae_b sae2 sae2_b full nbias eq eq_b vsl vdd 0 sense_amp_x15
 xothers_precharge blt_others blb_others eq eq_b vblp vdd 0 precharge_x15
-* rest of each column's bitline, about 30 fF, and the data coupling
-xothers_load_t blt_others 0 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 m=15
-xothers_load_b blb_others 0 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 m=15
+* rest of each column's bitline with its drawn wiring, about 45 fF, and the data coupling
+xothers_load_t blt_others 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 m=15
+xothers_load_b blb_others 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 m=15
 xothers_couple_t data_step blt_others sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=15
 xothers_couple_b hold blb_others sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=15
 

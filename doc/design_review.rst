@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it.
 They worked concrete cases through the plan by hand and simulated nothing. A second
-review of the plan added S1 and S2. The table keeps each failing case, its fix and the
+review of the plan added S1 and S2, and the review of the first cut added R10 to R28. The table keeps each failing case, its fix and the
 test or run that covers it now. Where the run does not exist yet, the entry says so.
 
 .. list-table::
@@ -99,3 +99,98 @@ test or run that covers it now. Where the run does not exist yet, the entry says
      - precharge bench (seven back-to-back reads of all 1s and of all 0s, whole
        array) at every corner; cycle bench. Both rows' results are in the README,
        and any corner missed is on the pending list
+   * - R10
+     - The second inverter (standard PMOS W 2, NMOS W 1, L 0.5) switches 172 mV under VDD/2 and overturned a +113 mV split of the first inverter. This was the stored-1 offset.
+     - serious
+     - Both inverters are the same circuit, same flavours, on the same servo bias.
+     - offset bench at every corner prints threshold_first_mv and threshold_second_mv (two copies on the servo's bias, each its own draw)
+   * - R11
+     - The first inverter's threshold against VDD/2 is +8 mV at tt, -35 mV at sf 85 C and +79 mV at fs -40 C, and no sizing removes it.
+     - serious
+     - ip/servo.spice: a replica inverter with input tied to output and a PMOS-pair error amplifier set every foot's bias so that the replica switches at VBLP.
+     - loops bench (phase_margin_deg, startup_mv from VSS and from VDD) at every corner, -40 C and 85 C; offset bench replica_mv
+   * - R12
+     - At eq release both bitlines fall 24 to 34 mV and VBLP sits low, and the offset was read as BLT - VDD/2 only.
+     - serious
+     - The offset is the larger of BLT - BLB and BLT - VDD/2 at the boundary (measure/offset.py). Low-threshold equaliser with injection cancellers. VBLP is still the divider alone and moves 10 to 40 mV with the data, which is open.
+     - offset bench prints split_*_mv and level_*_mv; precharge bench prints firing_mv and vblp_mv
+   * - R13
+     - UP1/DN1 and UP2/DN2 rested far off mid-rail, so MP1 and MP2 conducted before firing.
+     - serious
+     - Per-column sense lines shorted in pairs and linked to VSL, their own mid-rail, while eq is high.
+     - offset bench waveform of the sense lines at rest (failure note: sense lines resting on the last data); no bench prints each device's current before sae yet
+   * - R14
+     - The offset bench fired from the operating point, took the threshold from another instance, passed a dead amplifier and had an extra mux in the lead.
+     - serious
+     - Trials are consecutive accesses after a full access, through the array's own line driver, lead delay, servo and VBLP; every trial must split by VDD/6 at T5 or the run fails; the conventional latch has its own deck without a mux.
+     - offset and conventional benches; tests/test_measure_offset.py. The planted dead-firing fault is not built yet
+   * - R15
+     - split.signal_mv was read 127 ps after UP1 moved, and retention's calibration averaged 1 ns past its ramp.
+     - serious
+     - The firing moment is where the column's own UP1 or DN1 leaves rest; arithmetic in measure/split.py and measure/retention.py.
+     - split and retention benches; tests/test_measure_split.py, tests/test_measure_retention.py
+   * - R16
+     - precharge_settled passed with no working read.
+     - serious
+     - Every read in the precharge bench must split by 0.9 VDD before WL falls, or the bench fails.
+     - precharge bench; tests/test_measure_precharge.py
+   * - R17
+     - The whole CI run took 55 min.
+     - minor
+     - Checkerboard in two runs; the offset's trials as consecutive accesses with the 15 neighbours as one scaled copy; dummies as one kit device with m = 16.
+     - run-times document
+   * - R18
+     - The equaliser measured 240 and 169 kOhm at fs and ss -40 C, and pairs stayed 126 to 205 mV apart.
+     - serious
+     - Low-threshold NMOS equaliser with cancellers, NMOS and PMOS links, about 6 ns of equalise on the new schedule.
+     - cycle and precharge benches at every corner, -40 C and 85 C; equalise block bench
+   * - R19
+     - The schedule left the equaliser under 2 ns.
+     - serious
+     - sae at T1's falling edge, write at T2, read at T4, WL falls at T5, eq at T5's falling edge (rtl/sequencer.sv, benches/schedule.spice).
+     - tests/test_sequencer.py, tests/test_schedule.py; cycle bench prints each phase's margin
+   * - R20
+     - The lead bias started at every access, so the lead was 1.49 ns back to back and 3.35 ns from cold at fs -40 C.
+     - serious
+     - The lead bias is always on.
+     - lead bench compares a lead after 1 us idle with the back-to-back one
+   * - R21
+     - UP2 rose to 2.13 V at ff -40 C with VDD at 1.98 V.
+     - serious
+     - No sense line floats: every line is driven by a head, foot or full-on device, or linked to VSL.
+     - no bench prints each thin-oxide device's largest gate voltage yet; listed as pending
+   * - R22
+     - Split and cycle read the same data the cycle before left, so an incomplete equalise added signal.
+     - serious
+     - The read after a restore and the cycle's read take the opposite data of the access before them in the same columns.
+     - split and cycle benches
+   * - R23
+     - A stored 0 at sf 85 C leaks 449 pA, so retention was 10.9 us.
+     - minor
+     - The stretch row is printed as it stands; a negative wordline rail comes later.
+     - retention bench
+   * - R24
+     - A servo on the first inverter alone leaves the second with the full skew, and the starved first inverter has little gain at fs cold.
+     - serious
+     - Both inverters on the same bias; low-threshold inverter devices; only the feet are starved, so the PMOS side keeps its gain.
+     - offset bench at fs and sf
+   * - R25
+     - With the heads starved through the latch a 0 would restore in about 10 ns at fs -40 C.
+     - serious
+     - NMOS full-on devices beside the feet close a delay cell after sae2; the heads switch at full strength.
+     - cycle and split benches at fs -40 C
+   * - R26
+     - A divider holding VBLP within 10 mV against Q costs 81 fJ a fC, and the 3% bitline match allows 21 fC a cycle.
+     - serious
+     - Balanced bitlines, sense lines on their own mid-rail. A one-stage follower was tried and not kept (failure note). VBLP still moves 10 to 40 mV, which is open.
+     - precharge bench (seven one-sided reads); offset bench level_*_mv
+   * - R27
+     - Energy was rebudgeted from 3.78 pJ, and the replica alone costs about 0.21 pJ.
+     - serious
+     - The energy bench prints its breakdown by block; heads as plain switches, no PMOS full-on devices.
+     - energy bench at tt
+   * - R28
+     - Offset, conventional and checkerboard alone needed about 425 CPU-minutes.
+     - serious
+     - See R17; each bench's CPU time is in the run-times document.
+     - run-times document

@@ -96,3 +96,139 @@ at tt unless a corner is named:
 
 The remaining levers are a wider equaliser, an earlier eq through a shorter sae2 release,
 and starting the equalise of UP2/DN2 before the bitlines'.
+
+Second inverter switching 172 mV under VDD/2
+--------------------------------------------
+
+The first cut's stored-1 offset (72 mV at tt) was read as an effect of the firing itself.
+It came from the second inverter (standard PMOS W 2, NMOS W 1, L 0.5), which switches at
+0.728 V at tt. In the offset bench a split of +113 mV built by the first inverter during the
+lead (BLT 0.946 V, BLB 0.833 V) was overturned to a 0 when the latch fired. Both inverters
+are now the same circuit with the same device flavours on the same servo bias, so their
+thresholds track.
+
+Sense lines resting on the last data
+------------------------------------
+
+With each pair of sense lines only shorted to itself while eq is high, the pair came to rest
+at 0.63 V after a 1 and 1.24 V after a 0, because MP1, MN1, MP2 and MN2 join the lines to
+the bitlines until the bitlines are near mid-rail. The offset then moved by 9 mV from one
+access to the next, so the bisection's two boundary trials disagreed (offset bench, tt,
+schematic). Each pair is now also linked to VSL, a divider of its own, so every access
+starts from the same level and the lines' charge stays off VBLP.
+
+Offset steps cleared into VBLP
+------------------------------
+
+The first offset bench cleared its injection steps after eq had risen again, so each step's
+charge went through the equalisers into VBLP. With the 15 neighbours at all 1s VBLP sank to
+0.864 V and at all 0s it rose to 0.944 V, and the ones and zeros cases disagreed by 25 mV
+(offset bench, tt, schematic). The steps are now cleared at 12.8 ns, while the latches still
+hold the bitlines.
+
+Firing kick through the inverter gates
+--------------------------------------
+
+With the PMOS at W 2, L 1 and the NMOS at W 1, L 0.5, UP1 rising from rest to VDD at sae
+lifted BLT by 58 mV through MP1's gate before the first inverter had decided, and the
+offset sat near +44 mV in every sample (offset bench, tt, schematic, waveform of one
+sample). The lines' swings from mid-rail only cancel when the PMOS and NMOS gate areas are
+close, so the inverters are now W 1, L 0.5 PMOS and W 1.5, L 0.5 NMOS.
+
+Foot order and VSL
+------------------
+
+With the foot next to the sense line and the switch next to VSS, the node between them
+rested at 0.26 V and was recharged from DN through the link at every access, about 20 fC
+over the macro, and VSL sank from 0.89 V to 0.53 V. At rest DN then sat at 0.42 V, where
+MN1 conducts (offset bench, tt, schematic, waveform). The switch is now next to the line
+and the foot next to VSS.
+
+Servo out of range at fs
+------------------------
+
+At fs the slow NMOS side cannot carry what the fast PMOS carries at VDD/2, and the error
+amplifier's output ran out of range (loop gain 0.17 at 1 Hz at fs 85 C, loops bench,
+schematic), first with W 0.42 feet, then with W 2, L 0.5 low-threshold feet and W 1 NMOS.
+The NMOS is now W 1.5 with W 2, L 0.5 standard feet, which leaves nbias between 0.56 V (sf)
+and 0.98 V (fs 85 C).
+
+Row energy 6.15 pJ
+------------------
+
+The first servoed amplifier drew 6.15 pJ a cycle at tt (energy bench, schematic), against
+3.78 pJ for the first cut. The heads were W 1, L 1 devices whose gates swing on sae_b and
+sae2_b in 16 columns (about 136 fF a line), the PMOS full-on devices added two more such
+lines, and the W 2, L 1 inverters put about 34 fF of gate on each bitline. With plain-switch
+heads, no PMOS full-on devices and L 0.5 inverters the figure is 4.55 pJ (energy bench, tt,
+schematic, before the precharge changes were merged).
+
+A one-stage VBLP follower
+-------------------------
+
+A five-transistor follower around the VBLP divider, with the decoupler as its pole, was
+tried against the bitlines' net charge. Its output resistance is about 1/gm of its pair,
+near 40 kOhm at 2.5 uA, so 0.8 uA of average load moved VBLP by 60 mV (block deck, tt). It
+was not kept. VBLP still comes from the divider alone.
+
+Amplifier offset over 50 mV
+---------------------------
+
+Still open. Each attempt below is the offset bench on the schematic, mean magnitude plus
+three sigma of 12 samples (the row takes 40), with the precharge of the first cut unless
+said.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - tt
+     - ss
+     - fs
+   * - 1
+     - inverters W 2, L 1 both types, W 1, L 1 heads, W 2, L 1 feet
+     - 58.6 mV
+     -
+     -
+   * - 2
+     - plain-switch heads, NMOS W 1, L 0.5, W 4, L 1 feet next to the line
+     - 54.9 mV
+     -
+     -
+   * - 3
+     - all inverters W 1, L 0.5, W 2, L 0.5 feet next to VSS
+     - 47.5 mV
+     -
+     - servo out of range
+   * - 4
+     - PMOS W 0.5, L 1
+     - 81.9 mV
+     - 144 mV
+     - 195 mV, 3 runs outside the bracket
+   * - 5
+     - NMOS W 2, low-threshold feet
+     - 74.6 mV
+     - 118 mV
+     - 228 mV, 8 runs outside the bracket
+   * - 6
+     - NMOS W 1.5, standard feet
+     - 43.2 mV
+     - 76.6 mV
+     - 7 of 12 runs outside the bracket
+   * - 7
+     - attempt 6 with the low-threshold equaliser and cancellers
+     - 67.1 mV
+     - 51.2 mV
+     - 51.6 mV
+   * - 8
+     - attempt 7 with the PMOS at L 0.75
+     - 76.3 mV
+     - 68.8 mV
+     - 64.1 mV
+
+Attempt 7 is the design. Its sigma is 10 to 14 mV and its mean 18 to 25 mV, from a positive
+split of 12 to 19 mV and bitlines 10 to 25 mV above VDD/2 at firing. The replica's error
+amplifier alone has 5.7 mV of sigma (W 4, L 4 low-threshold pair). The levers left are a
+larger replica and pair, VBLP held within a few millivolts by an active buffer, and firing
+the NMOS side ahead of the PMOS side so that the lines' swings cancel in time as well.

@@ -38,7 +38,8 @@ def loaded_array(text):
     drawn = next(line for line in lines if line.startswith("xcol0 ")).split()[1:-1]
     exposed = [net for net in dict.fromkeys(drawn) if net not in ports]
     lines[0] = " ".join([lines[0]] + exposed)
-    lines = [line for line in lines if not line.startswith("xcol0 ")]
+    # the drawn column brings its own wiring, so the estimate on its bitlines goes too
+    lines = [line for line in lines if not line.startswith("xcol0 ") and "xcol0." not in line]
     return pattern.sub(lambda m: f"{m[1]} column_load", "\n".join(lines) + "\n")
 
 

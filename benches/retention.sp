@@ -50,12 +50,48 @@ xload1 dl1 0 0 vddl vddl rd1 sky130_fd_sc_hd__buf_2
 xload2 dl2 0 0 vddl vddl rd2 sky130_fd_sc_hd__buf_2
 xload3 dl3 0 0 vddl vddl rd3 sky130_fd_sc_hd__buf_2
 
-* LEAKAGE CELL
-* The cell's access device with its wordline off and its bitline at VDD/2, where VBLP holds an
-* idle bitline. The store is swept after the transient.
-xleak leak_bl 0 0 leak_store bitcell_probe
+* LEAKAGE CELLS
+* Copies of the cell's access device with the wordline off and the bitline at VDD/2, where
+* VBLP holds an idle bitline. Each store is held on a grid of levels around VSS and VDD,
+* because a swept operating point of the whole array took 2 to 5 minutes of CPU a corner
+* (retention bench, schematic).
 vleak_bl leak_bl 0 {vdd/2}
-vhold leak_store 0 0
+xleak_low0 leak_bl 0 0 leak_low0 bitcell_probe
+vleak_low0 leak_low0 0 -0.100
+xleak_low1 leak_bl 0 0 leak_low1 bitcell_probe
+vleak_low1 leak_low1 0 -0.075
+xleak_low2 leak_bl 0 0 leak_low2 bitcell_probe
+vleak_low2 leak_low2 0 -0.050
+xleak_low3 leak_bl 0 0 leak_low3 bitcell_probe
+vleak_low3 leak_low3 0 -0.025
+xleak_low4 leak_bl 0 0 leak_low4 bitcell_probe
+vleak_low4 leak_low4 0 0
+xleak_low5 leak_bl 0 0 leak_low5 bitcell_probe
+vleak_low5 leak_low5 0 0.025
+xleak_low6 leak_bl 0 0 leak_low6 bitcell_probe
+vleak_low6 leak_low6 0 0.050
+xleak_high0 leak_bl 0 0 leak_high0 bitcell_probe
+vleak_high0 leak_high0 0 {vdd-0.200}
+xleak_high1 leak_bl 0 0 leak_high1 bitcell_probe
+vleak_high1 leak_high1 0 {vdd-0.175}
+xleak_high2 leak_bl 0 0 leak_high2 bitcell_probe
+vleak_high2 leak_high2 0 {vdd-0.150}
+xleak_high3 leak_bl 0 0 leak_high3 bitcell_probe
+vleak_high3 leak_high3 0 {vdd-0.125}
+xleak_high4 leak_bl 0 0 leak_high4 bitcell_probe
+vleak_high4 leak_high4 0 {vdd-0.100}
+xleak_high5 leak_bl 0 0 leak_high5 bitcell_probe
+vleak_high5 leak_high5 0 {vdd-0.075}
+xleak_high6 leak_bl 0 0 leak_high6 bitcell_probe
+vleak_high6 leak_high6 0 {vdd-0.050}
+xleak_high7 leak_bl 0 0 leak_high7 bitcell_probe
+vleak_high7 leak_high7 0 {vdd-0.025}
+xleak_high8 leak_bl 0 0 leak_high8 bitcell_probe
+vleak_high8 leak_high8 0 {vdd}
+xleak_high9 leak_bl 0 0 leak_high9 bitcell_probe
+vleak_high9 leak_high9 0 {vdd+0.025}
+xleak_high10 leak_bl 0 0 leak_high10 bitcell_probe
+vleak_high10 leak_high10 0 {vdd+0.050}
 .subckt bitcell_probe bl wl vss store
 xaccess bl wl store vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6
 .ends bitcell_probe
@@ -68,7 +104,12 @@ vramp ramp 0 pwl(0 0 4n 0 14n 1)
 .save v(vdd) v(vpp) v(ramp) i(vramp) v(xarray.wl0)
 + v(xarray.xcol0.blt) v(xarray.xcol0.blb) v(xarray.xcol0.xamp.up1) v(xarray.xcol0.xamp.dn1) v(xarray.xcol0.xcell0.store)
 + v(xarray.xcol4.blt) v(xarray.xcol4.blb) v(xarray.xcol4.xamp.up1) v(xarray.xcol4.xamp.dn1) v(xarray.xcol4.xcell0.store)
-+ i(vhold) v(leak_store)
++ v(leak_low0) i(vleak_low0) v(leak_low1) i(vleak_low1) v(leak_low2) i(vleak_low2)
++ v(leak_low3) i(vleak_low3) v(leak_low4) i(vleak_low4) v(leak_low5) i(vleak_low5)
++ v(leak_low6) i(vleak_low6) v(leak_high0) i(vleak_high0) v(leak_high1) i(vleak_high1)
++ v(leak_high2) i(vleak_high2) v(leak_high3) i(vleak_high3) v(leak_high4) i(vleak_high4)
++ v(leak_high5) i(vleak_high5) v(leak_high6) i(vleak_high6) v(leak_high7) i(vleak_high7)
++ v(leak_high8) i(vleak_high8) v(leak_high9) i(vleak_high9) v(leak_high10) i(vleak_high10)
 .tran 100p {tc+tw}
 .control
 run
@@ -77,8 +118,11 @@ set wr_vecnames
 wrdata retention.dat v(vdd) v(vpp) v(ramp) i(vramp) v(xarray.wl0)
 + v(xarray.xcol0.blt) v(xarray.xcol0.blb) v(xarray.xcol0.xamp.up1) v(xarray.xcol0.xamp.dn1) v(xarray.xcol0.xcell0.store)
 + v(xarray.xcol4.blt) v(xarray.xcol4.blb) v(xarray.xcol4.xamp.up1) v(xarray.xcol4.xamp.dn1) v(xarray.xcol4.xcell0.store)
-let top = v(vdd)[0] + 0.1
-dc vhold -0.3 $&top 0.02
-wrdata leak.dat i(vhold) v(leak_store)
++ v(leak_low0) i(vleak_low0) v(leak_low1) i(vleak_low1) v(leak_low2) i(vleak_low2)
++ v(leak_low3) i(vleak_low3) v(leak_low4) i(vleak_low4) v(leak_low5) i(vleak_low5)
++ v(leak_low6) i(vleak_low6) v(leak_high0) i(vleak_high0) v(leak_high1) i(vleak_high1)
++ v(leak_high2) i(vleak_high2) v(leak_high3) i(vleak_high3) v(leak_high4) i(vleak_high4)
++ v(leak_high5) i(vleak_high5) v(leak_high6) i(vleak_high6) v(leak_high7) i(vleak_high7)
++ v(leak_high8) i(vleak_high8) v(leak_high9) i(vleak_high9) v(leak_high10) i(vleak_high10)
 .endc
 .end

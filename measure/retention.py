@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 
 import numpy as np
@@ -11,7 +12,8 @@ READ_ACCESS = 2
 ROW = 0
 ONE_COLUMN, ZERO_COLUMN = 0, 4
 MIN_SIGNAL_V = 0.150
-RAMP_FLAT_V = 1e-3   # the calibration ramp is taken from where it leaves 0 to where it reaches its top
+RAMP_FLAT_V = 1e-3   # V, the calibration ramp is taken from where it leaves 0 to where it reaches its top
+LEAK_GAP_V = 0.05    # V, widest step of the leakage grid that a level may fall in
 
 
 def store_capacitance(t, ramp, current):
@@ -28,11 +30,35 @@ def store_capacitance(t, ramp, current):
     return abs(charge / swing)
 
 
+def leakage_grid(data):
+    """(store level, leakage current) of the held probe cells, sorted by level, from the last sample."""
+    names = sorted(name for name in data if re.fullmatch(r"leak_[a-z]+\d+", name))
+    if len(names) < 2:
+        raise ValueError("fewer than two leakage cells in the waves")
+    missing = [f"i(v{name})" for name in names if f"i(v{name})" not in data]
+    if missing:
+        raise ValueError(f"no column {', '.join(missing)}")
+    levels = np.array([data[name][-1] for name in names])
+    currents = np.array([data[f"i(v{name})"][-1] for name in names])
+    order = np.argsort(levels)
+    return levels[order], currents[order]
+
+
 def leakage(level, store, current):
-    """Cell leakage at a store level, from the swept store; outside the sweep is an error."""
+    """Cell leakage at a store level, between the two nearest grid levels. Where both carry current
+    the same way, log|I| is interpolated, since subthreshold and junction currents are exponential."""
     if not store[0] <= level <= store[-1]:
-        raise ValueError(f"store level {level:.3f} V is outside the leakage sweep ({store[0]:.3f} to {store[-1]:.3f} V)")
-    return abs(float(np.interp(level, store, current)))
+        raise ValueError(f"store level {level:.3f} V is outside the leakage grid ({store[0]:.3f} to {store[-1]:.3f} V)")
+    upper = max(int(np.searchsorted(store, level, side="left")), 1)
+    lower = upper - 1
+    gap = store[upper] - store[lower]
+    if gap > LEAK_GAP_V:
+        raise ValueError(f"store level {level:.3f} V falls in a {gap * 1e3:.0f} mV gap of the leakage grid")
+    share = (level - store[lower]) / gap
+    low, high = current[lower], current[upper]
+    if low * high > 0:
+        return float(np.exp(np.log(abs(low)) + share * (np.log(abs(high)) - np.log(abs(low)))))
+    return abs(float(low + share * (high - low)))
 
 
 def tolerated_droop(signal_one, signal_zero, level_one, level_zero):
@@ -45,7 +71,7 @@ def tolerated_droop(signal_one, signal_zero, level_one, level_zero):
     return (signal_one - MIN_SIGNAL_V) / slope, (signal_zero - MIN_SIGNAL_V) / slope
 
 
-def measure(data, sweep, template):
+def measure(data, template):
     t = data["time"]
     start, stop = split.window(READ_ACCESS)
     rest = split.wordline_on(t, data[f"xarray.wl{ROW}"], float(data["vpp"][0]), start, stop, split.WORDLINE_UP)
@@ -59,8 +85,7 @@ def measure(data, sweep, template):
 
     capacitance = store_capacitance(t, data["ramp"], data["i(vramp)"])
     droops = dict(zip((1, 0), tolerated_droop(signals[1], signals[0], levels[1], levels[0])))
-    order = np.argsort(sweep["leak_store"])
-    store, current = sweep["leak_store"][order], sweep["i(vhold)"][order]
+    store, current = leakage_grid(data)
     currents = {bit: leakage(levels[bit], store, current) for bit in (1, 0)}
     times = {bit: capacitance * droops[bit] / currents[bit] for bit in (1, 0)}
     return {"capacitance": capacitance, "signals": signals, "levels": levels,
@@ -71,7 +96,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.retention",
                                      description="Retention time from the store, the read signal and the cell's leakage.")
     parser.add_argument("waves")
-    parser.add_argument("sweep")
     parser.add_argument("--lines", required=True,
                         help="UP1:DN1 nodes that fire the first inverter; {c} stands for the column")
     args = parser.parse_args(argv)
@@ -82,8 +106,7 @@ def main(argv=None):
             names += [f"xarray.xcol{column}.blt", f"xarray.xcol{column}.blb", f"xarray.xcol{column}.xcell{ROW}.store"]
             names += split.lines_of(args.lines, column)
         data = waves.read(args.waves, list(dict.fromkeys(names)))
-        sweep = waves.read(args.sweep, ["leak_store", "i(vhold)"])
-        found = measure(data, sweep, args.lines)
+        found = measure(data, args.lines)
     except ValueError as error:
         print(f"retention: {error}", file=sys.stderr)
         return 1

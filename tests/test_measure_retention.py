@@ -38,23 +38,26 @@ def bench_waves(signal_one=0.40, signal_zero=0.30, level_one=1.70, level_zero=0.
     return data
 
 
-def sweep_waves(leak_one=2e-12, leak_zero=5e-12, level_one=1.70, level_zero=0.05):
-    store = np.arange(0, 1.9, 0.02)
-    current = leak_zero + (store - level_zero) * (-leak_one - leak_zero) / (level_one - level_zero)
-    return {"v-sweep": store, "i(vhold)": current, "leak_store": store}
+def with_grid(data, leak_one=2e-12, leak_zero=5e-12, level_one=1.70, level_zero=0.05, low=-0.1, high=1.6):
+    """Held probe cells on a 25 mV grid around each level, with a leakage linear in the level."""
+    levels = list(np.arange(low, low + 0.17, 0.025)) + list(np.arange(high, high + 0.27, 0.025))
+    for k, level in enumerate(levels):
+        current = leak_zero + (level - level_zero) * (-leak_one - leak_zero) / (level_one - level_zero)
+        data[f"leak_cell{k}"] = np.full_like(data["time"], level)
+        data[f"i(vleak_cell{k})"] = np.full_like(data["time"], current)
+    return data
 
 
 def write(path, data):
     names = list(data)
-    lines = [" ".join(name if name in ("time", "v-sweep") or name.startswith("i(") else f"v({name})" for name in names)]
+    lines = [" ".join(name if name == "time" or name.startswith("i(") else f"v({name})" for name in names)]
     lines += [" ".join(f"{value:.9e}" for value in row) for row in zip(*data.values())]
     path.write_text("\n".join(lines) + "\n")
 
 
-def run(tmp_path, capsys, data, sweep):
+def run(tmp_path, capsys, data):
     write(tmp_path / "retention.dat", data)
-    write(tmp_path / "leak.dat", sweep)
-    code = retention.main([str(tmp_path / "retention.dat"), str(tmp_path / "leak.dat"), "--lines", LINES])
+    code = retention.main([str(tmp_path / "retention.dat"), "--lines", LINES])
     captured = capsys.readouterr()
     figures = {name: float(value) for name, value in (line.split(" = ") for line in captured.out.splitlines())}
     return code, figures, captured.err
@@ -66,7 +69,7 @@ def expected_us(signal_one, signal_zero, level_one, level_zero, leak_one, leak_z
 
 
 def test_known_retention(tmp_path, capsys):
-    code, figures, _ = run(tmp_path, capsys, bench_waves(), sweep_waves())
+    code, figures, _ = run(tmp_path, capsys, with_grid(bench_waves()))
     assert code == 0
     assert figures["store_ff"] == pytest.approx(25, rel=0.005)
     assert figures["leak1_pa"] == pytest.approx(2, rel=0.01)
@@ -77,7 +80,7 @@ def test_known_retention(tmp_path, capsys):
 
 @pytest.mark.parametrize("leaks", [(2e-12, 5e-12), (20e-12, 1e-12)])
 def test_worse_level_sets_retention(tmp_path, capsys, leaks):
-    code, figures, _ = run(tmp_path, capsys, bench_waves(), sweep_waves(*leaks))
+    code, figures, _ = run(tmp_path, capsys, with_grid(bench_waves(), *leaks))
     assert code == 0
     assert figures["retention_us"] == pytest.approx(expected_us(0.40, 0.30, 1.70, 0.05, *leaks), rel=0.01)
 
@@ -109,26 +112,39 @@ def test_droop_for_each_level():
         retention.tolerated_droop(-0.40, 0.30, 1.70, 0.05)
 
 
-def test_level_outside_the_sweep_fails(tmp_path, capsys):
-    sweep = sweep_waves()
-    for name in sweep:
-        sweep[name] = sweep[name][10:]
-    code, figures, err = run(tmp_path, capsys, bench_waves(), sweep)
+def test_level_outside_the_grid_fails(tmp_path, capsys):
+    code, figures, err = run(tmp_path, capsys, with_grid(bench_waves(), low=0.1))
     assert code != 0 and figures == {}
-    assert "outside the leakage sweep" in err
+    assert "outside the leakage grid" in err
+
+
+def test_exponential_leakage_between_grid_levels():
+    store = np.arange(-0.1, 0.06, 0.025)
+    current = 1e-12 * np.exp(-store / 0.03)
+    assert retention.leakage(0.0125, store, current) == pytest.approx(1e-12 * np.exp(-0.0125 / 0.03), rel=1e-6)
+    # a current changing sign inside a step is taken linearly
+    assert retention.leakage(0.5, np.array([0.49, 0.51]), np.array([1e-12, -3e-12])) == pytest.approx(1e-12)
+    with pytest.raises(ValueError, match="gap"):
+        retention.leakage(0.5, np.array([0.0, 1.0]), np.array([1e-12, 2e-12]))
 
 
 def test_missing_store_probe_fails(tmp_path, capsys):
-    data = bench_waves()
+    data = with_grid(bench_waves())
     del data["xarray.xcol4.xcell0.store"]
-    code, figures, err = run(tmp_path, capsys, data, sweep_waves())
+    code, figures, err = run(tmp_path, capsys, data)
     assert code != 0 and figures == {}
     assert "xarray.xcol4.xcell0.store" in err
 
 
-def test_missing_sweep_fails(tmp_path, capsys):
-    write(tmp_path / "retention.dat", bench_waves())
-    code = retention.main([str(tmp_path / "retention.dat"), str(tmp_path / "leak.dat"), "--lines", LINES])
-    captured = capsys.readouterr()
-    assert code != 0 and captured.out == ""
-    assert "no such file" in captured.err
+def test_missing_leakage_current_fails(tmp_path, capsys):
+    data = with_grid(bench_waves())
+    del data["i(vleak_cell3)"]
+    code, figures, err = run(tmp_path, capsys, data)
+    assert code != 0 and figures == {}
+    assert "i(vleak_cell3)" in err
+
+
+def test_no_leakage_cells_fails(tmp_path, capsys):
+    code, figures, err = run(tmp_path, capsys, bench_waves())
+    assert code != 0 and figures == {}
+    assert "leakage cells" in err

@@ -3,18 +3,12 @@ import pytest
 
 from measure import cycle, sequence, stimulus
 
+import wavefile
+
 VDD = 1.8
 NS = 1e-9
 STEP = 10e-12
 SEQ_TEXT = "write 7 3 0xE\nread 7 3\nread 7 3\n"
-
-
-def write_waves(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" " + " ".join(name if name == "time" else f"v({name})" for name in names)]
-    lines += [" " + " ".join(f"{value:.10e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def settling(t, start, settle, high):
@@ -49,7 +43,7 @@ def run(tmp_path, capsys, columns, seq_text=SEQ_TEXT, pairs="blta:blba,bltb:blbb
     seq.write_text(seq_text)
     path = tmp_path / "waves.txt"
     if columns is not None:
-        write_waves(path, columns)
+        wavefile.write(path, columns)
     code = cycle.main([str(path), str(seq), "--pairs", pairs, "--wl", "wl", "--vdd", str(VDD)])
     return code, capsys.readouterr()
 

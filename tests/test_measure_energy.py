@@ -3,17 +3,11 @@ import pytest
 
 from measure import energy, stimulus, sequence, supplies
 
+import wavefile
+
 VDD = 1.8
 NS = 1e-9
 STEP = 10e-12
-
-
-def write_waves(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" " + " ".join(name if name == "time" or name.startswith("i(") else f"v({name})" for name in names)]
-    lines += [" " + " ".join(f"{value:.10e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
 
 
 # share of the VDD current that each block draws; VPP goes to the wordline drivers alone
@@ -45,7 +39,7 @@ def read_start(path):
 def run(tmp_path, capsys, columns, seq):
     path = tmp_path / "waves.txt"
     if columns is not None:
-        write_waves(path, columns)
+        wavefile.write(path, columns)
     code = energy.main([str(path), str(seq), "--vdd", str(VDD)])
     return code, capsys.readouterr()
 

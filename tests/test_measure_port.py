@@ -7,6 +7,8 @@ import pytest
 
 from measure import port
 
+import wavefile
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 SEQ = CASES / "seq_port.txt"
@@ -14,14 +16,6 @@ EXPECTED = [0xA, 0x5, 0x1, 0x5]
 VDD = 1.8
 STEP = 10e-12
 NS = 1e-9
-
-
-def write_waves(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" " + " ".join(f"v({name})" if name != "time" else name for name in names)]
-    lines += [" " + " ".join(f"{value:.8e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def read_port(words, finish=True):
@@ -46,7 +40,7 @@ def read_port(words, finish=True):
 def run(tmp_path, columns, *options, vdd=VDD, seq=SEQ):
     path = tmp_path / "waves.txt"
     if columns is not None:
-        write_waves(path, columns)
+        wavefile.write(path, columns)
     command = [str(path), str(seq)] + (["--vdd", str(vdd)] if vdd is not None else []) + list(options)
     return subprocess.run([sys.executable, "-m", "measure.port"] + command,
                           cwd=ROOT, capture_output=True, text=True)
@@ -55,7 +49,7 @@ def run(tmp_path, columns, *options, vdd=VDD, seq=SEQ):
 def measure(tmp_path, capsys, columns, *options, vdd=VDD, seq=SEQ):
     path = tmp_path / "waves.txt"
     if columns is not None:
-        write_waves(path, columns)
+        wavefile.write(path, columns)
     code = port.main([str(path), str(seq)] + (["--vdd", str(vdd)] if vdd is not None else []) + list(options))
     captured = capsys.readouterr()
     return code, captured.out, captured.err
@@ -159,7 +153,7 @@ def test_fails_on_missing_or_garbled_input(tmp_path, capsys, monkeypatch, change
     elif change == "bad_seq":
         seq = CASES / "seq_unwritten.txt"
     elif change == "garbled":
-        write_waves(tmp_path / "waves.txt", columns)
+        wavefile.write(tmp_path / "waves.txt", columns)
         text = (tmp_path / "waves.txt").read_text()
         (tmp_path / "waves.txt").write_text(text.replace("e-", "x-", 1))
         columns = None
@@ -177,7 +171,7 @@ INVERSE = CASES / "seq_port_inverse.txt"
 def test_parameter_picks_the_sequence(tmp_path, capsys, monkeypatch, pattern, words):
     monkeypatch.setenv("SIGNOFF_PATTERN", pattern)
     path = tmp_path / "waves.txt"
-    write_waves(path, read_port(words))
+    wavefile.write(path, read_port(words))
     code = port.main([str(path), str(SEQ), str(INVERSE), "--param", "pattern", "--vdd", str(VDD)])
     out = capsys.readouterr().out
     assert code == 0
@@ -188,7 +182,7 @@ def test_parameter_picks_the_sequence(tmp_path, capsys, monkeypatch, pattern, wo
 def test_inverse_read_against_each_pattern(tmp_path, capsys, monkeypatch, pattern, errors):
     monkeypatch.setenv("SIGNOFF_PATTERN", pattern)
     path = tmp_path / "waves.txt"
-    write_waves(path, read_port([0x5, 0xA, 0xE, 0xA]))
+    wavefile.write(path, read_port([0x5, 0xA, 0xE, 0xA]))
     code = port.main([str(path), str(SEQ), str(INVERSE), "--param", "pattern", "--vdd", str(VDD)])
     assert code == 0
     assert figures(capsys.readouterr().out)["bit_errors"] == str(errors)
@@ -207,7 +201,7 @@ def test_parameter_must_pick_one_sequence(tmp_path, capsys, monkeypatch, pattern
     else:
         monkeypatch.setenv("SIGNOFF_PATTERN", pattern)
     path = tmp_path / "waves.txt"
-    write_waves(path, read_port(EXPECTED))
+    wavefile.write(path, read_port(EXPECTED))
     code = port.main([str(path), str(SEQ), str(INVERSE), "--param", "pattern", "--vdd", str(VDD)])
     captured = capsys.readouterr()
     assert code != 0
@@ -217,7 +211,7 @@ def test_parameter_must_pick_one_sequence(tmp_path, capsys, monkeypatch, pattern
 
 def test_several_sequences_need_the_parameter(tmp_path, capsys):
     path = tmp_path / "waves.txt"
-    write_waves(path, read_port(EXPECTED))
+    wavefile.write(path, read_port(EXPECTED))
     code = port.main([str(path), str(SEQ), str(INVERSE), "--vdd", str(VDD)])
     captured = capsys.readouterr()
     assert code != 0 and captured.out == ""

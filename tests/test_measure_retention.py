@@ -3,6 +3,8 @@ import pytest
 
 from measure import retention, split
 
+import wavefile
+
 NS = 1e-9
 VPP = 3.3
 HALF = 0.9
@@ -48,15 +50,8 @@ def with_grid(data, leak_one=2e-12, leak_zero=5e-12, level_one=1.70, level_zero=
     return data
 
 
-def write(path, data):
-    names = list(data)
-    lines = [" ".join(name if name == "time" or name.startswith("i(") else f"v({name})" for name in names)]
-    lines += [" ".join(f"{value:.9e}" for value in row) for row in zip(*data.values())]
-    path.write_text("\n".join(lines) + "\n")
-
-
 def run(tmp_path, capsys, data):
-    write(tmp_path / "retention.dat", data)
+    wavefile.write(tmp_path / "retention.dat", data)
     code = retention.main([str(tmp_path / "retention.dat"), "--lines", LINES])
     captured = capsys.readouterr()
     figures = {name: float(value) for name, value in (line.split(" = ") for line in captured.out.splitlines())}

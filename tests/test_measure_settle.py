@@ -8,6 +8,8 @@ import pytest
 
 from measure import settle
 
+import wavefile
+
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8
 MIDDLE = VDD / 2
@@ -15,14 +17,6 @@ NS = 1e-9
 STEP = 1e-12
 START = 2 * NS
 T = np.arange(0, 30 * NS, STEP)
-
-
-def write_waves(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" " + " ".join(f"v({name})" if name != "time" else name for name in names)]
-    lines += [" " + " ".join(f"{value:.10e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def wordline(fall_start=8 * NS):
@@ -104,7 +98,7 @@ def test_cli_prints_named_figure(tmp_path):
     path = tmp_path / "waves.txt"
     data = columns({0: split_pair(12 * NS, 0.3 * NS), 5: split_pair(10 * NS, 0.2 * NS)})
     keep = slice(0, None, 10)
-    write_waves(path, {name: values[keep] for name, values in data.items()})
+    wavefile.write(path, {name: values[keep] for name, values in data.items()})
     result = subprocess.run([sys.executable, "-m", "measure.settle", str(path), "--start", "2e-9",
                              "--pairs", "blt0:blb0,blt5:blb5", "--wl", "v(wl3)", "--vdd", "1.8",
                              "--name", "cycle.trc_ns"], cwd=ROOT, capture_output=True, text=True)
@@ -116,7 +110,7 @@ def test_cli_prints_named_figure(tmp_path):
 
 def run_main(tmp_path, capsys, data, *options):
     path = tmp_path / "waves.txt"
-    write_waves(path, {name: values[::20] for name, values in data.items()})
+    wavefile.write(path, {name: values[::20] for name, values in data.items()})
     code = settle.main([str(path)] + list(options))
     captured = capsys.readouterr()
     return code, captured.out, captured.err

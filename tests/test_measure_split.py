@@ -5,6 +5,8 @@ import pytest
 
 from measure import split
 
+import wavefile
+
 NS = 1e-9
 VPP = 3.3
 HALF = 0.9
@@ -65,16 +67,9 @@ def bench_waves(signals=None, tau=0.4 * NS, held_off=0.3, fire_at=4 * NS, own_li
     return data
 
 
-def write(path, data):
-    names = list(data)
-    lines = [" ".join(name if name == "time" else f"v({name})" for name in names)]
-    lines += [" ".join(f"{value:.9e}" for value in row) for row in zip(*data.values())]
-    path.write_text("\n".join(lines) + "\n")
-
-
 def run(tmp_path, capsys, data, lines=SHARED):
     path = tmp_path / "split.dat"
-    write(path, data)
+    wavefile.write(path, data)
     code = split.main([str(path), "--lines", lines])
     captured = capsys.readouterr()
     figures = dict(line.split(" = ") for line in captured.out.splitlines())

@@ -59,15 +59,16 @@ def latched(t, blt, blb, vdd, start, stop):
     return float(tw[low[-1] + 1] if len(low) else tw[0])
 
 
-def data_settled(t, dl, vdd, start, sample):
-    """Moment from which a data line stays within DL_BAND * VDD of the rail it holds at sample."""
-    level = waves.value_at(t, dl, sample)
-    if DL_BAND * vdd < level < (1 - DL_BAND) * vdd:
-        raise ValueError(f"data line at {level:.3f} V when it is registered")
-    rail = vdd if level > vdd / 2 else 0.0
-    window = (t >= start) & (t <= sample)
-    outside = np.flatnonzero(np.abs(dl[window] - rail) > DL_BAND * vdd)
-    return float(t[window][outside[-1] + 1]) if len(outside) else start
+def data_settled(t, dl, vdd, start, stop):
+    """Moment from which a data line stays within DL_BAND * VDD of the rail it ends nearer at
+    stop, so that a line still moving when it is registered gives a negative margin."""
+    rail = vdd if waves.value_at(t, dl, stop) > vdd / 2 else 0.0
+    window = (t >= start) & (t <= stop)
+    tw, inside = t[window], np.abs(dl[window] - rail) <= DL_BAND * vdd
+    if not len(tw) or not inside[-1]:
+        raise ValueError(f"data line not within {DL_BAND:g} VDD of {rail:g} V by {stop:g} s")
+    outside = np.flatnonzero(~inside)
+    return float(tw[outside[-1] + 1]) if len(outside) else start
 
 
 def measure(data, start, times, pairs, wl, dls, vdd, vpp):
@@ -98,7 +99,7 @@ def measure(data, start, times, pairs, wl, dls, vdd, vpp):
     restored = max(latched(t, data[blt], data[blb], vdd, start + times["tsae_rise"], released)
                    for blt, blb in pairs)
     sample = start + times["tdout"]
-    loaded = max(data_settled(t, data[dl], vdd, start, sample) for dl in dls)
+    loaded = max(data_settled(t, data[dl], vdd, start, output + times["teq_rise"]) for dl in dls)
     margins = {
         "margin_share_ns": output + times["tsae_rise"] - opened,
         "margin_restore_ns": output + times["tread_rise"] - restored,

@@ -101,6 +101,12 @@ def test_latest_restore_in_either_order(tmp_path, capsys, first, second):
     assert figures(out.out)["margin_restore_ns"] == pytest.approx(0.7 + 10 - 8.5, abs=0.02)
 
 
+def test_late_data_line_gives_negative_margin(tmp_path, capsys):
+    code, out = run(tmp_path, capsys, waves(SEQ_TEXT, dl_time=13.0))
+    assert code == 0, out.err
+    assert figures(out.out)["margin_data_ns"] == pytest.approx(12.5 - 13.0, abs=0.02)
+
+
 def test_word_line_sets_time(tmp_path, capsys):
     code, out = run(tmp_path, capsys, waves(SEQ_TEXT, settle_a=14.5, settle_b=14.5, wl_fall=15.0))
     assert code == 0, out.err

@@ -49,14 +49,13 @@ def first_rise(t, y, level, start, what):
 
 
 def latched(t, blt, blb, vdd, start, stop):
-    """First moment after start from which |BLT - BLB| stays at LATCHED * VDD until stop."""
+    """First moment after start at which |BLT - BLB| reaches LATCHED * VDD, before stop. The
+    column's read may pull the split back for a while later, which is not the latch's time."""
     window = (t >= start) & (t <= stop)
-    tw, split = t[window], np.abs(blt[window] - blb[window])
-    held = split >= LATCHED * vdd
-    if not len(tw) or not held[-1]:
+    reached = np.flatnonzero(np.abs(blt[window] - blb[window]) >= LATCHED * vdd)
+    if not len(reached):
         raise ValueError(f"bit lines not at {LATCHED:g} VDD apart by {stop:g} s")
-    low = np.flatnonzero(~held)
-    return float(tw[low[-1] + 1] if len(low) else tw[0])
+    return float(t[window][reached[0]])
 
 
 def data_settled(t, dl, vdd, start, stop):

@@ -107,6 +107,16 @@ def test_late_data_line_gives_negative_margin(tmp_path, capsys):
     assert figures(out.out)["margin_data_ns"] == pytest.approx(12.5 - 13.0, abs=0.02)
 
 
+def test_read_dip_after_latch_keeps_restore_time(tmp_path, capsys):
+    columns = waves(SEQ_TEXT)
+    start = stimulus.access_times(sequence.parse_text(SEQ_TEXT))[-2]
+    dip = (columns["time"] >= start + 10.8 * NS) & (columns["time"] < start + 11.5 * NS)
+    columns["blta"][dip] = VDD * 0.8
+    code, out = run(tmp_path, capsys, columns)
+    assert code == 0, out.err
+    assert figures(out.out)["margin_restore_ns"] == pytest.approx(0.7 + 10 - 8.0, abs=0.02)
+
+
 def test_word_line_sets_time(tmp_path, capsys):
     code, out = run(tmp_path, capsys, waves(SEQ_TEXT, settle_a=14.5, settle_b=14.5, wl_fall=15.0))
     assert code == 0, out.err

@@ -73,7 +73,8 @@ def data_settled(t, dl, vdd, start, stop):
 def measure(data, start, times, pairs, wl, dls, vdd, vpp):
     """Read-restore time from start, what set it, and the margin of every phase, all in seconds."""
     t = data["time"]
-    end = start + times["taccess"] + times["tcq"]
+    # nothing the next access drives can move before its clock edge
+    end = start + times["taccess"]
     if not (t[0] <= start and end <= t[-1]):
         raise ValueError(f"waves from {t[0]:g} to {t[-1]:g} s do not hold the access from {start:g} to {end:g} s")
     window = (t >= start) & (t <= end)

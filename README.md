@@ -3,15 +3,23 @@
 Sukdrive is a 16-row by 16-column 1T1C embedded DRAM packet buffer for a low-power radio SoC,
 built at transistor level on SKY130 (sky130A). It has a 4-bit port and a read-restore cycle of
 8 clocks at 400 MHz (20 ns). Every column has its own split-driving-line sense amplifier (SDSA),
-and all 16 columns read and restore together. The amplifier fires only its first inverter (input
-BLT, output BLB) from the shared lines UP1/DN1, and after a lead the full latch from each column's
-own UP2/DN2 switches. The bitcell is a thick-oxide nfet_g5v0d10v5 access device with a
-cap_mim_m3_1 store, so that a wordline on VPP stores a full VDD.
+and all 16 columns read and restore together. The bitcell is a thick-oxide nfet_g5v0d10v5 access
+device with a cap_mim_m3_1 store, so that a wordline on VPP stores a full VDD.
 
-This is the first cut. Every block is hand-written SPICE and runs as transistors, the sequencer is
-synthesised to sky130_fd_sc_hd cells and runs as their transistors on VDDL, and nothing is drawn
-yet. It writes and reads back at the typical corner. What is not met or not built yet is listed
-in `signoff/pending`, with its best figure.
+Each amplifier is two identical inverters with their own sense lines. At sae the first
+inverter (input BLT, output BLB) fires from its head and foot, after a lead the second
+(input BLB, output BLT) fires, and a delay cell later full-on devices beside the feet close for
+the restore. The feet are starved to a bias that a servo sets: a replica inverter, input tied
+to output, and an error amplifier hold the replica's switching threshold at VBLP, so both
+inverters of every column switch at VDD/2 at every corner. While eq is high the sense lines of
+each column are shorted in pairs and linked to VSL, a mid-rail of their own.
+
+Every block is hand-written SPICE and runs as transistors, and the sequencer is synthesised to
+sky130_fd_sc_hd cells and runs as their transistors on VDDL. The column is drawn with gdstk
+(`layout/column.py`), passes DRC and LVS, and its extracted netlist is simulated on its own
+(`signoff/column.toml`). The whole macro is still simulated on the schematic, with the drawn
+column's bitline wiring added as capacitors. What is not met or not built yet is listed in
+`signoff/pending`, with its best figure.
 
 ## Block diagram
 
@@ -22,13 +30,14 @@ in `signoff/pending`, with its best figure.
  | sequencer on VDDL (rtl/sequencer.sv, synthesised to sky130_fd_sc_hd)          |
  |  wl_sel[15:0]  eq  sae  csel[3:0]  wen  wdata[3:0]                rdata[3:0] <-+
  +--+------------+---+---+----------+------+----------------------------------+  |
-    |            |   |   +--> lead_delay --> sae2, sae2_b (to every column)    |  |
-    v            |   v                                                         |  |
- wl_driver x16   |  line_driver (shared UP1, DN1)                              |  |
- (level shifter  v   v                                                         |  |
-  to VPP)     column x16: 16 bitcells on BLT, 16 dummies on BLB, precharge,    |  |
- WL[15:0] ---> sense_amp with its own UP2/DN2 switches, column_io --- DL[3:0] -+--+
-              vblp (VDD/2 divider with MIM decoupler) --> VBLP
+    |            |   |   +--> lead_delay --> sae2                             |  |
+    v            v   v                                                        |  |
+ wl_driver x16  line_driver: eq, eq_b, sae, sae_b, sae2, sae2_b, full         |  |
+ (level shifter     |        servo (replica at VBLP) --> nbias                |  |
+  to VPP)           v           v                                             |  |
+ WL[15:0] ---> column x16: 16 bitcells on BLT, 16 dummies on BLB, precharge, |  |
+               sense_amp with its own heads, feet and sense lines, column_io -- DL[3:0]
+              vblp (VDD/2 divider) --> VBLP      vsl (VDD/2 divider) --> VSL
 ```
 
 ## Ports
@@ -82,31 +91,33 @@ sequencer and its clock over the cycle (logic_pj), which the row energy does not
 ## Using it
 
 The project needs these tools on the machine: ngspice 45, Yosys with read_slang, Icarus Verilog,
-Python 3 with NumPy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off
-command that judges every figure against the specification's locked limits. Only a run of
-`signoff` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed is on the pending list.
+Magic, Netgen and KLayout, Python 3 with NumPy, pytest and gdstk, the sky130A kit under
+`$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the
+specification's locked limits. Only a run of `signoff` whose last line reads SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
-make demo    # builds the sequencer and stimuli, writes and reads a pattern at tt, prints the words
-make test    # unit tests, then signoff run signoff/sukdrive.toml, as CI runs it
+make demo     # builds the sequencer and stimuli, writes and reads a pattern at tt, prints the words
+make layout   # draws the column into build/gds/column.gds
+make test     # unit tests, then signoff run on signoff/sukdrive.toml and signoff/column.toml
 ```
 
 `.ci/run` runs `make test` with an empty home folder and prints `signoff/pending`. Other targets
-are `make tables` (the gm/ID, switch and delay tables in `tables/` that the sizes come from) and
+are `make tables` (the gm/ID, switch and delay tables in `tables/` that the sizes come from),
 `make rtl` and `make cosim` (the synthesised sequencer as a SPICE netlist and as an Icarus image for
-d_cosim).
+d_cosim) and `make picture` (`doc/column.png` from the drawn column).
 
 ## Contents
 
 | path | contents |
 |---|---|
-| `ip/` | leaf blocks (bitcell, dummy, precharge, vblp, sense_amp, line_driver, lead_delay, wl_driver, column_io) and the levels column, array and sukdrive |
+| `ip/` | leaf blocks (bitcell, dummy, precharge, vblp, sense_amp, servo, line_driver, lead_delay, wl_driver, column_io) and the levels column, array and sukdrive |
+| `layout/` | the column's gdstk drawing and its picture |
 | `rtl/` | the access sequencer |
 | `syn/` | Yosys script and the netlist-to-SPICE converter |
 | `benches/` | ngspice decks, one per bench, and the access sequences they run |
-| `measure/` | Python that reads the waves a deck writes and prints figures (port words, cycle time, energy) |
-| `scripts/` | the device-table generator |
+| `measure/` | Python that reads the waves a deck writes and prints figures (port words, cycle time, energy, split, offset, loops) |
+| `scripts/` | the device-table generator and the generators of the benches' load netlists |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | unit tests, with their inputs in `tests/cases/` |
-| `doc/` | design review, design failures and run times |
+| `tests/` | unit tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | design review, design failures, crossings, the drawn column and run times |

@@ -53,7 +53,7 @@ xload3 dl3 0 0 vddl vddl rd3 sky130_fd_sc_hd__buf_2
 * LEAKAGE CELLS
 * Copies of the cell's access device with the wordline off and the bitline at VDD/2, where
 * VBLP holds an idle bitline. Each store is held on a grid of levels around VSS and VDD,
-* because a swept operating point of the whole array took 2 to 5 minutes of CPU a corner
+* because a swept operating point of the whole array took 2.5 to 6 minutes of CPU a corner
 * (retention bench, schematic).
 vleak_bl leak_bl 0 {vdd/2}
 xleak_low0 leak_bl 0 0 leak_low0 bitcell_probe

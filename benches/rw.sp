@@ -3,7 +3,10 @@
 .include $ROOT/build/stim/rw.spice
 
 .save v(clk) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3)
-.tran 100p {tstop}
+* Device bypass and a 1 ns step limit took the tt run from 503 s to 452 s of CPU
+* (schematic).
+.options bypass=1
+.tran 1n {tstop}
 .control
 run
 set wr_singlescale

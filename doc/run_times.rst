@@ -1,110 +1,121 @@
 Run times
 =========
 
-Every bench runs as one ngspice process on one thread (``set num_threads=1``). The times
-below are CPU seconds of that process (user and system), taken with ``/usr/bin/time -v`` or
-read from the process's counters every 5 s, on the schematic. The machine (8 cores) was shared
-with other simulations throughout, at a load of about 8, and the same deck with the same time
-points took 119 s in one run and 148 s in another, so each figure is good to about a quarter.
+We run every bench as one ngspice process on one thread (``set num_threads=1``). The times
+below are CPU seconds of that process, user and system, taken with ``/usr/bin/time -v`` or
+read from the process's counters every 5 s. Every run is on the schematic. The machine has
+8 cores and was shared with other simulations at a load of 5 to 10, which moves a run's time
+by up to a quarter: the same checkerboard deck with the same 4318 time points took 119 s in
+one run and 148 s in another.
 
 CPU time of the configuration
 -----------------------------
 
 A bench runs once for every corner, every value of its rows' ``at`` and every mismatch sample
-that its rows ask for. Rows that read the same figure at the same point share the run. The
-total is the runs times the CPU time of one run at tt.
+that its rows ask for. Rows that read the same figure at the same point share one run, as
+``signoff sim`` showed for the two energy rows at tt. The total of a bench is its runs times
+the CPU time of one run in the column before it.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
-     - rows that run it
+     - rows
      - runs
-     - CPU a run at tt
+     - CPU a run
      - total, CPU minutes
-     - where the time of one run comes from
+     - run that gave the time
    * - checkerboard
      - checkerboard
      - 5 corners x 2 patterns = 10
-     - TT_CB s (fs: 997 s and 989 s)
-     - CB_TOTAL
-     - checkerboard, tt and fs, both patterns
-   * - offset
-     - offset, offset_sigma_sdsa
-     - 5 corners x 40 samples = 200
-     - OFFSET s
-     - OFFSET_TOTAL
-     - offset, tt, one sample
-   * - conventional
-     - offset_sigma_conventional
-     - 40 samples at tt = 40
-     - CONV s
-     - CONV_TOTAL
-     - conventional, tt, one sample
-   * - loops
-     - loop_stability, loop_startup
-     - 5 corners x 2 temperatures = 10
-     - LOOPS s
-     - LOOPS_TOTAL
-     - loops, tt, 85 C
-   * - rw
-     - rw_typical, rw_every_corner
-     - 5
-     - RW s
-     - RW_TOTAL
-     - rw, tt
+     - 754 s
+     - 126
+     - checkerboard at tt (757 s and 711 s) and fs (760 s and 788 s), mean of the four
    * - cycle
      - cycle_time
      - 5 corners x 2 temperatures = 10
-     - CYCLE s
-     - CYCLE_TOTAL
+     - 409 s
+     - 68
      - cycle, tt, -40 C
+   * - offset
+     - offset, offset_sigma_sdsa
+     - 5 corners x 40 samples = 200
+     - 13.5 s
+     - 45
+     - offset, tt, two samples in 27 s
+   * - rw
+     - rw_typical, rw_every_corner
+     - 5
+     - 452 s
+     - 38
+     - rw, tt
    * - energy
      - energy, energy_every_corner
      - 5
      - 174 s
      - 14.5
      - energy, tt
-   * - split
-     - bitline_signal, wl_split
-     - 5 corners x 2 temperatures = 10
-     - 42 s and 52 s (67 s at fs -40 C)
-     - 9.1
-     - split, every corner and temperature
    * - precharge
      - precharge_settled
      - 5
      - 134 s
      - 11.2
      - precharge, tt
+   * - split
+     - bitline_signal, wl_split
+     - 5 corners x 2 temperatures = 10
+     - 42 to 67 s
+     - 9.1
+     - split, all ten runs, 543 s together
+   * - conventional
+     - offset_sigma_conventional
+     - 40 samples at tt = 40
+     - 12 s
+     - 8.0
+     - conventional, tt, two samples in 24 s
    * - retention
      - retention
      - 5 corners at 85 C = 5
-     - 25 s (29 s at sf)
-     - 2.2
-     - retention, every corner
+     - 25 to 29 s
+     - 2.3
+     - retention, all five runs, 137 s together
+   * - loops
+     - loop_stability, loop_startup
+     - 5 corners x 2 temperatures = 10
+     - 12.4 s
+     - 2.1
+     - loops, tt, 85 C
    * - all
      -
-     - ALL_RUNS
+     - 305
      -
-     - ALL_TOTAL
+     - 324
      -
 
-The model_split row has no bench yet, and the sequencer's logic and flow rows run no SPICE.
+The whole configuration so comes to about 324 CPU minutes, 84 more than the 240 that CI is
+given. The model_split row has no bench yet, and the sequencer's logic and flow rows run no
+SPICE, so neither is in the table. The four benches of the whole circuit hold most of it:
+
+- The checkerboard runs the sequencer in Icarus through d_cosim and costs 0.29 s of CPU for
+  each simulated nanosecond.
+- rw, cycle and energy run the sequencer as its kit cells in transistors, at 1.6 to 2.6 s for
+  each nanosecond. The specification asks for the transistor sequencer in rw, and energy
+  needs it for logic_pj. The cycle row asks for neither, and cycle in d_cosim would take
+  about 50 s a run at the checkerboard's rate, 8 minutes for its ten runs in place of 68.
 
 Checkerboard
 ------------
 
-The checkerboard is the one bench of the whole circuit that runs the sequencer as its
-synthesised netlist in Icarus through d_cosim, every output buffered by kit cells as
-transistors. With the sequencer as transistors, the first 300 ns at tt took 925 s, 3.08 s
-for each nanosecond, so that one run of 2595 ns would take over two hours.
+The checkerboard runs the sequencer as its synthesised netlist in Icarus through d_cosim,
+every output buffered by kit cells as transistors. With the sequencer as transistors, the
+first 300 ns at tt took 925 s (3.08 s for each nanosecond) in the first cut, so one run of
+2595 ns would take over two hours.
 
-Each corner makes two runs. The deck gets ``.param pattern`` = 0 (the checkerboard written over
-all 256 cells and read back) or 1 (its inverse), and one stimulus file drives either sequence,
-its levels chosen by the parameter. Each run is 128 accesses, 2595 ns of simulated time.
+Each corner makes two runs. The deck gets ``.param pattern`` = 0 (the checkerboard written
+over all 256 cells and read back) or 1 (its inverse), and one stimulus file drives either
+sequence, its levels chosen by the parameter. A run is 128 accesses, 2595 ns.
 
-These settings were tried on the first 300 ns at tt, with the amplifier as it was before the
+We tried these settings on the first 300 ns at tt, with the amplifier as it was before the
 servo and every dummy a device of its own:
 
 .. list-table::
@@ -113,7 +124,7 @@ servo and every dummy a device of its own:
    * - setting
      - time points
      - CPU
-   * - 100 ps step (the step also limits the largest time step)
+   * - 100 ps step, which also limits the largest time step
      - 5669
      - 153 s
    * - 1 ns step
@@ -125,16 +136,16 @@ servo and every dummy a device of its own:
    * - 1 ns step, bridge edges of 100 ps in place of 20 ps
      - 4334
      - 157 s
-   * - 1 ns step, device bypass (``.options bypass=1``)
+   * - 1 ns step and device bypass (``.options bypass=1``)
      - 4325
-     - 105 s, of which 65 s of device loading against 97 s without bypass
+     - 105 s, 65 s of it loading devices against 97 s without bypass
 
-The clock's edges every 1.25 ns still set the time steps, so a step limit beyond 1 ns gains
-nothing. The deck now runs with the 1 ns step and device bypass. Dropping event-node storage
-(``esave none``) gave the same time points and no gain. The deck saves only CLK, DVALID and
-DOUT.
+The clock's edges every 1.25 ns set the time steps, so a limit above 1 ns gains nothing.
+Dropping the event nodes' data (``esave none``) gave the same time points and no gain. The
+deck now runs at the 1 ns step with device bypass and saves only CLK, DVALID and DOUT. rw
+takes the same two settings, which brought its tt run from 503 s to 452 s.
 
-Whole runs at 2595 ns, each with no bit error:
+Whole runs, each with no bit error:
 
 .. list-table::
    :header-rows: 1
@@ -157,17 +168,22 @@ Whole runs at 2595 ns, each with no bit error:
      - 989 s
    * - amplifier devices at W = 2 um, L = 1 um
      - tt
-     - TT_P0
-     - TT_P1
+     - 757 s
+     - 711 s
+   * - the same
+     - fs
+     - 760 s
+     - 788 s
 
-The servoed amplifier adds seven devices to every column, which costs more than folding the
-dummies saves.
+The servoed amplifier has ten more devices in every column than the one before it. The last
+two rows ran at a load of about 5 and 10.
 
 Other benches
 -------------
 
 The split and retention decks run at a 100 ps step. At 20 ps the split bench took 143 s at
 tt 85 C and gave 371.5 mV and 0.610 ns, against 46 s, 371.2 mV and 0.619 ns at 100 ps. The
-retention bench first swept the store of its leakage cell as an operating point of the whole
+retention bench first swept its leakage cell's store as an operating point of the whole
 array, with gmin stepping at every point, which took 174 to 388 s a corner. It now holds 18
-copies of the access device on a grid around VSS and VDD through the transient, at 25 to 29 s.
+copies of the access device on a grid of levels around VSS and VDD through the transient,
+and a run takes 25 to 29 s.

@@ -1,17 +1,18 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/sukdrive.toml
+CONFIGS := $(CONFIG) signoff/column.toml
 SEQUENCES := $(filter-out benches/checkerboard_inverse.seq,$(wildcard benches/*.seq))
 STIMULI := $(patsubst benches/%.seq,build/stim/%.spice,$(SEQUENCES))
 
 export TMPDIR := /tmp
 export TERM := xterm
 
-.PHONY: all build rtl cosim stimuli scaled levels tables deps unit signoff test demo clean
+.PHONY: all build rtl cosim stimuli scaled levels bench_loads tables deps unit signoff test demo clean layout picture
 
 all: build
 
-build: rtl cosim stimuli scaled levels
+build: rtl cosim stimuli scaled levels bench_loads layout
 
 # SEQUENCER NETLIST
 rtl: build/syn/sequencer.spice
@@ -67,8 +68,9 @@ deps:
 unit: deps build
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs, and any failure fails the target
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 test: unit signoff
 
@@ -78,3 +80,20 @@ demo: build
 
 clean:
 	rm -rf build
+
+# COLUMN BENCH ARRAY
+bench_loads: build/bench/array_column.spice
+
+build/bench/array_column.spice: ip/array.spice ip/column.spice scripts/column_loads.py
+	$(PYTHON) scripts/column_loads.py $@
+
+# DRAWN COLUMN
+layout: build/gds/column.gds
+
+build/gds/column.gds: layout/column.py ip/column.spice ip/bitcell.spice ip/dummy.spice ip/precharge.spice ip/sense_amp.spice ip/column_io.spice
+	$(PYTHON) layout/column.py $@
+
+picture: doc/column.png
+
+doc/column.png: build/gds/column.gds layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@ -rd width=720

@@ -187,3 +187,11 @@ retention bench first swept its leakage cell's store as an operating point of th
 array, with gmin stepping at every point, which took 174 to 388 s a corner. It now holds 18
 copies of the access device on a grid of levels around VSS and VDD through the transient,
 and a run takes 25 to 29 s.
+
+Column bench
+------------
+
+One run of the column bench at tt and 85 C, on the extracted column, took 91 s of CPU on
+one thread (ngspice alone, 2026-12-24). The ``signoff run signoff/column.toml`` of
+2026-12-24 started at 06:48, with its ten bench runs, DRC, LVS, extraction and planted
+fault, took 7 min 1 s of wall time with two runs at a time, and 13 min 32 s of CPU.

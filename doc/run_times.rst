@@ -92,8 +92,8 @@ the CPU time of one run in the column before it.
      - 324
      -
 
-The whole configuration so comes to about 324 CPU minutes, 84 more than the 240 that CI is
-given. The model_split row has no bench yet, and the sequencer's logic and flow rows run no
+The whole configuration so comes to about 324 CPU minutes, and with the column
+configuration's 13.5 (below) CI needs about 338, 98 more than the 240 it is given. The model_split row has no bench yet, and the sequencer's logic and flow rows run no
 SPICE, so neither is in the table. The four benches of the whole circuit hold most of it:
 
 - The checkerboard runs the sequencer in Icarus through d_cosim and costs 0.29 s of CPU for
@@ -181,8 +181,9 @@ two rows ran at a load of about 5 and 10.
 Other benches
 -------------
 
-The split and retention decks run at a 100 ps step. At 20 ps the split bench took 143 s at
-tt 85 C and gave 371.5 mV and 0.610 ns, against 46 s, 371.2 mV and 0.619 ns at 100 ps. The
+The split and retention decks run at a 100 ps step. With the servoed amplifier before its
+devices went to W = 2 um, the split bench at 20 ps took 143 s at tt 85 C and gave 371.5 mV
+and 0.610 ns, against 46 s, 371.2 mV and 0.619 ns at 100 ps. The
 retention bench first swept its leakage cell's store as an operating point of the whole
 array, with gmin stepping at every point, which took 174 to 388 s a corner. It now holds 18
 copies of the access device on a grid of levels around VSS and VDD through the transient,

@@ -10,8 +10,8 @@ vddl vddl 0 {vdd}
 * CONTROLS
 * Five accesses on the sequencer's schedule, 20 ns apart from t0 = 2 ns, all on word 0
 * (columns 0, 4, 8 and 12): write 0101 to row 3, write 1010 to row 5, read row 5, read row 3,
-* and read row 5 with the amplifier held off. Each read so follows an access that left the
-* opposite data on its bitlines.
+* and read row 5 with the amplifier held off. The read of row 3 and the held-off read so
+* follow an access that left the opposite data on their bitlines.
 .param t0=2n tw=20n edge=0.1n
 .param ta={t0} tb={t0+tw} tc={t0+2*tw} td={t0+3*tw} te={t0+4*tw}
 vwl_sel3 sel3_src 0 pwl(0 0 {ta} 0 {ta+edge} {vdd} {ta+12.5n} {vdd} {ta+12.5n+edge} 0

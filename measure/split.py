@@ -6,8 +6,8 @@ import numpy as np
 from measure import waves
 
 # BENCH PLAN
-# Word 0 of rows 3 and 5 (columns 0, 4, 8 and 12) holds opposite data, so each read follows an
-# access that left the opposite split on the same bitlines.
+# Word 0 of rows 3 and 5 (columns 0, 4, 8 and 12) holds opposite data, so the read after a
+# restore and the held-off read follow an access that left the opposite split on their bitlines.
 FIRST_S = 2e-9
 ACCESS_S = 20e-9
 COLUMNS = (0, 4, 8, 12)

@@ -196,3 +196,12 @@ One run of the column bench at tt and 85 C, on the extracted column, took 91 s o
 one thread (ngspice alone, 2026-12-24). The ``signoff run signoff/column.toml`` of
 2026-12-24 started at 06:48, with its ten bench runs, DRC, LVS, extraction and planted
 fault, took 7 min 1 s of wall time with two runs at a time, and 13 min 32 s of CPU.
+
+Whole configuration
+-------------------
+
+The ``signoff run signoff/sukdrive.toml`` of 2026-12-24 started at 07:12, with up to seven
+runs at a time on a machine that other simulations shared, took 69 min 49 s of wall time and
+353 min 45 s of user CPU, over the budget of 240 CPU-minutes. The ff rw run timed out there
+at 30 minutes; its limit is now 60 minutes. No whole ``.ci/run`` on a clean clone was made
+after these changes.

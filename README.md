@@ -58,35 +58,29 @@ released.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/sukdrive.toml` started on 2026-12-23
-at 23:24 on this machine, on the schematic: every block as hand-written transistors, nothing
-drawn or extracted, and no model yet. Worst is the worst value over the corners run (the five
-locked corners; split and cycle at -40 C and 85 C at each). The offset figures are from the
-CI run of the same circuit started at 00:24 on 2026-12-24, after the offset bench's bisection
-bracket for the conventional latch was widened (at ff 29 of its 40 samples had ended outside
-it); every other figure is the same in both runs.
+Every figure below comes from one `signoff run signoff/sukdrive.toml` started on 2026-12-24
+at 07:12 on this machine, on the schematic with the drawn column's bitline wiring as
+capacitors, except column_signal, which comes from the `signoff run signoff/column.toml` of
+06:48 on the extracted column. Worst is over the five locked corners (split, cycle and loops
+at -40 C and 85 C at each).
 
-| row | limit | worst, schematic | where | status |
+| row | limit | worst | where | status |
 |---|---|---|---|---|
-| rw_typical: whole circuit writes and reads back | 0 bits | 0 | tt | met |
-| rw_every_corner | 0 bits | 0 | every corner | met |
-| checkerboard, sequencer in d_cosim | 0 bits | 0 | every corner | met on the schematic; extracted column not drawn yet |
-| bitline_signal | at least 150 mV | 287 mV | sf -40 C | met on the schematic |
-| wl_split | at most 4 ns | 1.20 ns | sf 85 C | met on the schematic |
-| cycle_time | at most 20 ns | 21.9 ns; no figure at ss and fs -40 C | fs 85 C | missed, pending |
-| offset, mean plus 3 sigma of 40 samples | within 50 mV | 127 mV (95 mV at tt) | fs | missed, pending |
-| energy, from VDD and VPP | at most 4 pJ | 3.78 pJ | tt | met |
-| energy_every_corner (printed, no limit) | | 4.66 pJ; ss 3.17, sf 3.08, fs 2.93 | ff | printed; from the CI run of 2026-12-24 |
-| precharge_settled (project row) | at most 20 mV | 17.6 mV | ff | met |
+| rw_typical | 0 bits | 0 | tt | met |
+| rw_every_corner | 0 bits | 0 at tt, ss, sf, fs | ff timed out | pending |
+| checkerboard, both patterns, sequencer in d_cosim | 0 bits | 0 | every corner | met on the schematic |
+| bitline_signal | at least 150 mV | 138.1 mV | fs 85 C | missed, pending |
+| column_signal, extracted column | at least 150 mV | 179.8 mV | sf 85 C | met |
+| wl_split | at most 4 ns | under 1.1 ns | ss 85 C | met |
+| cycle_time | at most 20 ns | 17.6 ns | ss -40 C | met |
+| offset, 40 samples | within 50 mV | sigma 13.7 mV at tt; 54 to 60 mV from 12-sample runs | every corner | missed, pending |
+| loop_stability | at least 45 deg | about 66 deg | ff -40 C | met |
+| loop_startup | at most 10 mV | 13.7 mV | fs 85 C | missed, pending |
+| energy | at most 4 pJ | 5.60 pJ | tt | missed, pending |
+| precharge_settled (project row) | at most 20 mV | 32.8 mV | sf | missed, pending |
 | model_split, logic_*, flow_* | | not built | | pending |
-| offset sigma, SDSA (stretch) | | 7.8 mV | tt | measured |
-| offset sigma, conventional (stretch) | | 12.1 mV | tt | measured |
-| offset_sigma_ratio (goal at most 0.6, no bound) | | 0.649 | tt | recorded |
-| retention (stretch) | at least 100 us | 10.9 us | sf 85 C | missed, gates nothing |
 
-The verdict of that run was SIGNOFF FAIL, since the pending list was written from it; the
-list now holds every row missed there. The same energy run gives 5.31 pJ from VDDL for the
-sequencer and its clock over the cycle (logic_pj), which the row energy does not include.
+The verdict of that run was SIGNOFF FAIL, and the pending list was written from it.
 
 ## Using it
 

@@ -232,3 +232,35 @@ split of 12 to 19 mV and bitlines 10 to 25 mV above VDD/2 at firing. The replica
 amplifier alone has 5.7 mV of sigma (W 4, L 4 low-threshold pair). The levers left are a
 larger replica and pair, VBLP held within a few millivolts by an active buffer, and firing
 the NMOS side ahead of the PMOS side so that the lines' swings cancel in time as well.
+
+Precharge and schedule
+----------------------
+
+Each item is from the precharge, equalise or cycle bench on the schematic at the corner named.
+
+- Yosys re-encoded the Gray phase counter one-hot, which put eight flops on the free clock. The
+  counter now keeps its encoding (``fsm_encoding = "none"``), and a test checks that exactly
+  three flops take the clock.
+- NMOS-only links to VBLP pumped it down at every equalise (-37 mV at fs in the array). The
+  links are now NMOS and PMOS on each bitline.
+- A low-threshold transmission-gate equaliser released a charge that moved with the corner
+  (-11.9 mV at ss -40 C, -14.2 mV at sf -40 C). NMOS cancellers took the release charge to under
+  0.5 mV, and standard-threshold PMOS balancers stopped the cancellers' drift of VBLP.
+- The read switch's drains on BLT alone moved the equalised level by 9.5 mV with the data at
+  fs; column_io now carries switched-off copies on BLB.
+- A divider with twice the current moved VBLP only from -16 to -15 mV at ss -40 C, since the
+  bitlines set VBLP, not the divider.
+
+Drawn column
+------------
+
+Each item is from ``signoff run signoff/column.toml`` or ``signoff extract`` on the drawn column.
+
+- The store's met3 island was drawn 0.5 um from the MIM, and DRC flagged capm.2b_a and capm.11.
+  The island now keeps 1.34 um from the MIM, which sets the cell's width.
+- A 17 um sense-amplifier row with a tap at one end broke Magic's LU.3; every row now has a tap
+  at each end.
+- BLT and BLB as neighbouring met2 lines coupled by 12.8 fF. A VSS line between them cuts this
+  to 2.3 to 3.5 fF.
+- The drawn bitlines carry about 50 fF of wiring each, three times the schematic's estimate, so
+  the array now carries the extracted wiring, and the bitline signal fell to 138 mV at fs 85 C.

@@ -3,6 +3,8 @@ import pytest
 
 from measure import offset
 
+import wavefile
+
 VDD = 1.8
 HALF = VDD / 2
 NS = 1e-9
@@ -10,14 +12,6 @@ STEP = 20e-12
 T0 = 1 * NS
 PERIOD = 20 * NS
 TRIALS = 8
-
-
-def write_waves(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" " + " ".join(name if name == "time" else f"v({name})" for name in names)]
-    lines += [" " + " ".join(f"{value:.10e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def bisection(threshold, low=-0.064, high=0.064):
@@ -60,7 +54,7 @@ def waves(path, thresholds, level=0.0, decided=VDD, drop=()):
                "xcol.xamp.dn1": dn, "signal_step": step, "split": split}
     for name in drop:
         del columns[name]
-    write_waves(path, columns)
+    wavefile.write(path, columns)
     return path
 
 

@@ -3,6 +3,8 @@ import pytest
 
 from measure import cycle, sequence, stimulus
 
+import wavefile
+
 VDD = 1.8
 VPP = 3.3
 NS = 1e-9
@@ -11,14 +13,6 @@ ROWS = ("write 7 0 0xF\nwrite 7 1 0xF\nwrite 7 2 0xF\nwrite 7 3 0xE\n"
         "write 8 0 0x0\nwrite 8 1 0x0\nwrite 8 2 0x0\nwrite 8 3 0x1\n")
 SEQ_TEXT = ROWS + "read 8 3\nread 7 3\nread 7 3\n"
 WORDS = (0x1, 0xE, 0xE)
-
-
-def write_waves(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" " + " ".join(name if name == "time" else f"v({name})" for name in names)]
-    lines += [" " + " ".join(f"{value:.10e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def bit_line(t, start, latch, settle, high):
@@ -62,7 +56,7 @@ def run(tmp_path, capsys, columns, seq_text=SEQ_TEXT, pairs="blta:blba,bltb:blbb
     seq.write_text(seq_text)
     path = tmp_path / "waves.txt"
     if columns is not None:
-        write_waves(path, columns)
+        wavefile.write(path, columns)
     code = cycle.main([str(path), str(seq), "--pairs", pairs, "--wl", "wl", "--dl", "dl", "--vdd", str(VDD)])
     return code, capsys.readouterr()
 

@@ -3,6 +3,8 @@ import pytest
 
 from measure import precharge
 
+import wavefile
+
 VDD = 1.8
 VPP = 3.3
 NS = 1e-9
@@ -10,14 +12,6 @@ T0 = 2 * NS
 STEP = 20e-12
 ACCESSES = "W1,R,R,W0,R,R"
 PAIRS = "blta:blba,bltb:blbb"
-
-
-def write_waves(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" " + " ".join(name if name == "time" else f"v({name})" for name in names)]
-    lines += [" " + " ".join(f"{value:.10e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def waves(levels_a, levels_b, split=1.0, vblp=0.0, fire=True, dead=(), count=6):
@@ -50,7 +44,7 @@ def waves(levels_a, levels_b, split=1.0, vblp=0.0, fire=True, dead=(), count=6):
 def run(tmp_path, capsys, columns, accesses=ACCESSES):
     path = tmp_path / "waves.txt"
     if columns is not None:
-        write_waves(path, columns)
+        wavefile.write(path, columns)
     code = precharge.main([str(path), "--accesses", accesses, "--t0", str(T0), "--pairs", PAIRS,
                            "--fire", "up1,dn1", "--vblp", "vblp", "--wl", "wl", "--vdd", str(VDD)])
     return code, capsys.readouterr()

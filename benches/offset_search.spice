@@ -1,4 +1,5 @@
 * BISECTION
+* The deck sets the bracket (volts of trial either side of 0) and the number of steps.
 * Access 0 is a full access that writes a 1. Then the bisection for the neighbours at all
 * 1s and for all 0s, each trial one access, each preceded by the last. The step goes onto
 * BLT 1 ns after eq falls; the sign of BLT - BLB at WL fall (T5) decides, and a split under
@@ -20,12 +21,12 @@ let tclear = 0
 let tdecide = 0
 let decided = 0
 let last = 0
-let steps = 7
 
 * access 0 and the first trial's start
 let tstep = 1n + 1n
+let tstop = 1n + (2*steps + 1)*20n + 1n
 stop when time > $&tstep
-tran 50p 302n
+tran 50p $&tstop
 alter vsignal dc = 0.064
 alter vdata dc = 0.3
 delete all
@@ -38,8 +39,8 @@ delete all
 
 foreach run 0 1
   let case = $run
-  let low = -0.064
-  let high = 0.064
+  let low = -bracket
+  let high = bracket
   let moved_low = 0
   let moved_high = 0
   let step = 0

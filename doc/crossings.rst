@@ -30,6 +30,44 @@ already run at -40 C and 85 C at every corner.
        wordline to split 0.58 and 0.82 ns
      - works, every row met
 
-Not run: the passives against the transistors (high passives with fast devices, low with
-slow). Those pairings are not corners of the configuration, and ``signoff sim`` takes only
-its corners, so they stay on the pending list as ``crossing_passives``.
+The passives against the transistors are not corners of the sign-off configuration, so
+benches/crossings.toml adds them as two corners of its own on top of it: fast devices with
+high resistors and capacitors (ff_passives_high, 1.98 V, VPP 3.6 V) and slow devices with low
+ones (ss_passives_low, 1.62 V, VPP 3.0 V). Both benches ran there at -40 C and 85 C, on the
+schematic with the drawn column's bitline wiring, on 2026-12-24 from 11:10, with
+``signoff sim benches/crossings.toml loops split --corner ff_passives_high,ss_passives_low``
+(runs in ``build/signoff/cross_passives``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - phase margin
+     - start-up
+     - signal
+     - wordline to split
+   * - ff_passives_high, -40 C
+     - 81.1 deg
+     - 0.9 mV
+     - 255.8 mV
+     - 0.45 ns
+   * - ff_passives_high, 85 C
+     - 85.0 deg
+     - 5.7 mV
+     - 206.2 mV
+     - 0.60 ns
+   * - ss_passives_low, -40 C
+     - 82.7 deg
+     - 0.8 mV
+     - 186.8 mV
+     - 0.65 ns
+   * - ss_passives_low, 85 C
+     - 85.6 deg
+     - 1.0 mV
+     - 144.8 mV
+     - 0.86 ns
+
+The servo works at both. The slow devices with a low MIM capacitance at 85 C give 144.8 mV of
+signal, under the 150 mV of bitline_signal, because the store shrinks with the capacitor
+corner while the bitline's junctions do not. That is the same shortfall as the row's own
+misses at fs and ss 85 C, and it is kept on the pending list with them.

@@ -66,6 +66,7 @@ xload3 dl3 0 0 vddl vddl rd3 sky130_fd_sc_hd__buf_2
 + v(xarray.xcol4.blb) v(xarray.xcol4.xamp.up1) v(xarray.xcol4.xamp.dn1) v(xarray.xcol8.blt)
 + v(xarray.xcol8.blb) v(xarray.xcol8.xamp.up1) v(xarray.xcol8.xamp.dn1) v(xarray.xcol12.blt)
 + v(xarray.xcol12.blb) v(xarray.xcol12.xamp.up1) v(xarray.xcol12.xamp.dn1)
++ v(vdd) v(xarray.xcol0.xamp.up2) v(xarray.xcol0.xamp.dn2) v(xarray.xcol4.xamp.up2) v(xarray.xcol4.xamp.dn2)
 .tran 100p {te+tw}
 .control
 run
@@ -76,5 +77,6 @@ wrdata split.dat v(vpp) v(xarray.wl3) v(xarray.wl5) v(xarray.xcol0.blt)
 + v(xarray.xcol4.blb) v(xarray.xcol4.xamp.up1) v(xarray.xcol4.xamp.dn1) v(xarray.xcol8.blt)
 + v(xarray.xcol8.blb) v(xarray.xcol8.xamp.up1) v(xarray.xcol8.xamp.dn1) v(xarray.xcol12.blt)
 + v(xarray.xcol12.blb) v(xarray.xcol12.xamp.up1) v(xarray.xcol12.xamp.dn1)
++ v(vdd) v(xarray.xcol0.xamp.up2) v(xarray.xcol0.xamp.dn2) v(xarray.xcol4.xamp.up2) v(xarray.xcol4.xamp.dn2)
 .endc
 .end

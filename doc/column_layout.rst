@@ -15,8 +15,9 @@ Floorplan
 The 16 bitcells sit at the top at a pitch of 4.5 um, each on its own wordline. The periphery
 is placed below them in the order precharge, sense amplifier and column I/O. All of it fits
 within one column pitch. The pitch is the widest row, widened by one riser slot at a time
-until every met3 riser fits, which gives 11.61 um for the present circuit. The column is
-141.8 um tall.
+until every met3 riser fits, which gives 14.41 um for the present circuit. The column is
+143.9 um tall (2073 um2). The sense lines' kick cancellers widened the amplifier's rows, and
+with them the pitch, from 11.61 um.
 
 .. list-table::
    :header-rows: 1
@@ -112,17 +113,15 @@ an access of the other value. The figure is the split at the moment UP1 or DN1 h
 20 mV the firing way after its rest 3 ns past T0, the least of the four reads.
 
 The figures below are from the ``signoff run signoff/column.toml`` of 2026-12-24 started at
-06:48, on the extracted column. All DRC, LVS and fault items passed.
+12:12, on the extracted column with the kick cancellers. All DRC, LVS and fault items passed.
 
 ======  ===============  ==============
 corner  -40 C            85 C
 ======  ===============  ==============
-tt      220.5 mV         218.5 mV
-ss      225.4 mV         219.8 mV
-ff      214.6 mV         220.0 mV
-sf      182.8 mV         179.8 mV
-fs      217.6 mV         219.5 mV
+tt      224.8 mV         223.0 mV
+ss      221.1 mV         221.2 mV
+ff      220.9 mV         221.5 mV
+sf      183.2 mV         181.7 mV
+fs      221.0 mV         220.0 mV
 ======  ===============  ==============
 
-A stored 0 gives the least signal at every corner except fs 85 C, where the four reads lie
-within 4 mV of each other.

@@ -264,3 +264,44 @@ Each item is from ``signoff run signoff/column.toml`` or ``signoff extract`` on 
   to 2.3 to 3.5 fF.
 - The drawn bitlines carry about 50 fF of wiring each, three times the schematic's estimate, so
   the array now carries the extracted wiring, and the bitline signal fell to 138 mV at fs 85 C.
+
+Sense lines kicked past the rails
+---------------------------------
+
+The stress bench (split bench at ff, 1.98 V, -40 C, schematic) found UP1 at 2.15 V and DN2 at
+-0.10 V, so a rest NMOS with its gate at 0 saw 2.15 V. When the heads and feet switch off at
+the end of an access, the line on the side that did not conduct floats until eq closes the
+rest gates, and the switch's own gate edge kicks it past the rail. Each line now has a
+shorted switch of the other polarity's edge beside it, which takes the charge back.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - UP1 highest
+     - DN lowest
+     - largest voltage between two nodes
+   * - no canceller
+     - 2.147 V
+     - -0.103 V
+     - 2.222 V
+   * - cancellers W 0.5 um
+     - 2.022 V
+     - -0.065 V
+     - 2.045 V
+   * - cancellers W 0.7 um, now in the design
+     - 2.015 V
+     - -0.042 V
+     - 2.040 V
+
+What is left comes from the bitlines, which dip to -0.06 V and rise to 2.00 V at the column
+select's edges while the starved latch holds them, so the row stays open.
+
+Conventional latch outside the bracket
+--------------------------------------
+
+The conventional bench used the amplifier's bisection bracket, and 4 of its 40 latches at tt
+resolved the same way over the whole of it, so the goal on the two sigmas had no figure
+(signoff run of 2026-12-24, 07:12). It now bisects over twice the bracket in eight steps, which
+keeps the 1 mV resolution, and all 12 samples at tt resolved (sigma 15.8 mV, largest offset 48.3 mV, conventional bench,
+schematic).

@@ -21,6 +21,15 @@ xhead2 up2 sae2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xfire2 dn2 sae2 foot2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfoot2 foot2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* KICK CANCELLERS
+* A line left floating when its head or foot switches off was kicked 0.15 V past the rail
+* by the switch's own gate edge (UP1 2.15 V at ff -40 C). Each half-size device, shorted
+* across its line and driven by the opposite edge, takes that charge back.
+xkick_up1 up1 sae up1 vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98
+xkick_dn1 dn1 sae_b dn1 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98
+xkick_up2 up2 sae2 up2 vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98
+xkick_dn2 dn2 sae2_b dn2 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98
+
 * RESTORE
 * The feet are starved, so full-on devices beside them close once the latch has decided.
 * The heads already switch at full strength.

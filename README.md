@@ -70,7 +70,7 @@ at -40 C and 85 C at each).
 | rw_every_corner | 0 bits | 0 at tt, ss, sf, fs | ff timed out | pending |
 | checkerboard, both patterns, sequencer in d_cosim | 0 bits | 0 | every corner | met on the schematic |
 | bitline_signal | at least 150 mV | 138.1 mV | fs 85 C | missed, pending |
-| column_signal, extracted column | at least 150 mV | 179.8 mV | sf 85 C | met |
+| column_signal, extracted column | at least 150 mV | 181.7 mV | sf 85 C | met |
 | wl_split | at most 4 ns | under 1.1 ns | ss 85 C | met |
 | cycle_time | at most 20 ns | 17.6 ns | ss -40 C | met |
 | offset, 40 samples | within 50 mV | sigma 13.7 mV at tt; 54 to 60 mV from 12-sample runs | every corner | missed, pending |

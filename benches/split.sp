@@ -61,7 +61,7 @@ xload1 dl1 0 0 vddl vddl rd1 sky130_fd_sc_hd__buf_2
 xload2 dl2 0 0 vddl vddl rd2 sky130_fd_sc_hd__buf_2
 xload3 dl3 0 0 vddl vddl rd3 sky130_fd_sc_hd__buf_2
 
-.save v(vpp) v(xarray.wl3) v(xarray.wl5) v(xarray.xcol0.blt)
+.save v(vpp) v(sae) v(xarray.wl3) v(xarray.wl5) v(xarray.xcol0.blt)
 + v(xarray.xcol0.blb) v(xarray.xcol0.xamp.up1) v(xarray.xcol0.xamp.dn1) v(xarray.xcol4.blt)
 + v(xarray.xcol4.blb) v(xarray.xcol4.xamp.up1) v(xarray.xcol4.xamp.dn1) v(xarray.xcol8.blt)
 + v(xarray.xcol8.blb) v(xarray.xcol8.xamp.up1) v(xarray.xcol8.xamp.dn1) v(xarray.xcol12.blt)
@@ -71,7 +71,7 @@ xload3 dl3 0 0 vddl vddl rd3 sky130_fd_sc_hd__buf_2
 run
 set wr_singlescale
 set wr_vecnames
-wrdata split.dat v(vpp) v(xarray.wl3) v(xarray.wl5) v(xarray.xcol0.blt)
+wrdata split.dat v(vpp) v(sae) v(xarray.wl3) v(xarray.wl5) v(xarray.xcol0.blt)
 + v(xarray.xcol0.blb) v(xarray.xcol0.xamp.up1) v(xarray.xcol0.xamp.dn1) v(xarray.xcol4.blt)
 + v(xarray.xcol4.blb) v(xarray.xcol4.xamp.up1) v(xarray.xcol4.xamp.dn1) v(xarray.xcol8.blt)
 + v(xarray.xcol8.blb) v(xarray.xcol8.xamp.up1) v(xarray.xcol8.xamp.dn1) v(xarray.xcol12.blt)

@@ -20,6 +20,10 @@ WORDLINE_ON = 0.1   # share of VPP that starts the wordline-to-split time
 # The wordline's edge kicks the floating lines by about 20 mV (tt -40 C), so they are at rest
 # only once it is up.
 WORDLINE_UP = 0.9
+# The floating UP1 and DN1 follow BLT through the first inverter's gates during charge sharing,
+# the firing way for either stored value (75 mV on UP1 in the split bench at fs 85 C,
+# schematic), so their rest is taken at the sae edge, before which nothing can fire.
+SAE_SHARE = 0.5     # share of the sae swing
 WORDLINE_OFF = 0.5  # share of VPP, falling, where the settled split is taken
 SETTLED = 0.9
 
@@ -75,6 +79,15 @@ def signal(t, blt, blb, bit, when):
     return split if bit else -split
 
 
+def sae_edge(t, sae, start, stop):
+    """First rise of sae through SAE_SHARE of its swing in the access from start to stop."""
+    sae = np.asarray(sae, dtype=float)
+    low, high = float(np.min(sae)), float(np.max(sae))
+    if high - low < 0.5:
+        raise ValueError(f"sae swings only {(high - low) * 1e3:.0f} mV")
+    return first_crossing(t, sae, low + SAE_SHARE * (high - low), "rise", start, stop, "sae")
+
+
 def split_time(t, split, wordline, vpp, start, stop):
     """Wordline at WORDLINE_ON of VPP to the split at SETTLED of its level when the wordline falls."""
     on = wordline_on(t, wordline, vpp, start, stop)
@@ -94,7 +107,7 @@ def lines_of(template, column):
 
 
 def probes(template):
-    names = ["time", "vpp"] + [f"xarray.wl{row}" for row in WORDS]
+    names = ["time", "vpp", "sae"] + [f"xarray.wl{row}" for row in WORDS]
     for column in COLUMNS:
         names += [f"xarray.xcol{column}.blt", f"xarray.xcol{column}.blb"] + lines_of(template, column)
     return list(dict.fromkeys(names))
@@ -107,7 +120,8 @@ def measure(data, template):
     times = {}
     for case, (access, row) in READS.items():
         start, stop = window(access)
-        rest = wordline_on(t, data[f"xarray.wl{row}"], vpp, start, stop, WORDLINE_UP)
+        rest = max(wordline_on(t, data[f"xarray.wl{row}"], vpp, start, stop, WORDLINE_UP),
+                   sae_edge(t, data["sae"], start, stop))
         for column in COLUMNS:
             up, down = (data[name] for name in lines_of(template, column))
             fire = firing_time(t, up, down, rest, stop)

@@ -22,11 +22,13 @@ def ramp(t, start, stop, low, high):
 def bench_waves(signals=None, tau=0.4 * NS, held_off=0.3, fire_at=4 * NS, own_lines=False, late=()):
     """The split bench's waves. Each read's split reaches its signal by 2.5 ns into the access and
     stays there until 100 ps after the lines start to fire at fire_at (columns in `late` fire 0.5 ns
-    later); the lines move 20 mV in 22 ps."""
+    later); the lines move 20 mV in 22 ps. sae rises 0.25 ns before fire_at in every access but
+    the held-off one."""
     signals = signals or {}
     t = np.arange(0, split.FIRST_S + 5 * split.ACCESS_S, STEP)
     data = {"time": t, "vpp": np.full_like(t, VPP)}
     rows = {row: np.zeros_like(t) for row in split.WORDS}
+    sae = np.zeros_like(t)
     splits = {column: np.zeros_like(t) for column in split.COLUMNS}
     lines = {}
     for column in split.COLUMNS:
@@ -47,6 +49,9 @@ def bench_waves(signals=None, tau=0.4 * NS, held_off=0.3, fire_at=4 * NS, own_li
                 splits[column] += np.where(inside, sign * settle, 0)
                 continue
             fire = start + fire_at + (0.5 * NS if column in late else 0)
+            if column == min(split.COLUMNS):
+                edge = start + fire_at - 0.25 * NS
+                sae += np.where(inside, ramp(t, edge - 0.05 * NS, edge + 0.05 * NS, 0, 1.8), 0)
             value = signals.get((case, column), 0.2)
             develop = (ramp(t, start + 0.5 * NS, start + 2.5 * NS, 0, value)
                        + ramp(t, fire + 0.1 * NS, fire + 1.1 * NS, 0, 1.0))
@@ -55,6 +60,7 @@ def bench_waves(signals=None, tau=0.4 * NS, held_off=0.3, fire_at=4 * NS, own_li
             lines[column] = (up + np.where(inside, ramp(t, fire, fire + NS, 0, 0.9), 0),
                              down - np.where(inside, ramp(t, fire, fire + NS, 0, 0.9), 0))
 
+    data["sae"] = sae
     for row, wave in rows.items():
         data[f"xarray.wl{row}"] = wave
     for column in split.COLUMNS:
@@ -210,3 +216,32 @@ def test_wordline_kick_is_before_rest(tmp_path, capsys):
     code, figures, _ = run(tmp_path, capsys, data)
     assert code == 0
     assert figures["signal_mv"] == pytest.approx(170, abs=0.5)
+
+
+def test_lines_following_the_bitline_before_sae_are_not_firing(tmp_path, capsys):
+    signals = {(case, column): 0.25 for case in split.READS for column in split.COLUMNS}
+    signals["after_restore", 0] = 0.22
+    data = bench_waves(signals)
+    t = data["time"]
+    start, _ = split.window(split.READS["after_restore"][0])
+    # UP1 is pulled up 75 mV by BLT's charge sharing, long before sae
+    data["xarray.up1"] = data["xarray.up1"] + np.where(t >= start, ramp(t, start + 1.0 * NS, start + 2.5 * NS, 0, 0.075), 0)
+    code, figures, _ = run(tmp_path, capsys, data)
+    assert code == 0
+    assert figures["signal_mv"] == pytest.approx(220, abs=0.5)
+
+
+def test_sae_that_never_rises_fails(tmp_path, capsys):
+    data = bench_waves()
+    data["sae"] = np.zeros_like(data["time"])
+    code, figures, err = run(tmp_path, capsys, data)
+    assert code != 0 and figures == {}
+    assert "sae" in err
+
+
+def test_missing_sae_fails(tmp_path, capsys):
+    data = bench_waves()
+    del data["sae"]
+    code, figures, err = run(tmp_path, capsys, data)
+    assert code != 0 and figures == {}
+    assert "sae" in err

@@ -48,6 +48,8 @@ TRACK_PITCH = 0.46
 STUB = 0.26  # met1 stubs, wide enough for a via on top
 RISER = 0.37
 RISER_PITCH = 0.70
+BL_RISER = 0.33  # met4
+BL_RISER_X = 2.1  # bitline risers from the column's centre, far from each other in met4
 
 FLAVOURS = {
     "nfet_01v8": ("n", None, 0.29),
@@ -510,8 +512,9 @@ def bitcell_sizes():
     return Cell(access.size("w"), access.size("l"), store.size("w"), store.size("l"))
 
 
-BL_X = 0.7  # BLT at -BL_X, BLB at +BL_X from the column's centre
-SHIELDS = (-1.4, 0.0, 1.4)  # VSS lines on both sides of each bitline
+BL_X = 1.4  # BLT at -BL_X, BLB at +BL_X from the column's centre
+SHIELDS = (0.0,)  # VSS line between the bitlines
+VSS_RISER_X = 2.8  # outer VSS risers below the array
 BL_FOOT = -1.9  # bitlines turn to met3 here, 1.2 um under the MIM's bottom plate
 
 
@@ -586,7 +589,7 @@ def draw_bitcells(canvas, xc, cell, wordlines, dummies, column_width):
                 for vy in cuts(cap_low, cap_low + cell.cap_length, pitch=0.8, cut=0.2, margin=0.3):
                     canvas.square(VIA3, vx, vy, 0.1)
 
-    # bottom plate, and bitlines and shields in met1, as far from the plate as they can be
+    # bottom plate, and bitlines and the shield in met1, as far from the plate as they can be
     canvas.rect(MET3, xc - half - 0.14, -0.3, xc + device_x + 0.25, top - 0.3)
     for side in (-1, 1):
         canvas.rect(MET1, xc + side * BL_X - 0.07, BL_FOOT - 0.2, xc + side * BL_X + 0.07, top - 0.2)
@@ -614,16 +617,14 @@ def plan_risers(segments, xc, width):
     for segment in segments:
         by_net.setdefault(segment.net, []).append(segment)
 
-    # fixed risers: the bitlines, equal in length, between VSS shields
+    # fixed risers: the bitlines in met4, equal in length, and VSS in met3
     bl_low = min(s.y for s in segments if s.net in ("blt", "blb")) - 0.2
     vss_low = min([s.y for s in by_net.get("vss", [])] + [bl_low]) - 0.2
-    risers = {("blt", xc - BL_X): (bl_low, BL_FOOT), ("blb", xc + BL_X): (bl_low, BL_FOOT)}
-    # Below the array the outer shields step out by one slot, which stays empty, so that
-    # each bitline riser has VSS on its inner side and no neighbour on its outer side.
-    outer = 2 * BL_X + SHIELDS[2]
-    risers |= {("vss", xc): (vss_low, 0.0), ("vss", xc - outer): (vss_low, BL_FOOT),
-               ("vss", xc + outer): (vss_low, BL_FOOT)}
-    fixed = [x for _, x in risers] + [xc + offset for offset in SHIELDS]
+    risers = {("blt", xc - BL_RISER_X): (bl_low, BL_FOOT), ("blb", xc + BL_RISER_X): (bl_low, BL_FOOT)}
+    # No met3 riser may run under a bitline riser or its foot, so their slots stay empty.
+    risers |= {("vss", xc): (vss_low, 0.0), ("vss", xc - VSS_RISER_X): (vss_low, BL_FOOT),
+               ("vss", xc + VSS_RISER_X): (vss_low, BL_FOOT)}
+    fixed = [x for _, x in risers] + [xc + offset for offset in SHIELDS] + [xc - BL_X, xc + BL_X]
     slots = [snap(0.5 + k * RISER_PITCH) for k in range(int((width - 1.0) / RISER_PITCH) + 1)]
     slots = [x for x in slots if all(abs(x - f) >= RISER_PITCH - 1e-6 for f in fixed)]
     taken = {x: [] for x in slots}
@@ -706,7 +707,19 @@ def draw_column(out):
                 if risers[net, x][0] <= s.y <= risers[net, x][1]:
                     canvas.via2(x, s.y)
     for (net, x), (low, high) in risers.items():
-        canvas.rect(MET3, x - RISER / 2, low - 0.0, x + RISER / 2, high + 0.0)
+        if net not in ("blt", "blb"):
+            canvas.rect(MET3, x - RISER / 2, low, x + RISER / 2, high)
+            continue
+        # Bitline risers run in met4, which has no other wire outside the array, and step down
+        # to met3 only at their tracks and their foot.
+        canvas.rect(MET4, x - BL_RISER / 2, low, x + BL_RISER / 2, high)
+        for y in [s.y for s in by_net[net] if low <= s.y <= high]:
+            canvas.via3(x, y)
+            canvas.rect(MET3, x - 0.19, y - 0.33, x + 0.19, y + 0.33)  # met3 minimum area
+        foot = xc + math.copysign(BL_X, x - xc)
+        canvas.via3(foot, BL_FOOT)
+        canvas.rect(MET3, foot - 0.19, BL_FOOT - 0.33, foot + 0.19, BL_FOOT + 0.33)
+        canvas.rect(MET4, min(x, foot) - BL_RISER / 2, BL_FOOT - BL_RISER / 2, max(x, foot) + BL_RISER / 2, BL_FOOT + BL_RISER / 2)
 
     # port labels
     for port in column.ports:

@@ -305,3 +305,40 @@ resolved the same way over the whole of it, so the goal on the two sigmas had no
 (signoff run of 2026-12-24, 07:12). It now bisects over twice the bracket in eight steps, which
 keeps the 1 mV resolution, and all 12 samples at tt resolved (sigma 15.8 mV, largest offset 48.3 mV, conventional bench,
 schematic).
+
+Split bench read before the firing
+----------------------------------
+
+The split bench took the sense lines' rest where the wordline reached 90% of VPP. UP1 and DN1
+float until sae and follow BLT through the first inverter's gates while the cell shares its
+charge, so at fs 85 C UP1 rose 75 mV and the bench saw a firing about 1 ns after T0, 2.8 ns
+before sae, with the split half grown. That gave the 138.1 mV of the signoff run of 07:12.
+The rest is now taken at the sae edge, and the same run reads 247.1 mV (split bench, fs 85 C,
+schematic, old wiring). The retention measurement still takes its rest from the wordline and
+has not been checked for the same error.
+
+Bitline wiring carried as its share to VSS
+------------------------------------------
+
+The array's wiring capacitors held only each bitline's capacitance to VSS from the extraction
+(33 and 35 fF) and left out 9 to 13 fF to quiet nets. They now hold the total to every net
+but the other bitline. The bitlines were also redrawn: met4 risers 2.1 um either side of the
+column's centre below the array (at 0.7 um they coupled the pair by 6.4 fF), and within the
+array at 1.4 um from the centre with only the middle VSS shield. BLT went from 49.6 to 41.7 fF
+and BLB from 47.8 to 40.6 fF in all (extraction of the drawn column), and the split bench
+gives 230.9 mV at fs 85 C and 232.8 mV at ss 85 C on the schematic with the new wiring.
+
+A buffered VBLP
+---------------
+
+VBLP still comes from the divider. With an ideal VDD/2 source in its place the precharge bench
+settles within 0.1 mV at sf 85 C, 4.0 mV at fs -40 C and 8.9 mV at ss 85 C, and that source
+takes up to -62 fC a cycle (sf, 0s) and gives up to +42 fC (fs -40 C, 1s). A buffer was built
+outside the design: a VDD/2 reference of high poly, a low-threshold PMOS pair with an NMOS
+mirror, a driven NMOS sink with a mirrored PMOS source, and about 12 pF of decoupling. In the
+precharge bench at sf 85 C (schematic) it took precharge.worst_mv from 32.8 to 6.7 mV, but
+VBLP still strayed 10.8 mV after a change of data pattern, and its loop is not yet in the loops
+bench, so it is not in the design. On its own block deck at sf 85 C it had 54 deg of phase
+margin. Tried and dropped on the way: a CMOS inverter as the output stage (115 mV of swing,
+65 kOhm near 1 MHz), tail and source gates at VSS (4.5 to 11.6 uA over the corners), a
+standard-threshold bias diode (tail in triode), and more tail current (peak 13.0 to 15.3 mV).

@@ -205,3 +205,21 @@ runs at a time on a machine that other simulations shared, took 69 min 49 s of w
 353 min 45 s of user CPU, over the budget of 240 CPU-minutes. The ff rw run timed out there
 at 30 minutes; its limit is now 60 minutes. No whole ``.ci/run`` on a clean clone was made
 after these changes.
+
+KLU on the cycle and rw decks
+-----------------------------
+
+The cycle and rw decks now use ngspice's KLU solver (``.options klu``), as the checkerboard
+already did. At tt a cycle run at -40 C took 252.8 s of CPU with KLU and gave the same
+trc_ns (16.308 ns) and margins as the 566.6 s run without it, and an rw run took 138.3 s
+with 0 bit errors. The run without KLU shared the machine with other simulations, and on a
+60 ns window of the cycle deck run side by side the gain was only 201 s to 183 s with the
+same 976 time points, so the saving over a whole CI run is not yet measured. Of each cycle, rw
+and energy run, the operating point takes about a quarter (122 s without KLU, 99 s with it).
+
+The cycle bench was also tried with the sequencer in Icarus through d_cosim. Its trc_ns
+moved from 16.308 to 17.140 ns at tt -40 C, because the wordline rose 0.48 ns and fell
+0.55 ns later than with the sequencer in transistors, so the cycle bench keeps the
+transistor sequencer.
+
+The stress bench adds one split run at ff, about 50 s of CPU.

@@ -58,20 +58,23 @@ released.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/sukdrive.toml` started on 2026-12-24
-at 07:12 on this machine, on the schematic with the drawn column's bitline wiring as
-capacitors, except column_signal, which comes from the `signoff run signoff/column.toml` of
-06:48 on the extracted column. Worst is over the five locked corners (split, cycle and loops
-at -40 C and 85 C at each).
+Unless a row says otherwise, a figure below comes from one `signoff run signoff/sukdrive.toml`
+started on 2026-12-24 at 07:12 on this machine, on the schematic with the drawn column's bitline
+wiring as capacitors. Rows marked (14:40) come from `signoff sim` runs of the split, stress and rw
+benches on 2026-12-24 after the bitline wiring was redrawn and the split bench's firing moment
+was corrected, and column_signal from the `signoff run signoff/column.toml` of 12:12 on the
+extracted column. Worst is over the five locked corners (split, cycle and loops at -40 C and
+85 C at each).
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | rw_typical | 0 bits | 0 | tt | met |
-| rw_every_corner | 0 bits | 0 at tt, ss, sf, fs | ff timed out | pending |
+| rw_every_corner | 0 bits | 0 | every corner (ff run of 11:20) | met |
 | checkerboard, both patterns, sequencer in d_cosim | 0 bits | 0 | every corner | met on the schematic |
-| bitline_signal | at least 150 mV | 138.1 mV | fs 85 C | missed, pending |
+| bitline_signal (14:40) | at least 150 mV | 186.5 mV | sf 85 C | met on the schematic |
 | column_signal, extracted column | at least 150 mV | 181.7 mV | sf 85 C | met |
-| wl_split | at most 4 ns | under 1.1 ns | ss 85 C | met |
+| wl_split (14:40) | at most 4 ns | 1.02 ns | ss 85 C | met on the schematic |
+| thin_oxide_peak (project row, 14:40) | at most 1.98 V | 2.038 V | ff | missed, pending |
 | cycle_time | at most 20 ns | 17.6 ns | ss -40 C | met |
 | offset, 40 samples | within 50 mV | sigma 13.7 mV at tt; 54 to 60 mV from 12-sample runs | every corner | missed, pending |
 | loop_stability | at least 45 deg | about 66 deg | ff -40 C | met |

@@ -113,15 +113,15 @@ an access of the other value. The figure is the split at the moment UP1 or DN1 h
 20 mV the firing way after its rest 3 ns past T0, the least of the four reads.
 
 The figures below are from the ``signoff run signoff/column.toml`` of 2026-12-24 started at
-12:12, on the extracted column with the kick cancellers. All DRC, LVS and fault items passed.
+14:43, on the extracted column with the kick cancellers and the redrawn bitlines. All DRC, LVS and fault items passed.
 
 ======  ===============  ==============
 corner  -40 C            85 C
 ======  ===============  ==============
-tt      224.8 mV         223.0 mV
-ss      221.1 mV         221.2 mV
-ff      220.9 mV         221.5 mV
-sf      183.2 mV         181.7 mV
-fs      221.0 mV         220.0 mV
+tt      233.7 mV         231.8 mV
+ss      230.5 mV         229.5 mV
+ff      230.7 mV         230.7 mV
+sf      190.9 mV         189.2 mV
+fs      229.5 mV         227.8 mV
 ======  ===============  ==============
 

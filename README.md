@@ -62,7 +62,7 @@ Unless a row says otherwise, a figure below comes from one `signoff run signoff/
 started on 2026-12-24 at 07:12 on this machine, on the schematic with the drawn column's bitline
 wiring as capacitors. Rows marked (14:40) come from `signoff sim` runs of the split, stress and rw
 benches on 2026-12-24 after the bitline wiring was redrawn and the split bench's firing moment
-was corrected, and column_signal from the `signoff run signoff/column.toml` of 12:12 on the
+was corrected, and column_signal from the `signoff run signoff/column.toml` of 14:43 on the
 extracted column. Worst is over the five locked corners (split, cycle and loops at -40 C and
 85 C at each).
 
@@ -72,7 +72,7 @@ extracted column. Worst is over the five locked corners (split, cycle and loops 
 | rw_every_corner | 0 bits | 0 | every corner (ff run of 11:20) | met |
 | checkerboard, both patterns, sequencer in d_cosim | 0 bits | 0 | every corner | met on the schematic |
 | bitline_signal (14:40) | at least 150 mV | 186.5 mV | sf 85 C | met on the schematic |
-| column_signal, extracted column | at least 150 mV | 181.7 mV | sf 85 C | met |
+| column_signal, extracted column | at least 150 mV | 189.2 mV | sf 85 C | met |
 | wl_split (14:40) | at most 4 ns | 1.02 ns | ss 85 C | met on the schematic |
 | thin_oxide_peak (project row, 14:40) | at most 1.98 V | 2.038 V | ff | missed, pending |
 | cycle_time | at most 20 ns | 17.6 ns | ss -40 C | met |

@@ -80,7 +80,7 @@ extracted column. Worst is over the five locked corners (split, cycle and loops 
 | loop_stability | at least 45 deg | about 66 deg | ff -40 C | met |
 | loop_startup | at most 10 mV | 13.7 mV | fs 85 C | missed, pending |
 | energy | at most 4 pJ | 5.60 pJ | tt | missed, pending |
-| precharge_settled (project row) | at most 20 mV | 32.8 mV | sf | missed, pending |
+| precharge_settled (project row, 14:55) | at most 20 mV | 27.1 mV | fs | missed, pending |
 | model_split, logic_*, flow_* | | not built | | pending |
 
 The verdict of that run was SIGNOFF FAIL, and the pending list was written from it.

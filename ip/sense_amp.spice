@@ -23,8 +23,9 @@ xfoot2 foot2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=
 
 * KICK CANCELLERS
 * A line left floating when its head or foot switches off was kicked 0.15 V past the rail
-* by the switch's own gate edge (UP1 2.15 V at ff -40 C). Each half-size device, shorted
-* across its line and driven by the opposite edge, takes that charge back.
+* by the switch's own gate edge (UP1 2.15 V at ff -40 C). Each device, shorted across its
+* line and driven by the opposite edge, takes most of that charge back. W 0.7 left less
+* overshoot than W 0.5 (stress bench, ff, schematic).
 xkick_up1 up1 sae up1 vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98
 xkick_dn1 dn1 sae_b dn1 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98
 xkick_up2 up2 sae2 up2 vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98

@@ -39,6 +39,10 @@ build/stim/%.spice: benches/%.seq measure/stimulus.py measure/sequence.py
 	@mkdir -p build/stim
 	$(PYTHON) -m measure.stimulus $< $@
 
+build/stim/cycle.spice: benches/cycle.seq measure/stimulus.py measure/sequence.py
+	@mkdir -p build/stim
+	$(PYTHON) -m measure.stimulus --cells 'xsukdrive.xarray.xcol{column}.xcell{row}.store' $< $@
+
 # one drive for both checkerboard runs, chosen by the deck's pattern parameter
 build/stim/checkerboard.spice: benches/checkerboard.seq benches/checkerboard_inverse.seq measure/stimulus.py measure/sequence.py
 	@mkdir -p build/stim

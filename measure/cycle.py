@@ -14,7 +14,7 @@ def row_cells(ops, upto, row):
     """Value of every column of a row once access `upto` has run."""
     words = {}
     for op in ops[:upto + 1]:
-        if op.kind == "write" and op.row == row:
+        if op.kind in ("write", "preload") and op.row == row:
             words[op.col] = op.data
     if len(words) != sequence.COLS:
         raise ValueError(f"row {row} is not written in every word before access {upto}")
@@ -137,7 +137,7 @@ def main(argv=None):
         errors = port.bit_errors(port.read_words(data, vdd), sequence.expected_reads(ops))
         if errors:
             raise ValueError(f"{errors} bits read wrong, so the cycle has no valid time")
-        start = stimulus.access_times(ops)[index]
+        start = stimulus.access_times(sequence.accesses(ops))[index - len(sequence.preloads(ops))]
         trc, worst, margins = measure(data, start, times, pairs, wl, dls, vdd, float(data["vpp"][0]))
     except ValueError as error:
         print(f"cycle: {error}", file=sys.stderr)

@@ -59,7 +59,7 @@ def main(argv=None):
         errors = port.bit_errors(port.read_words(data, vdd), sequence.expected_reads(ops))
         if errors:
             raise ValueError(f"{errors} bits read wrong, so the access is not a working read")
-        start = stimulus.access_times(ops)[-1]
+        start = stimulus.access_times(sequence.accesses(ops))[-1]
         figures = {name: rail_energy(data, rails, start, start + ACCESS_S) for name, rails in RAILS.items()}
         blocks = breakdown(data, start, start + ACCESS_S)
         unaccounted = figures["row_pj"] - sum(blocks.values())

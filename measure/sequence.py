@@ -66,10 +66,12 @@ def parse_text(text):
             continue
         keyword, arguments = words[0], words[1:]
 
-        if keyword == "write" and len(arguments) == 3:
+        if keyword in ("write", "preload") and len(arguments) == 3:
             row = _number(arguments[0], 0, ROWS - 1, "row", number)
             col = _number(arguments[1], 0, COLS - 1, "column", number)
-            ops.append(Op("write", row, col, _data(arguments[2], number), number))
+            if keyword == "preload" and accesses(ops):
+                raise ValueError(f"line {number}: preload after the first access")
+            ops.append(Op(keyword, row, col, _data(arguments[2], number), number))
         elif keyword == "read" and len(arguments) == 2:
             row = _number(arguments[0], 0, ROWS - 1, "row", number)
             col = _number(arguments[1], 0, COLS - 1, "column", number)
@@ -86,6 +88,15 @@ def parse_text(text):
     return ops
 
 
+def accesses(ops):
+    """The accesses of a sequence, without the words stored before power-up."""
+    return [op for op in ops if op.kind != "preload"]
+
+
+def preloads(ops):
+    return [op for op in ops if op.kind == "preload"]
+
+
 def parse(path):
     path = Path(path)
     if not path.is_file():
@@ -94,7 +105,7 @@ def parse(path):
         ops = parse_text(path.read_text())
     except ValueError as error:
         raise ValueError(f"{path}: {error}") from None
-    if not ops:
+    if not accesses(ops):
         raise ValueError(f"{path}: no accesses")
     return ops
 
@@ -103,7 +114,7 @@ def expected_reads(ops):
     memory = [[None] * COLS for _ in range(ROWS)]
     expected = []
     for op in ops:
-        if op.kind == "write":
+        if op.kind in ("write", "preload"):
             memory[op.row][op.col] = op.data
         elif memory[op.row][op.col] is None:
             raise ValueError(f"line {op.line}: read of word {op.row} {op.col} before any write")

@@ -99,14 +99,31 @@ def nanoseconds(ps):
     return f"{whole}.{fraction:03d}".rstrip("0").rstrip(".") + "n"
 
 
-def render(ops, source, reset_cycles=RESET_CYCLES, idle_cycles=2):
-    return render_variants([ops], [source], None, reset_cycles, idle_cycles)
+def initial_conditions(preloads, cells):
+    """.ic lines that hold each preloaded word in its stores at the operating point."""
+    if preloads and not cells:
+        raise ValueError("a preload needs the store node of a cell (--cells)")
+    lines = []
+    for op in preloads:
+        for bit in range(sequence.BITS):
+            row, column = sequence.cell_of(op.row, op.col, bit)
+            level = "{vdd}" if op.data >> bit & 1 else "0"
+            lines.append(f".ic v({cells.format(row=row, column=column)})={level}")
+    return lines
 
 
-def render_variants(variants, sources, param, reset_cycles=RESET_CYCLES, idle_cycles=2):
+def render(ops, source, reset_cycles=RESET_CYCLES, idle_cycles=2, cells=None):
+    return render_variants([ops], [source], None, reset_cycles, idle_cycles, cells)
+
+
+def render_variants(variants, sources, param, reset_cycles=RESET_CYCLES, idle_cycles=2, cells=None):
     """One drive for several sequences of equal length, chosen in the deck by .param {param} = 0, 1, ..."""
     if len(variants) > 1 and not param:
         raise ValueError("several sequences need the parameter that selects them")
+    loaded = [sequence.preloads(ops) for ops in variants]
+    if len(variants) > 1 and any(loaded):
+        raise ValueError("preloads are not supported with several sequences")
+    variants = [sequence.accesses(ops) for ops in variants]
     lengths = {len(ops) for ops in variants}
     if len(lengths) != 1:
         raise ValueError(f"sequences differ in length ({', '.join(str(len(ops)) for ops in variants)} accesses)")
@@ -125,12 +142,16 @@ def render_variants(variants, sources, param, reset_cycles=RESET_CYCLES, idle_cy
             data = "-" if op.data is None else f"0x{op.data:X}"
             lines.append(f"* access {k} {op.kind} {op.row} {op.col} {data} T0={nanoseconds(starts[k])}")
 
+    for op in loaded[0]:
+        lines.append(f"* preload {op.row} {op.col} 0x{op.data:X}")
+
     # timing and sources
     lines.append(f".param tfirst={nanoseconds(starts[0])}")
     lines.append(f".param tstop={nanoseconds(starts[-1] + CYCLES_PER_ACCESS * PERIOD_PS + TAIL_PS)}")
     lines.append(CLOCK)
     for node in nodes:
         lines += pwl(node, [variant.get(node, []) for variant in changes], param)
+    lines += initial_conditions(loaded[0], cells)
     return "\n".join(lines) + "\n"
 
 
@@ -142,18 +163,22 @@ def main(argv=None):
     parser.add_argument("--param", help="deck parameter that selects the sequence (0 for the first)")
     parser.add_argument("--reset-cycles", type=int, default=RESET_CYCLES)
     parser.add_argument("--idle-cycles", type=int, default=2)
+    parser.add_argument("--cells", help="store node of a cell, with {row} and {column}, for preloads")
     args = parser.parse_args(argv)
 
     try:
         if args.param and not re.fullmatch(r"[a-z_][a-z0-9_]*", args.param):
             raise ValueError(f"'{args.param}' is not a parameter name")
         variants = [sequence.parse(seq) for seq in args.seq]
-        text = render_variants(variants, args.seq, args.param, args.reset_cycles, args.idle_cycles)
+        if args.cells and not ("{row}" in args.cells and "{column}" in args.cells
+                               and re.fullmatch(r"[\w.{}]+", args.cells)):
+            raise ValueError(f"--cells '{args.cells}' must name a node with {{row}} and {{column}}")
+        text = render_variants(variants, args.seq, args.param, args.reset_cycles, args.idle_cycles, args.cells)
     except ValueError as error:
         print(f"stimulus: {error}", file=sys.stderr)
         return 1
     Path(args.out).write_text(text)
-    print(f"stimulus: {len(variants[0])} accesses into {args.out}", file=sys.stderr)
+    print(f"stimulus: {len(sequence.accesses(variants[0]))} accesses into {args.out}", file=sys.stderr)
     return 0
 
 

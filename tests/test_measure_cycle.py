@@ -26,7 +26,7 @@ def bit_line(t, start, latch, settle, high):
 
 def waves(seq_text, settle_a=18.0, settle_b=19.5, wl_fall=13.0, latch_a=7.0, latch_b=8.0, dl_time=11.0,
           words=WORDS):
-    starts = stimulus.access_times(sequence.parse_text(seq_text))
+    starts = stimulus.access_times(sequence.accesses(sequence.parse_text(seq_text)))
     start = starts[-2]
     t = np.arange(0, starts[-1] + 24 * NS, STEP)
     columns = {"time": t, "clk": np.zeros_like(t), "dvalid": np.zeros_like(t)}
@@ -79,6 +79,14 @@ def test_known_figures(tmp_path, capsys):
     assert found["margin_data_ns"] == pytest.approx(12.5 - 11.0, abs=0.02)
     assert found["margin_close_ns"] == pytest.approx(0.7 + 13.75 - 13.0, abs=0.02)
     assert found["margin_equalise_ns"] == pytest.approx(0.5, abs=0.02)
+
+
+def test_preloaded_rows_give_the_same_figures(tmp_path, capsys):
+    preloaded = ROWS.replace("write", "preload") + "read 8 3\nread 7 3\nread 7 3\n"
+    code, out = run(tmp_path, capsys, waves(preloaded), seq_text=preloaded)
+    assert code == 0, out.err
+    assert figures(out.out)["trc_ns"] == pytest.approx(19.5, abs=0.02)
+    assert figures(out.out)["margin_share_ns"] == pytest.approx(0.7 + 3.75 - 1.9, abs=0.02)
 
 
 @pytest.mark.parametrize("first, second", [(18.0, 19.5), (19.5, 18.0)])

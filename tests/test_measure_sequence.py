@@ -80,3 +80,23 @@ def test_bulk_fill_and_readall():
             for bit in range(4):
                 cell_row, cell_column = sequence.cell_of(row, col, bit)
                 assert reads[row * 4 + col] >> bit & 1 == (cell_row + cell_column) % 2
+
+
+def test_preloads_stand_before_the_accesses():
+    ops = sequence.parse(CASES / "seq_preload.txt")
+    assert [(op.kind, op.row, op.col, op.data) for op in sequence.preloads(ops)] == [
+        ("preload", 5, 2, 0x9), ("preload", 6, 0, 0x1)]
+    assert [op.kind for op in sequence.accesses(ops)] == ["read", "write", "read"]
+    assert sequence.expected_reads(ops) == [0x9, 0x6]
+
+
+def test_preload_after_an_access_fails():
+    with pytest.raises(ValueError, match="line 2: preload after the first access"):
+        sequence.parse_text("read 0 0\npreload 0 0 0x1\n")
+
+
+def test_preloads_alone_are_no_accesses(tmp_path):
+    path = tmp_path / "seq.txt"
+    path.write_text("preload 0 0 0x1\n")
+    with pytest.raises(ValueError, match="no accesses"):
+        sequence.parse(path)

@@ -211,3 +211,48 @@ def test_cli_writes_variants(tmp_path):
     pwl = variant_sources(out.read_text(), 1)
     starts = stimulus.access_times(sequence.parse(CASES / "seq_port.txt"))
     assert sum(level_at(pwl, f"din{i}_src", starts[0]) << i for i in range(4)) == 0x5
+
+
+CELLS = "x.xcol{column}.xcell{row}.store"
+
+
+def stores(text):
+    return dict(re.findall(r"^\.ic v\((\S+)\)=(\S+)$", text, re.M))
+
+
+def test_preloads_become_initial_conditions_of_their_stores():
+    ops = sequence.parse(CASES / "seq_preload.txt")
+    text = stimulus.render(ops, "seq_preload.txt", 4, 2, CELLS)
+
+    # bit b of word c sits in column 4b+c, 0x9 is bits 0 and 3
+    assert stores(text) == {
+        "x.xcol2.xcell5.store": "{vdd}", "x.xcol6.xcell5.store": "0",
+        "x.xcol10.xcell5.store": "0", "x.xcol14.xcell5.store": "{vdd}",
+        "x.xcol0.xcell6.store": "{vdd}", "x.xcol4.xcell6.store": "0",
+        "x.xcol8.xcell6.store": "0", "x.xcol12.xcell6.store": "0",
+    }
+
+    # preloads take no access slot
+    plain = stimulus.render(sequence.accesses(ops), "seq_preload.txt", 4, 2)
+    assert params(text)["tfirst"] == params(plain)["tfirst"]
+    assert params(text)["tstop"] == params(plain)["tstop"]
+    assert sources(text)[1] == sources(plain)[1]
+    for node, (times, levels) in sources(plain)[0].items():
+        assert np.array_equal(sources(text)[0][node][0], times)
+        assert np.array_equal(sources(text)[0][node][1], levels)
+
+
+def test_preload_without_cells_fails():
+    ops = sequence.parse(CASES / "seq_preload.txt")
+    with pytest.raises(ValueError, match="--cells"):
+        stimulus.render(ops, "seq_preload.txt", 4, 2)
+
+
+@pytest.mark.parametrize("cells", ["x.xcol{column}.store", "x.xcell{row}.store", "x.xcol{column}.xcell{row}.store)"])
+def test_cli_rejects_garbled_cells(tmp_path, cells):
+    out = tmp_path / "stimulus.sp"
+    result = subprocess.run([sys.executable, "-m", "measure.stimulus", str(CASES / "seq_preload.txt"), str(out),
+                             "--cells", cells], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "--cells" in result.stderr
+    assert not out.exists()

@@ -10,7 +10,8 @@ DIRECTIONS = ("rise", "fall")
 def normalise(name):
     name = name.strip().lower()
     match = re.fullmatch(r"v\((.+)\)", name)
-    return match.group(1) if match else name
+    branch = re.fullmatch(r"(.+)#branch", name)
+    return match.group(1) if match else f"i({branch.group(1)})" if branch else name
 
 
 def read(path, names=()):
@@ -27,9 +28,10 @@ def read(path, names=()):
     header = [normalise(name) for name in lines[0][1].split()]
     if any(_is_number(name) for name in header):
         raise ValueError(f"{path}: first line is not a header of vector names")
-    duplicates = sorted({name for name in header if header.count(name) > 1})
+    duplicates = sorted({name for name in header if header.count(name) > 1 and name != "time"})
     if duplicates:
         raise ValueError(f"{path}: repeated column {', '.join(duplicates)}")
+    times = [i for i, name in enumerate(header) if name == "time"]
 
     # data rows
     rows = []
@@ -47,8 +49,11 @@ def read(path, names=()):
     if len(rows) < 2:
         raise ValueError(f"{path}: {len(rows)} data rows, need at least 2")
 
+    # wrdata of "all" writes the time vector again beside its scale
     table = np.array(rows)
-    data = {name: table[:, i] for i, name in enumerate(header)}
+    if any(not np.array_equal(table[:, i], table[:, times[0]]) for i in times[1:]):
+        raise ValueError(f"{path}: repeated column time")
+    data = {name: table[:, i] for i, name in reversed(list(enumerate(header)))}
 
     # Equal neighbours are allowed: ngspice repeats a time point at a breakpoint.
     if "time" in data:
@@ -57,10 +62,23 @@ def read(path, names=()):
             number = lines[int(np.argmax(steps < 0)) + 2][0]
             raise ValueError(f"{path}:{number}: time goes backwards")
 
-    missing = [name for name in (normalise(name) for name in names) if name not in data]
+    missing = []
+    for name in (normalise(name) for name in names):
+        if name not in data:
+            found = [flat for flat in flattened(name) if flat in data]
+            if len(found) == 1:
+                data[name] = data[found[0]]
+            else:
+                missing.append(name)
     if missing:
         raise ValueError(f"{path}: no column {', '.join(missing)} (has {', '.join(header)})")
     return data
+
+
+def flattened(name):
+    """The names a node inside a subcircuit takes once some level of it is extracted flat (x1.x2.n as x1.x2_n or x1_x2_n)."""
+    parts = name.split(".")
+    return [".".join(parts[:keep]) + "." * (keep > 0) + "_".join(parts[keep:]) for keep in range(len(parts) - 2, -1, -1)]
 
 
 def _is_number(text):

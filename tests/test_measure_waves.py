@@ -15,6 +15,11 @@ def test_read_normalises_names():
     assert data["out"][2] == pytest.approx(1.7)
 
 
+def test_normalise_names_a_branch_current_as_written_explicitly():
+    assert waves.normalise("vramp#branch") == waves.normalise("I(vramp)") == "i(vramp)"
+    assert waves.normalise("V(xcol.blt)") == "xcol.blt"
+
+
 def test_read_allows_repeated_time_point():
     data = waves.read(CASES / "waves_good.txt")
     assert data["time"][1] == data["time"][2]
@@ -30,6 +35,7 @@ def test_read_allows_repeated_time_point():
     ("waves_one_row.txt", "need at least 2"),
     ("waves_time_backwards.txt", "backwards"),
     ("waves_repeated_column.txt", "repeated column a"),
+    ("waves_time_twice.txt", "repeated column time"),
 ])
 def test_read_rejects_garbled_input(case, message):
     with pytest.raises(ValueError, match=message):
@@ -39,6 +45,26 @@ def test_read_rejects_garbled_input(case, message):
 def test_read_rejects_absent_name():
     with pytest.raises(ValueError, match="no column dout7"):
         waves.read(CASES / "waves_good.txt", ["a", "v(dout7)"])
+
+
+def test_read_takes_the_time_vector_written_beside_its_scale():
+    data = waves.read(CASES / "waves_extracted.txt", ["time", "up1"])
+    assert data["time"] == pytest.approx([0.0, 1e-9, 2e-9])
+    assert data["up1"][2] == pytest.approx(0.3)
+
+
+def test_read_finds_a_node_under_its_extracted_name():
+    data = waves.read(CASES / "waves_extracted.txt", ["xarray.xcol0.xamp.up1", "xarray.xcol0.blt"])
+    assert data["xarray.xcol0.xamp.up1"] == pytest.approx([0.9, 0.8, 0.7])
+    assert data["xarray.xcol0.blt"][0] == pytest.approx(0.4)
+    with pytest.raises(ValueError, match="no column xarray.xcol0.xamp.dn1"):
+        waves.read(CASES / "waves_extracted.txt", ["xarray.xcol0.xamp.dn1"])
+
+
+def test_flattened_names_go_from_the_deepest_level_up():
+    assert waves.flattened("xarray.xcol0.xamp.up1") == [
+        "xarray.xcol0.xamp_up1", "xarray.xcol0_xamp_up1", "xarray_xcol0_xamp_up1"]
+    assert waves.flattened("vdd") == []
 
 
 def test_crossings_interpolate_and_keep_direction():

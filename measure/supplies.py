@@ -17,6 +17,9 @@ BLOCKS = {
 }
 KIT_CELL = "sky130_fd_sc_hd__"
 KIT_CELL_GROUP = {"array": "control", "column": "column"}
+# The drawn column is simulated flat, without its blocks' own rail pins, so its rails go to the
+# column probe. On the schematic its blocks still draw through their own probes.
+LEVEL_GROUP = {"column": "column"}
 RAIL_FREE = ("bitcell", "dummy")
 
 
@@ -56,9 +59,9 @@ def instance(level, line):
     words = line.split()
     nodes = [word for word in words[1:] if "=" not in word]
     kind = nodes.pop()
-    if kind in LEVELS or kind in RAIL_FREE or not set(nodes) & set(RAILS):
+    if kind in RAIL_FREE or not set(nodes) & set(RAILS) or kind in LEVELS and kind not in LEVEL_GROUP:
         return line
-    group = group_of(level, kind)
+    group = LEVEL_GROUP[kind] if kind in LEVELS else group_of(level, kind)
     renamed = [node(word, group) if word in RAILS else word for word in nodes]
     return " ".join([words[0]] + renamed + [kind] + [word for word in words[1:] if "=" in word])
 

@@ -40,8 +40,8 @@ def test_each_block_gets_its_own_rail_nodes():
     assert "xbuf_eq eq vss vss vdd_control vdd_control eq_a sky130_fd_sc_hd__buf_4" in found
     assert "xvblp vblp vdd_vblp vss vblp" in found
     assert "xlines eq sae eq_a sae_a vdd_firing vss line_driver" in found
-    # levels and rail-free cells keep their nodes
-    assert "xcol0 wl0 eq_a vblp csel dl vdd vss column" in found
+    # a column draws through the column probe once it is extracted flat
+    assert "xcol0 wl0 eq_a vblp csel dl vdd_column vss column" in found
     assert "xcell0 blt wl0 vss bitcell" in found
     assert "cwire_t blt vss 15f" in found
 
@@ -62,8 +62,9 @@ def test_the_real_levels_rewrite():
     found = lines(supplies.split_supplies(texts))
     rails = [line for line in found if not line.startswith("vprobe_") and not line.startswith(".")
              and set(line.split()) & {"vdd", "vpp"}]
-    # only the column instances still take the array's rails
-    assert rails and all(line.split()[-1] == "column" for line in rails)
+    assert rails == []
+    columns = [line for line in found if line.startswith("xcol")]
+    assert len(columns) == 16 and all(" vdd_column vss column" in line for line in columns)
 
 
 @pytest.mark.parametrize("text, message", [

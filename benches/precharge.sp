@@ -32,14 +32,17 @@ xload1 dl1 0 0 vddl vddl rd1 sky130_fd_sc_hd__buf_2
 xload2 dl2 0 0 vddl vddl rd2 sky130_fd_sc_hd__buf_2
 xload3 dl3 0 0 vddl vddl rd3 sky130_fd_sc_hd__buf_2
 
+* Each sense line is saved under its schematic name and its extracted one. Only the
+* node that exists is kept, so the deck serves both views.
 .save v(vdd) v(vpp) v(xarray.wl3) v(xarray.vblp) v(xarray.xcol0.xamp.up1) v(xarray.xcol0.xamp.dn1)
++ v(xarray.xcol0.xamp_up1) v(xarray.xcol0.xamp_dn1)
 + v(xarray.xcol0.blt) v(xarray.xcol0.blb) v(xarray.xcol15.blt) v(xarray.xcol15.blb)
+.options klu
 .tran 100p {t0+16*taccess+tcq}
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata precharge.dat v(vdd) v(vpp) v(xarray.wl3) v(xarray.vblp) v(xarray.xcol0.xamp.up1) v(xarray.xcol0.xamp.dn1)
-+ v(xarray.xcol0.blt) v(xarray.xcol0.blb) v(xarray.xcol15.blt) v(xarray.xcol15.blb)
+wrdata precharge.dat all
 .endc
 .end

@@ -101,9 +101,13 @@ xaccess bl wl store vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15
 xstore_copy ramp 0 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 vramp ramp 0 pwl(0 0 4n 0 14n 1)
 
+* Each node inside a column is saved under its schematic name and its extracted one. Only the
+* node that exists is kept, so the deck serves both views.
 .save v(vdd) v(vpp) v(ramp) i(vramp) v(xarray.wl0)
 + v(xarray.xcol0.blt) v(xarray.xcol0.blb) v(xarray.xcol0.xamp.up1) v(xarray.xcol0.xamp.dn1) v(xarray.xcol0.xcell0.store)
++ v(xarray.xcol0.xamp_up1) v(xarray.xcol0.xamp_dn1) v(xarray.xcol0.xcell0_store)
 + v(xarray.xcol4.blt) v(xarray.xcol4.blb) v(xarray.xcol4.xamp.up1) v(xarray.xcol4.xamp.dn1) v(xarray.xcol4.xcell0.store)
++ v(xarray.xcol4.xamp_up1) v(xarray.xcol4.xamp_dn1) v(xarray.xcol4.xcell0_store)
 + v(leak_low0) i(vleak_low0) v(leak_low1) i(vleak_low1) v(leak_low2) i(vleak_low2)
 + v(leak_low3) i(vleak_low3) v(leak_low4) i(vleak_low4) v(leak_low5) i(vleak_low5)
 + v(leak_low6) i(vleak_low6) v(leak_high0) i(vleak_high0) v(leak_high1) i(vleak_high1)
@@ -115,14 +119,6 @@ vramp ramp 0 pwl(0 0 4n 0 14n 1)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata retention.dat v(vdd) v(vpp) v(ramp) i(vramp) v(xarray.wl0)
-+ v(xarray.xcol0.blt) v(xarray.xcol0.blb) v(xarray.xcol0.xamp.up1) v(xarray.xcol0.xamp.dn1) v(xarray.xcol0.xcell0.store)
-+ v(xarray.xcol4.blt) v(xarray.xcol4.blb) v(xarray.xcol4.xamp.up1) v(xarray.xcol4.xamp.dn1) v(xarray.xcol4.xcell0.store)
-+ v(leak_low0) i(vleak_low0) v(leak_low1) i(vleak_low1) v(leak_low2) i(vleak_low2)
-+ v(leak_low3) i(vleak_low3) v(leak_low4) i(vleak_low4) v(leak_low5) i(vleak_low5)
-+ v(leak_low6) i(vleak_low6) v(leak_high0) i(vleak_high0) v(leak_high1) i(vleak_high1)
-+ v(leak_high2) i(vleak_high2) v(leak_high3) i(vleak_high3) v(leak_high4) i(vleak_high4)
-+ v(leak_high5) i(vleak_high5) v(leak_high6) i(vleak_high6) v(leak_high7) i(vleak_high7)
-+ v(leak_high8) i(vleak_high8) v(leak_high9) i(vleak_high9) v(leak_high10) i(vleak_high10)
+wrdata retention.dat all
 .endc
 .end

@@ -3,7 +3,8 @@ Run times
 
 We run every bench as one ngspice process on one thread (``set num_threads=1``). The times
 below are CPU seconds of that process, user and system, taken with ``/usr/bin/time -v`` or
-read from the process's counters every 5 s. Every run is on the schematic. The machine has
+read from the process's counters every 5 s. Runs are on the schematic unless a section says
+otherwise. The machine has
 8 cores and was shared with other simulations at a load of 5 to 10, which moves a run's time
 by up to a quarter: the same checkerboard deck with the same 4318 time points took 119 s in
 one run and 148 s in another.
@@ -223,3 +224,251 @@ moved from 16.308 to 17.140 ns at tt -40 C, because the wordline rose 0.48 ns an
 transistor sequencer.
 
 The stress bench adds one split run at ff, about 50 s of CPU.
+
+Extracted column
+----------------
+
+For these runs the configuration listed the column with its layout, so every bench that
+instantiates it simulated the netlist that ``signoff extract`` writes (Magic, capacitance
+only) in all 16 places, and the array and the offset harness lost their estimated bitline
+loads. The configuration keeps the schematic column for now, because on the extracted one
+the cycle bench at ss -40 C read 3 bits wrong and the offset bench gave no value.
+
+The times below are CPU seconds of one ``signoff sim`` run, user and system of signoff, ngspice
+and the post script together (about 1 s more than ngspice alone), on 2026-12-24 from 15:50 to
+17:00 at a load of 3.5 to 5. The schematic runs are of the design as it stands, with the
+bitline wiring as capacitors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - corner
+     - solver
+     - schematic
+     - extracted
+     - figures, schematic and extracted
+   * - split
+     - fs 85 C
+     - default
+     - 30.0 s
+     - 97.0 s
+     - 227.1 and 212.9 mV, 0.898 and 1.258 ns
+   * - split
+     - fs 85 C
+     - KLU
+     - 27.1 s
+     - 38.9 s, 53.6 s in a second run
+     - the same as with the default solver
+   * - split
+     - sf 85 C
+     - KLU
+     -
+     - 45.0 s
+     - 181.7 mV, 1.107 ns
+   * - split
+     - ss 85 C
+     - KLU
+     -
+     - 47.8 s
+     - 195.2 mV, 1.491 ns
+   * - split
+     - fs -40 C
+     - KLU
+     -
+     - 47.8 s
+     - 199.1 mV, 1.075 ns
+   * - stress
+     - ff
+     - KLU
+     -
+     - 60.6 s
+     - 2.294 V
+   * - checkerboard, pattern 0
+     - tt
+     - KLU
+     - 629.1 s
+     - 1243.3 s
+     - 0 bits wrong of 64 reads in both
+   * - rw
+     - tt
+     - KLU
+     - 236.1 s
+     - 261.0 s
+     - 0 bits wrong in both
+   * - cycle
+     - tt -40 C
+     - KLU
+     - 355.5 s
+     - 411.5 s
+     - 16.248 and 19.249 ns
+   * - cycle
+     - ss -40 C
+     - KLU
+     -
+     - 346.9 s
+     - 3 bits read wrong, no cycle time
+   * - offset, 2 samples
+     - tt
+     - KLU
+     - 24.6 s
+     - 16.6 s
+     - -25.5 and 11.6 mV; no value, every trial resolved low
+   * - energy
+     - tt
+     - default
+     - 142.0 s
+     -
+     - 5.897 pJ
+   * - energy
+     - tt
+     - KLU
+     - 107.7 s
+     - 109.5 s
+     - 5.898 and 13.049 pJ
+   * - precharge
+     - tt
+     - default
+     - 106.3 s
+     -
+     - 12.8 mV
+   * - precharge
+     - tt
+     - KLU
+     - 70.0 s
+     - 128.4 s
+     - 12.8 and 31.6 mV
+   * - retention
+     - sf 85 C
+     - default
+     -
+     - 94.7 s
+     - 8.62 us
+
+KLU gave the same figures as the default solver in every pair above, to the last printed
+digit for split and precharge and within 0.02% for energy, so the split, energy and
+precharge decks now use it.
+
+We ran the split deck at fs 85 C again as ngspice alone with ``rusage everything`` to see
+where the time goes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - view and solver
+     - equations
+     - matrix entries
+     - fill-in
+     - time points
+     - device load
+     - factoring
+     - total
+   * - schematic, KLU
+     - 7628
+     - 42856
+     - 9624
+     - 1379
+     - 12.2 s
+     - 2.0 s
+     - 18.0 s
+   * - extracted, KLU
+     - 9276
+     - 59724
+     - 10922
+     - 1259
+     - 23.2 s
+     - 3.4 s
+     - 32.6 s
+   * - extracted, default
+     - 9276
+     - 59724
+     - 30222
+     - 1259
+     - 39.5 s
+     - 63.5 s
+     - 120.7 s
+
+The extracted run takes fewer time points than the schematic one, so the cost is in each
+point. The drawn column holds 81 transistors against the schematic's 62, because its 16
+dummies are 16 devices where the schematic has one with m = 16, and each amplifier device
+is drawn as two halves. Its 438 capacitors join 70 nets in 369 distinct pairs. With the
+default solver that coupling triples the fill-in, and factoring takes half the run. KLU
+takes factoring back to 3.4 s, and what is left is the load of the 304 extra transistors
+in the array.
+
+The extracted checkerboard costs twice the schematic one and the split and precharge
+benches 1.4 to 1.8 times. The benches that run the sequencer as transistors (rw, cycle,
+energy) spend most of their time there and cost 1.0 to 1.2 times.
+
+Cost of the configuration on the extracted column
+-------------------------------------------------
+
+Each bench's total below is its runs times the extracted CPU of one run above, at tt or at
+the corner given there. The offset and conventional benches did not complete on the extracted
+column (see below), so their rows are the schematic times of the first table raised by a fifth,
+an estimate for one extracted column among schematic neighbours.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - CPU a run, extracted
+     - total, CPU minutes
+   * - checkerboard
+     - 10
+     - 1243 s
+     - 207
+   * - cycle
+     - 10
+     - 412 s
+     - 69
+   * - offset
+     - 200
+     - about 16 s, estimated
+     - 54
+   * - rw
+     - 5
+     - 261 s
+     - 22
+   * - energy
+     - 5
+     - 110 s
+     - 9.2
+   * - precharge
+     - 5
+     - 128 s
+     - 10.7
+   * - split and stress
+     - 11
+     - 39 to 61 s
+     - 8.9
+   * - conventional
+     - 40
+     - about 14 s, estimated
+     - 9.6
+   * - retention
+     - 5
+     - 95 s
+     - 7.9
+   * - loops
+     - 10
+     - 12.4 s, no column
+     - 2.1
+   * - all
+     -
+     -
+     - 400
+
+With the column configuration's 13.5 minutes, CI would need about 414 CPU-minutes, 174 more
+than the 240 it is given. The same sum over schematic times (from this section where it has
+one, else from the first table), with KLU on the split, energy and precharge decks, is about
+261 minutes, or 275 with the column
+configuration. The extracted checkerboard alone takes 207 minutes, so no arrangement that
+runs it extracted at its ten points fits the budget. Keeping every other bench on the
+schematic would still need about 364 minutes, 377 with the column configuration.
+
+The offset bench failed on the extracted column at tt in both of its two samples: every trial
+within the 64 mV bracket resolved low, so no offset was measured. The precharge bench at tt on
+the extracted column found VBLP 64.7 mV above VDD/2, against 18.0 mV below it on the
+schematic, which could move the bitlines past the bracket. The cause is not yet confirmed.

@@ -114,6 +114,9 @@ vramp ramp 0 pwl(0 0 4n 0 14n 1)
 + v(leak_high2) i(vleak_high2) v(leak_high3) i(vleak_high3) v(leak_high4) i(vleak_high4)
 + v(leak_high5) i(vleak_high5) v(leak_high6) i(vleak_high6) v(leak_high7) i(vleak_high7)
 + v(leak_high8) i(vleak_high8) v(leak_high9) i(vleak_high9) v(leak_high10) i(vleak_high10)
+* KLU took the sf 85 C run from 26.8 s to 18.5 s of CPU on the schematic and from 94.7 s to
+* 32.2 s with the column extracted, with the same figures
+.options klu
 .tran 100p {tc+tw}
 .control
 run

@@ -236,7 +236,7 @@ the cycle bench at ss -40 C read 3 bits wrong and the offset bench gave no value
 
 The times below are CPU seconds of one ``signoff sim`` run, user and system of signoff, ngspice
 and the post script together (about 1 s more than ngspice alone), on 2026-12-24 from 15:50 to
-17:00 at a load of 3.5 to 5. The schematic runs are of the design as it stands, with the
+17:10 at a load of 3.5 to 5. The schematic runs are of the design as it stands, with the
 bitline wiring as capacitors.
 
 .. list-table::
@@ -263,9 +263,9 @@ bitline wiring as capacitors.
    * - split
      - sf 85 C
      - KLU
-     -
+     - 30.1 s
      - 45.0 s
-     - 181.7 mV, 1.107 ns
+     - 186.5 and 181.7 mV, 0.699 and 1.107 ns
    * - split
      - ss 85 C
      - KLU
@@ -296,6 +296,12 @@ bitline wiring as capacitors.
      - 236.1 s
      - 261.0 s
      - 0 bits wrong in both
+   * - rw
+     - ss
+     - KLU
+     -
+     - 226.9 s
+     - 0 bits wrong
    * - cycle
      - tt -40 C
      - KLU
@@ -305,9 +311,9 @@ bitline wiring as capacitors.
    * - cycle
      - ss -40 C
      - KLU
-     -
+     - 342.6 s
      - 346.9 s
-     - 3 bits read wrong, no cycle time
+     - 18.262 ns; 3 bits read wrong, no cycle time
    * - offset, 2 samples
      - tt
      - KLU
@@ -341,13 +347,19 @@ bitline wiring as capacitors.
    * - retention
      - sf 85 C
      - default
-     -
+     - 26.8 s
      - 94.7 s
-     - 8.62 us
+     - 8.02 and 8.62 us
+   * - retention
+     - sf 85 C
+     - KLU
+     - 18.5 s
+     - 32.2 s
+     - the same as with the default solver
 
 KLU gave the same figures as the default solver in every pair above, to the last printed
-digit for split and precharge and within 0.02% for energy, so the split, energy and
-precharge decks now use it.
+digit for split, precharge and retention and within 0.02% for energy, so these four decks
+now use it.
 
 We ran the split deck at fs 85 C again as ngspice alone with ``rusage everything`` to see
 where the time goes.
@@ -449,8 +461,8 @@ an estimate for one extracted column among schematic neighbours.
      - 9.6
    * - retention
      - 5
-     - 95 s
-     - 7.9
+     - 32 s
+     - 2.7
    * - loops
      - 10
      - 12.4 s, no column
@@ -458,15 +470,16 @@ an estimate for one extracted column among schematic neighbours.
    * - all
      -
      -
-     - 400
+     - 395
 
-With the column configuration's 13.5 minutes, CI would need about 414 CPU-minutes, 174 more
+With the column configuration's 13.5 minutes, CI would need about 408 CPU-minutes, 168 more
 than the 240 it is given. The same sum over schematic times (from this section where it has
-one, else from the first table), with KLU on the split, energy and precharge decks, is about
-261 minutes, or 275 with the column
-configuration. The extracted checkerboard alone takes 207 minutes, so no arrangement that
-runs it extracted at its ten points fits the budget. Keeping every other bench on the
-schematic would still need about 364 minutes, 377 with the column configuration.
+one, else from the first table), with KLU on the split, energy, precharge and retention decks,
+is about 261 minutes, or 274 with the column configuration. The extracted checkerboard alone
+takes 207 minutes, so no arrangement that runs it extracted at its ten points fits the
+budget. Running only the checkerboard and split benches extracted, the rows that the
+specification names as extracted, and every other bench on the schematic would need about
+366 minutes, 380 with the column configuration.
 
 The offset bench failed on the extracted column at tt in both of its two samples: every trial
 within the 64 mV bracket resolved low, so no offset was measured. The precharge bench at tt on

@@ -87,7 +87,7 @@ The verdict of that run was SIGNOFF FAIL, and the pending list was written from 
 
 The whole macro was also run with the extracted column in all 16 places and without the
 estimated bitline loads. `signoff sim` runs on 2026-12-24 gave these figures. The schematic
-figures beside them are from the table above (sf 85 C, ss 85 C, ss -40 C and ff) or from
+figures beside them are from the table above (sf 85 C, ss 85 C and ff) or from
 `signoff sim` runs of the same day.
 
 | row | bench and corner | extracted | schematic |
@@ -97,11 +97,12 @@ figures beside them are from the table above (sf 85 C, ss 85 C, ss -40 C and ff)
 | wl_split | split, ss 85 C | 1.49 ns | 1.02 ns |
 | checkerboard, pattern 0 | tt | 0 bits | 0 bits |
 | rw_typical | tt | 0 bits | 0 bits |
+| rw_every_corner | ss | 0 bits | 0 bits |
 | cycle_time | cycle, tt -40 C | 19.25 ns | 16.25 ns |
 | energy | tt | 13.05 pJ | 5.90 pJ |
 | precharge_settled | tt | 31.6 mV | 12.8 mV |
 | thin_oxide_peak | stress, ff | 2.294 V | 2.038 V |
-| cycle_time | cycle, ss -40 C | 3 bits read wrong | 17.6 ns |
+| cycle_time | cycle, ss -40 C | 3 bits read wrong | 18.26 ns |
 | offset | offset, tt, 2 samples | no value, every trial resolved low | -25.5 and 11.6 mV |
 
 The drawn firing and equaliser lines carry 190 to 320 fF each across the 16 columns, against

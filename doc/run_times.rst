@@ -482,6 +482,10 @@ specification names as extracted, and every other bench on the schematic would n
 366 minutes, 380 with the column configuration.
 
 The offset bench failed on the extracted column at tt in both of its two samples: every trial
-within the 64 mV bracket resolved low, so no offset was measured. The precharge bench at tt on
-the extracted column found VBLP 64.7 mV above VDD/2, against 18.0 mV below it on the
-schematic, which could move the bitlines past the bracket. The cause is not yet confirmed.
+within the 64 mV bracket resolved low, so no offset was measured. In the first access of the
+first sample BLT stood 32 mV above BLB at sae. When sae had reached 0.3 V, UP1 had risen
+150 mV and DN1 had not moved, and BLB went high. On the schematic, at the same moment of the
+same access, UP1 had risen 530 mV and DN1 had fallen 140 mV, and BLT went high. VBLP stayed
+within 3 mV of VDD/2 in both. In the drawn column DN1 carries 16.6 fF of wiring and UP1
+12.9 fF, which the servo's schematic replica does not see and which could make the foot side
+fire late. This was read from the waves and is not yet confirmed by a change.

@@ -342,3 +342,28 @@ bench, so it is not in the design. On its own block deck at sf 85 C it had 54 de
 margin. Tried and dropped on the way: a CMOS inverter as the output stage (115 mV of swing,
 65 kOhm near 1 MHz), tail and source gates at VSS (4.5 to 11.6 uA over the corners), a
 standard-threshold bias diode (tail in triode), and more tail current (peak 13.0 to 15.3 mV).
+
+Firing lines of the drawn column
+--------------------------------
+
+With the drawn column extracted in all 16 places of the macro (``signoff sim`` with the
+column listed with its layout, 2026-12-24, figures in the run-times document), the row energy
+at tt rose from 5.90 to 13.05 pJ, and the firing lines' share from 1.73 to 7.38 pJ. The lines
+cross the amplifier side by side, and each column's extraction gives sae 14.9 fF, sae_b
+12.2 fF, sae2 13.0 fF, sae2_b 15.6 fF, eq 20.3 fF and eq_b 12.1 fF, of which 3.0 to 5.1 fF
+couples each line to its complement. Over 16 columns that is 190 to 320 fF a line, against
+the 20 to 30 fF that ip/line_driver.spice carries for wiring. The same run found:
+
+- the cycle bench at ss -40 C read 3 bits wrong, and at tt -40 C trc rose from 16.25 to
+  19.25 ns with negative data and close margins (-0.11 and -0.09 ns);
+- the offset bench at tt resolved low over its whole bracket. In the first access UP1 had risen
+  only 150 mV and DN1 not at all when sae reached 0.3 V (530 mV and 140 mV on the schematic),
+  and the drawn DN1 carries 16.6 fF against 12.9 fF on UP1, which the servo's replica does not
+  see. This is read from the waves and not yet confirmed by a change;
+- precharge_settled rose to 31.6 mV at tt, with VBLP 64.7 mV off VDD/2, and the stress bench
+  at ff gave 2.294 V;
+- sae and full each couple 1.7 fF onto nbias in every column.
+
+Not fixed yet. The lines must be redrawn apart, with shields between complements, and the
+sense lines balanced, before the macro can run on the extracted column. Until then it runs on
+the schematic with the bitline wiring as capacitors (macro_extracted on the pending list).

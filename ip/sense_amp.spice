@@ -39,14 +39,17 @@ xfull_n2 dn2 full vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 p
 
 * SENSE LINES AT REST
 * Each pair is shorted while eq is high and linked to VSL, a mid-rail of its own, so every
-* access starts from the same level whatever the last data, where none of the four
-* amplifier devices conducts. A transmission gate, since UP starts from VDD. A rest level
-* left to the pair alone followed the data, 0.63 V after a 1 and 1.24 V after a 0, and moved
-* the offset by 9 mV from one access to the next (offset bench, tt, schematic).
+* access starts near the same level whatever the last data, where none of the four
+* amplifier devices conducts. A rest level left to the pair alone followed the data, 0.63 V
+* after a 1 and 1.24 V after a 0, and moved the offset by 9 mV from one access to the next
+* (offset bench, tt, schematic).
+* The short is an NMOS alone. It leaves UP up to 0.25 V above DN after a swing to VDD at
+* ss and fs -40 C, which gives MP1 at most 0.38 V of source-gate voltage before its firing,
+* about the 0.38 V that MN1 saw at fs -40 C with transmission gates (split bench, schematic).
+* The PMOS halves cost 0.075 pJ an access on eq_b (energy bench, tt), and without them the
+* offset fell by 2.6 to 6.7 mV at every corner (offset bench, 4 samples, schematic).
 xrest_n1 up1 eq dn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrest_p1 up1 eq_b dn1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xlink1 dn1 eq vsl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrest_n2 up2 eq dn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrest_p2 up2 eq_b dn2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xlink2 dn2 eq vsl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends sense_amp

@@ -468,7 +468,7 @@ def draw_precharge(instance, connections):
 def draw_sense_amp(instance, connections):
     sub = load("sense_amp")
     rows = [
-        Row("p", [single(sub, n) for n in ("xkick_up1", "xhead1", "xrest_p1", "xrest_p2", "xhead2", "xkick_up2")], "vdd"),
+        Row("p", [single(sub, n) for n in ("xkick_up1", "xhead1", "xhead2", "xkick_up2")], "vdd"),
         Row("p", [matched(sub, ["xmp1", "xmp2"])], "vdd"),
         Row("n", [matched(sub, ["xmn1", "xmn2"])], "vss"),
         Row("n", [single(sub, n) for n in ("xfoot1", "xfire1", "xfull_n1", "xfull_n2", "xfire2", "xfoot2")], "vss"),

@@ -163,6 +163,58 @@ lines, and the W 2, L 1 inverters put about 34 fF of gate on each bitline. With 
 heads, no PMOS full-on devices and L 0.5 inverters the figure is 4.55 pJ (energy bench, tt,
 schematic, before the precharge changes were merged).
 
+Row energy over 4 pJ
+--------------------
+
+Still open. Each attempt is the energy bench at tt on the schematic (2026-12-24), with the
+offset bench's mean magnitude plus three sigma of 4 samples where the change touches the
+amplifier or servo. The design before the attempts gave 5.897 pJ and 56.0 mV at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - energy
+     - side effect
+     - kept
+   * - line drivers of buf_2 size
+     - 5.66 pJ against 5.60 pJ before the wiring was redrawn
+     - none
+     - no, nothing saved
+   * - heads, fire switches and kick cancellers at half width, replica to match
+     - 5.628 pJ
+     - offset 58.0 mV at tt and 64.9 mV at ss
+     - no
+   * - fire switches alone at half width
+     - 5.812 pJ
+     - the servo's loop gain fell below 1 at fs 85 C (loops bench), since nbias must rise
+     - no
+   * - heads and up-line cancellers at half width, with longer feet (W 2, L 0.75 or L 0.9)
+     - 5.732 pJ
+     - offset 62.9 mV at tt with the old feet; the longer feet won back tt but not ss or fs
+     - no
+   * - error amplifier's tail at W 0.5
+     - 5.865 pJ
+     - loop_startup at fs 85 C from 13.68 to 14.03 mV
+     - no
+   * - scaled replica (half width, or two in series)
+     - not run
+     - the replica then switches 21 to 62 mV away from the columns' inverters (DC deck)
+     - no
+   * - rest PMOS removed, so the sense lines rest through NMOS shorts
+     - 5.822 pJ
+     - offset lower at every corner (52.7 mV at tt)
+     - yes
+
+The floor is set by the bitlines. Every access lifts one line of each pair from VDD/2 to VDD,
+and equalising returns that charge to neither rail, so 16 columns of 70.3 fF (BLB, from its
+charge in the energy bench) take 16 x 70.3 fF x 1.8 V x 0.9 V = 1.82 pJ, and the bench
+measures 1.89 pJ. With the wordline from VPP (0.56 pJ) and the static currents of the replica,
+the dividers and the lead bias (0.78 pJ), 3.2 pJ is spent before any line switches, which
+leaves 0.8 pJ for the firing lines, eq, crowbar and control, which now take 2.4 pJ. The firing
+lines and eq carry 49 to 112 fF each, of which 20 to 30 fF is wiring, so the row cannot reach
+4 pJ without a smaller bitline or a lower restore level.
+
 A one-stage VBLP follower
 -------------------------
 

@@ -18,7 +18,7 @@ xschedule zero wl_sel eq sae csel wen vddl 0 schedule t0={t0}
 * CONTROL BUFFERS AND LEAD AS IN THE ARRAY
 xlines eq sae sae2_raw sae2_b_raw eq_a eq_b sae_a sae_b sae2 sae2_b full vdd 0 line_driver
 xlead sae_a sae2_raw sae2_b_raw vdd 0 lead_delay
-xvblp vblp vdd 0 vblp
+xvblp vblp vsl vdd 0 vblp
 
 * BITLINE PAIRS
 * Each pair carries its column's cells, dummies, column_io and precharge. A kit tristate

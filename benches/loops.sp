@@ -9,8 +9,7 @@ vramp vramp 0 pwl(0 0 {ramp} {vdd})
 * The error amplifier's output keeps its own loads (its capacitor and the feet of 16
 * amplifiers); the replica's foot gate on the other side is driven by the injection.
 xservo ota fb vblp vdd 0 servo
-xvblp vblp vdd 0 vblp
-xvsl vsl vdd 0 vblp
+xvblp vblp vsl vdd 0 vblp
 lbreak ota fb 1g
 cinject fb inject 1
 vinject inject 0 dc 0 ac 1
@@ -38,10 +37,9 @@ xfeet15 ota vblp vsl vdd 0 feet
 * Two closed loops, each with its own divider and loads. One starts with every node at
 * VSS, the other with the servo's nodes at the final VDD.
 xlow nbias_low nbias_low vblp_low vramp 0 servo
-xvblp_low vblp_low vramp 0 vblp
-xvsl_ramp vsl_ramp vramp 0 vblp
+xvblp_low vblp_low vsl_ramp vramp 0 vblp
 xhigh nbias_high nbias_high vblp_high vramp 0 servo
-xvblp_high vblp_high vramp 0 vblp
+xvblp_high vblp_high vsl_high vramp 0 vblp
 xfeet_low0 nbias_low vblp_low vsl_ramp vramp 0 feet
 xfeet_low1 nbias_low vblp_low vsl_ramp vramp 0 feet
 xfeet_low2 nbias_low vblp_low vsl_ramp vramp 0 feet

@@ -19,8 +19,7 @@ xsource_sae sae_src 0 0 vddl vddl sae_in sky130_fd_sc_hd__buf_2
 * CONTROL PATH AS IN THE ARRAY
 xlines eq_in sae_in sae2_raw sae2_b_raw eq eq_b sae sae_b sae2 sae2_b full vdd 0 line_driver
 xservo nbias nbias vblp vdd 0 servo
-xvblp vblp vdd 0 vblp
-xvsl vsl vdd 0 vblp
+xvblp vblp vsl vdd 0 vblp
 
 * TARGET COLUMN
 * wordlines, select and write held off

@@ -32,9 +32,8 @@ xbuf_wdata3 wdata3 vss vss vdd vdd wdata3_a sky130_fd_sc_hd__buf_2
 xlines eq sae sae2_raw sae2_b_raw eq_a eq_b sae_a sae_b sae2 sae2_b full vdd vss line_driver
 xlead sae_a sae2_raw sae2_b_raw vdd vss lead_delay
 xservo nbias nbias vblp vdd vss servo
-xvblp vblp vdd vss vblp
-* the sense lines' own mid-rail, so their charge stays off VBLP
-xvsl vsl vdd vss vblp
+* VBLP and the sense lines' own mid-rail, so their charge stays off VBLP
+xvblp vblp vsl vdd vss vblp
 
 * COLUMNS, bit b of word c in column 4b+c
 xcol0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_a eq_b sae_a sae_b sae2 sae2_b full nbias vblp vsl csel0_a wen_a wdata0_a dl0 vdd vss column

@@ -7,6 +7,11 @@ from measure import common, waves
 
 SETTLED_AFTER = 5e-6   # s after the supply ramp ends
 
+LOOPS = ("servo", "vblp")
+
+# controlled level of each start, against VDD/2
+STARTS = {"replica_low": "xlow.m", "replica_high": "xhigh.m", "vblp_low": "vblp_low", "vblp_high": "vblp_high"}
+
 
 def phase_margin(frequency, loop):
     """Phase margin in degrees at the first fall of |loop| through 1; loop is the return
@@ -31,6 +36,13 @@ def phase_margin(frequency, loop):
     return 180 + unity_phase, 10 ** x
 
 
+def loop_margin(name, frequency, loop):
+    try:
+        return phase_margin(frequency, loop)
+    except ValueError as error:
+        raise ValueError(f"{name} loop: {error}") from None
+
+
 def startup_error(t, level, reference, at):
     """|level - reference| at the given time."""
     return abs(waves.value_at(t, level, at) - waves.value_at(t, reference, at))
@@ -38,28 +50,32 @@ def startup_error(t, level, reference, at):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.loops",
-                                     description="Servo phase margin and start-up error.")
-    parser.add_argument("ac", help="frequency, loop_re, loop_im")
-    parser.add_argument("tran", help="time, supply, replica thresholds started low and high")
+                                     description="Phase margin and start-up error of the servo and the VBLP buffer.")
+    parser.add_argument("ac", help="frequency, then the real and imaginary return ratio of each loop")
+    parser.add_argument("tran", help="time, supply, replica thresholds and VBLP started low and high")
     parser.add_argument("--ramp", type=float, required=True, help="supply ramp time in s")
     args = parser.parse_args(argv)
 
     try:
-        ac = waves.read(args.ac, ["frequency", "loop_re", "loop_im"])
-        margin, unity = phase_margin(ac["frequency"], ac["loop_re"] + 1j * ac["loop_im"])
-        tran = waves.read(args.tran, ["vramp", "xlow.m", "xhigh.m"])
+        ac = waves.read(args.ac, ["frequency"] + [f"{loop}_{part}" for loop in LOOPS for part in ("re", "im")])
+        returns = {loop: ac[f"{loop}_re"] + 1j * ac[f"{loop}_im"] for loop in LOOPS}
+        margins = {loop: loop_margin(loop, ac["frequency"], returns[loop]) for loop in LOOPS}
+        tran = waves.read(args.tran, ["vramp"] + list(STARTS.values()))
         half = tran["vramp"] / 2
         at = args.ramp + SETTLED_AFTER
-        errors = {name: startup_error(tran["time"], tran[name], half, at) for name in ("xlow.m", "xhigh.m")}
+        errors = {name: startup_error(tran["time"], tran[node], half, at) for name, node in STARTS.items()}
     except ValueError as error:
         print(f"loops: {error}", file=sys.stderr)
         return 1
 
-    print(f"phase_margin_deg = {margin:.2f}")
-    print(f"unity_khz = {unity / 1e3:.1f}")
-    print(f"loop_gain_db = {20 * np.log10(abs(ac['loop_re'][0] + 1j * ac['loop_im'][0])):.1f}")
-    print(f"startup_low_mv = {errors['xlow.m'] * 1e3:.2f}")
-    print(f"startup_high_mv = {errors['xhigh.m'] * 1e3:.2f}")
+    for loop in LOOPS:
+        margin, unity = margins[loop]
+        print(f"{loop}_margin_deg = {margin:.2f}")
+        print(f"{loop}_unity_khz = {unity / 1e3:.1f}")
+        print(f"{loop}_gain_db = {20 * np.log10(abs(returns[loop][0])):.1f}")
+    print(f"phase_margin_deg = {min(margin for margin, _ in margins.values()):.2f}")
+    for name, error in errors.items():
+        print(f"{name}_mv = {error * 1e3:.2f}")
     print(f"startup_mv = {max(errors.values()) * 1e3:.2f}")
     return 0
 

@@ -116,9 +116,44 @@ def test_bad_access_list_fails(tmp_path, capsys, accesses):
     assert code != 0
 
 
-def test_missing_column_fails(tmp_path, capsys):
+@pytest.mark.parametrize("name", ["blbb", "vblp"])
+def test_missing_column_fails(tmp_path, capsys, name):
     columns = waves(LEVELS, LEVELS)
-    del columns["blbb"]
+    del columns[name]
     code, out = run(tmp_path, capsys, columns)
     assert code != 0
-    assert "blbb" in out.err
+    assert name in out.err
+
+
+def vblp_with(columns, moments):
+    """VBLP at VDD/2 + 1 mV, with (time, error in V) held for 0.4 ns around each moment, and a
+    40 mV spike between firing and cycle end, which no figure may read."""
+    t = columns["time"]
+    vblp = np.full_like(t, VDD / 2 + 0.001)
+    for k in range(6):
+        spike = T0 + k * 20 * NS + 9 * NS
+        vblp[(t >= spike) & (t < spike + 1 * NS)] += 0.040
+    for moment, error in moments:
+        vblp[np.abs(t - moment) <= 0.2 * NS] = VDD / 2 + error
+    columns["vblp"] = vblp
+    return columns
+
+
+FIRING_4 = T0 + 4 * 20 * NS + 4.5 * NS
+END_2 = T0 + 3 * 20 * NS
+
+
+@pytest.mark.parametrize("moments, expected", [
+    ([(FIRING_4, -0.008), (END_2, 0.005)], -8.0),
+    ([(FIRING_4, -0.005), (END_2, 0.008)], 8.0),
+])
+def test_vblp_worst_of_firings_and_cycle_ends(tmp_path, capsys, moments, expected):
+    code, out = run(tmp_path, capsys, vblp_with(waves(LEVELS, LEVELS), moments))
+    assert code == 0, out.err
+    assert figures(out.out)["vblp_mv"] == pytest.approx(expected, abs=0.1)
+
+
+def test_vblp_without_errors_reads_its_offset(tmp_path, capsys):
+    code, out = run(tmp_path, capsys, vblp_with(waves(LEVELS, LEVELS), []))
+    assert code == 0, out.err
+    assert figures(out.out)["vblp_mv"] == pytest.approx(1.0, abs=0.1)

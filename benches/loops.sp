@@ -47,9 +47,9 @@ lbreak_vblp drive_ac gate_ac 1g
 cinject_vblp gate_ac inject_vblp 1
 vinject_vblp inject_vblp 0 dc 0 ac 1
 xsink_copy gate_copy drive_ac 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsense_copy gate_copy drive_ac 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsense_copy gate_copy drive_ac 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xzero_copy drive_ac zero_copy 0 sky130_fd_pr__res_high_po w=0.35 l=300
-xzero_cap_copy zero_copy gate_copy sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xzero_cap_copy zero_copy gate_copy sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 vgate_copy gate_copy 0 {vdd/2}
 
 * START-UP FROM VSS AND FROM VDD

@@ -37,7 +37,7 @@ column's bitline wiring added as capacitors. What is not met or not built yet is
   to VPP)           v           v                                             |  |
  WL[15:0] ---> column x16: 16 bitcells on BLT, 16 dummies on BLB, precharge, |  |
                sense_amp with its own heads, feet and sense lines, column_io -- DL[3:0]
-              vblp (VDD/2 divider) --> VBLP      vsl (VDD/2 divider) --> VSL
+              vblp (VDD/2 buffer) --> VBLP      vsl (VDD/2 divider, in the vblp cell) --> VSL
 ```
 
 ## Ports

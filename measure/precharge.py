@@ -106,7 +106,9 @@ def measure(data, accesses, t0, times, pairs, fire, vblp, wl, vdd, vpp):
     figures["worst_mv"] = max(abs(value) for value in figures.values())
     figures["pair_mv"] = max(pair_splits) * 1e3
     figures["firing_mv"] = worst(firing) * 1e3
-    figures["vblp_mv"] = worst(vblp_errors) * 1e3
+    # a row bounds the magnitude, so the sign goes in a figure of its own
+    figures["vblp_signed_mv"] = worst(vblp_errors) * 1e3
+    figures["vblp_mv"] = abs(figures["vblp_signed_mv"])
     return figures
 
 

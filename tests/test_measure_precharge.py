@@ -68,6 +68,7 @@ def test_known_levels(tmp_path, capsys):
     # BLB at each firing is the level the access before left; pair a after access 4 is the worst
     assert found["firing_mv"] == pytest.approx(-6 - 3, abs=0.1)
     assert found["vblp_mv"] == pytest.approx(3, abs=0.1)
+    assert found["vblp_signed_mv"] == pytest.approx(3, abs=0.1)
 
 
 @pytest.mark.parametrize("first, second", [(LEVELS, [0.0] * 6), ([0.0] * 6, LEVELS)])
@@ -150,7 +151,9 @@ END_2 = T0 + 3 * 20 * NS
 def test_vblp_worst_of_firings_and_cycle_ends(tmp_path, capsys, moments, expected):
     code, out = run(tmp_path, capsys, vblp_with(waves(LEVELS, LEVELS), moments))
     assert code == 0, out.err
-    assert figures(out.out)["vblp_mv"] == pytest.approx(expected, abs=0.1)
+    found = figures(out.out)
+    assert found["vblp_signed_mv"] == pytest.approx(expected, abs=0.1)
+    assert found["vblp_mv"] == pytest.approx(abs(expected), abs=0.1)
 
 
 def test_vblp_without_errors_reads_its_offset(tmp_path, capsys):

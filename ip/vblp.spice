@@ -3,10 +3,11 @@
 * compensation. The cell vblp ties them; the loops bench breaks both loops there.
 
 * REFERENCE
-* VDD/2 from high poly, about 0.45 uA at 1.8 V. Only the buffer's input gate loads it.
-xref_upper vdd ref vss sky130_fd_pr__res_high_po w=0.35 l=2000
-xref_lower ref vss vss sky130_fd_pr__res_high_po w=0.35 l=2000
-xref_cap ref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* VDD/2 from high poly, about 0.25 uA at 1.8 V. Only the buffer's input gate loads it, and
+* the capacitor is kept small, since a larger one slowed VBLP's start-up from the reference.
+xref_upper vdd ref vss sky130_fd_pr__res_high_po w=0.35 l=3600
+xref_lower ref vss vss sky130_fd_pr__res_high_po w=0.35 l=3600
+xref_cap ref vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * BIAS
 * The current follows VDD - Vsg over the poly resistor, not VDD squared as a device with its

@@ -26,7 +26,7 @@ xload_ref drive mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 p
 * COMPENSATION
 * Series RC from the output stage's input to VBLP rather than to VSS. To VSS the capacitor
 * sat at VSS while VBLP rose at power-up, and its slow recharge through the amplifier let
-* VBLP overshoot by 0.3 V at ss -40 C.
+* VBLP overshoot by a third of a volt at ss -40 C (the cell alone, schematic).
 xzero gate zero vss sky130_fd_pr__res_high_po w=0.35 l=300
 xzero_cap zero vblp sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
@@ -34,10 +34,11 @@ xzero_cap zero vblp sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 * Class AB. The sink takes drive directly. Two thirds of its current, copied by the sense
 * device, is taken from a fixed feed, and what is left is mirrored up to the source at 16
 * times, 2 in the NMOS mirror and 8 in the PMOS one. The source so rises to about 8.6 uA at
-* tt as drive falls to VSS, and both devices carry about 1.0 uA at rest. A source mirrored
-* from the bias alone left VBLP 146 mV short 5 us after power-up (loops bench, tt, -40 C).
-* A first cut with a smaller feed and both mirror gains in the PMOS let VBLP sag 13 mV under
-* a run of reads at fs -40 C (precharge bench), as the source's gate node was slow.
+* tt as drive falls to VSS, and both devices carry about 1.0 uA at rest (operating points
+* of the cell alone, schematic). A source mirrored from the bias alone left VBLP 146 mV
+* short 5 us after power-up (loops bench, tt, -40 C). A first cut with a smaller feed and
+* both mirror gains in the PMOS let VBLP sag 13 mV under a run of reads at fs -40 C
+* (precharge bench), as the source's gate node was slow.
 xsink vblp gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsense split gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfeed split bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -94,8 +94,10 @@ test or run that covers it now. Where the run does not exist yet, the entry says
        at first they stood 85 mV above VDD/2. The cause was not the divider but the
        charge that the sense lines held at equalise (Design failures, sense lines
        pulled off mid-rail by the balance devices). The lines are now balanced, and a
-       project row, precharge_settled, bounds the level at 20 mV. The cycle bench
-       itself still starts from VDD/2 and not from the settled level.
+       project row, precharge_settled, bounds the level at 20 mV. VBLP now comes from a
+       buffer, and the row vblp_level holds it within 10 mV of VDD/2 at every firing and
+       cycle end of the precharge bench, so the level that the cycle bench starts from
+       after power-up lies within that bound of the settled one.
      - precharge bench (seven back-to-back reads of all 1s and of all 0s, whole
        array) at every corner; cycle bench. Both rows' results are in the README,
        and any corner missed is on the pending list

@@ -215,14 +215,6 @@ leaves 0.8 pJ for the firing lines, eq, crowbar and control, which now take 2.4 
 lines and eq carry 49 to 112 fF each, of which 20 to 30 fF is wiring, so the row cannot reach
 4 pJ without a smaller bitline or a lower restore level.
 
-A one-stage VBLP follower
--------------------------
-
-A five-transistor follower around the VBLP divider, with the decoupler as its pole, was
-tried against the bitlines' net charge. Its output resistance is about 1/gm of its pair,
-near 40 kOhm at 2.5 uA, so 0.8 uA of average load moved VBLP by 60 mV (block deck, tt). It
-was not kept. VBLP still comes from the divider alone.
-
 Amplifier offset over 50 mV
 ---------------------------
 
@@ -278,12 +270,16 @@ said.
      - 76.3 mV
      - 68.8 mV
      - 64.1 mV
+   * - 9
+     - attempt 7, sense lines resting through NMOS shorts alone (4 samples)
+     - 52.7 mV
+     - 55.4 mV
+     - 56.0 mV
 
-Attempt 7 is the design. Its sigma is 10 to 14 mV and its mean 18 to 25 mV, from a positive
+Attempt 9 is the design, now with the buffered VBLP. Attempt 7 had a sigma of 10 to 14 mV and a mean of 18 to 25 mV, from a positive
 split of 12 to 19 mV and bitlines 10 to 25 mV above VDD/2 at firing. The replica's error
 amplifier alone has 5.7 mV of sigma (W 4, L 4 low-threshold pair). The levers left are a
-larger replica and pair, VBLP held within a few millivolts by an active buffer, and firing
-the NMOS side ahead of the PMOS side so that the lines' swings cancel in time as well.
+larger replica and pair, and firing the NMOS side ahead of the PMOS side so that the lines' swings cancel in time as well.
 
 Precharge and schedule
 ----------------------
@@ -383,17 +379,38 @@ gives 230.9 mV at fs 85 C and 232.8 mV at ss 85 C on the schematic with the new 
 A buffered VBLP
 ---------------
 
-VBLP still comes from the divider. With an ideal VDD/2 source in its place the precharge bench
-settles within 0.1 mV at sf 85 C, 4.0 mV at fs -40 C and 8.9 mV at ss 85 C, and that source
-takes up to -62 fC a cycle (sf, 0s) and gives up to +42 fC (fs -40 C, 1s). A buffer was built
-outside the design: a VDD/2 reference of high poly, a low-threshold PMOS pair with an NMOS
-mirror, a driven NMOS sink with a mirrored PMOS source, and about 12 pF of decoupling. In the
-precharge bench at sf 85 C (schematic) it took precharge.worst_mv from 32.8 to 6.7 mV, but
-VBLP still strayed 10.8 mV after a change of data pattern, and its loop is not yet in the loops
-bench, so it is not in the design. On its own block deck at sf 85 C it had 54 deg of phase
-margin. Tried and dropped on the way: a CMOS inverter as the output stage (115 mV of swing,
-65 kOhm near 1 MHz), tail and source gates at VSS (4.5 to 11.6 uA over the corners), a
-standard-threshold bias diode (tail in triode), and more tail current (peak 13.0 to 15.3 mV).
+VBLP came from a divider, and leakage and the bitlines' net charge pulled it 17 to 29 mV off
+VDD/2 in the precharge bench, so loop_startup (13.7 mV at fs 85 C) and precharge_settled
+(27.1 mV at fs) missed. With an ideal VDD/2 source in its place the precharge bench settled
+within 0.1 mV at sf 85 C, 4.0 mV at fs -40 C and 8.9 mV at ss 85 C. VBLP is now buffered:
+a high-poly VDD/2 reference, a low-threshold PMOS pair with an NMOS mirror, a class-AB output
+(driven NMOS sink, mirrored PMOS source) and about 12 pF of decoupling, with the VSL divider in
+the same cell. It draws 5.99 uA at tt, against 6.01 uA for the two dividers it replaces.
+Each step below is on the schematic.
+
+- A first output stage with a fixed 1.3 uA source left 37 deg of phase margin and a 146 mV
+  start-up error at tt -40 C (loops bench), because the amplifier's output pole (1.37 MOhm
+  with the sink's gate) sat below the 3 MHz crossover and the source charged 12 pF slowly.
+  The sink's copied current is now subtracted from a fixed feed and the rest mirrored up to
+  the source.
+- The compensation RC to VSS overshot at power-up (1.10 V against 0.81 V at ss -40 C, cell
+  alone), because the capacitor sat at VSS through the ramp. It now hangs from the output
+  stage's input to VBLP.
+- The loops bench printed 430 deg of margin at tt 85 C, because the break left a positive
+  local loop through the RC closed. The RC now stays on the sink's side of the break, with
+  copies of it on the amplifier's side.
+- At cold corners VBLP sagged 13.2 mV at fs -40 C and 10.9 mV at ss -40 C (precharge bench).
+  The source's gate ran on 0.1 uA with all of its gain in the PMOS mirror. A larger feed and
+  a 1:2 by 1:8 mirror split brought it to 8.3 and 9.3 mV.
+- A larger compensation capacitor slowed VBLP's start-up, and the servo followed it (12.6 mV
+  at fs -40 C, loops bench). The capacitor is now 26 x 26 um (6.9 mV).
+- A one-stage follower was tried first and dropped. Its output resistance (about 40 kOhm at
+  2.5 uA) let 0.8 uA of average load move VBLP by 60 mV (block deck, tt).
+
+With the buffer the loops bench gives at least 53.8 deg of margin (ff 85 C) and at most
+6.9 mV of start-up error (fs -40 C) over both loops, and the precharge bench at most 7.0 mV on
+the bitlines and 8.3 mV on VBLP at the five corners (branch runs of 2026-12-24). The servo's
+capacitor fault now fails loop_startup at 7 of 10 points (688.8 mV at sf -40 C).
 
 Firing lines of the drawn column
 --------------------------------

@@ -358,65 +358,127 @@ class Segment:
     channel: tuple
 
 
+# Firing and equaliser lines, top to bottom of the one channel each pair of rows shares. An
+# empty track (~) keeps every line 0.62 um from the next, and a rail runs between each line and
+# its complement and beside nbias.
+LINE_TRACKS = [
+    ["sae", "~", "sae2", "~", "vdd", "~", "sae_b", "~", "sae2_b", "~", "full", "~", "vss", "nbias"],
+    ["eq", "~", "vdd", "~", "eq_b"],
+]
+LINES = {net for plan in LINE_TRACKS for net in plan} - {"~", "vdd", "vss"}
+
+
 def channel_order(nets, shared):
     """Tracks of a channel: shared nets, then others. Where a channel holds a bitline, both
     bitlines get a track, with a VSS track between them and an empty one outside each, so that
     both see alike."""
     nets = set(nets)
-    order = sorted(nets - {"blt", "blb", "vss"}, key=lambda n: (n not in shared, n))
+    for plan in LINE_TRACKS:
+        if nets & set(plan) & LINES:
+            stray = nets - set(plan)
+            if stray:
+                raise ValueError(f"{', '.join(sorted(stray))} in a channel of firing lines")
+            return [f"~{k}" if net == "~" else net for k, net in enumerate(plan)]
+    # sense lines at the end away from the rails, which they would otherwise couple to unequally
+    order = sorted(nets - {"blt", "blb", "vss"}, key=lambda n: (n not in SENSE, n not in shared, n))
     if nets & {"blt", "blb"}:  # the other bitline gets a track of the same length as well
         return order + ["~1", "blt", "vss", "blb", "~2"]
-    return sorted(nets & {"vss"}) + order + sorted(nets & {"blt", "blb"})
+    return order + sorted(nets & {"vss"}) + sorted(nets & {"blt", "blb"}) if nets & SENSE else \
+        sorted(nets & {"vss"}) + order + sorted(nets & {"blt", "blb"})
 
 
 class Block:
     """Rows of devices, each with a channel of met2 tracks for its gates and one for its sources
     and drains. Every net has its own track in a channel; met3 risers join a net's tracks."""
 
-    def __init__(self, instance, sub, connections, rows):
+    def __init__(self, instance, sub, connections, rows, merge=()):
         if len(connections) != len(sub.ports):
             raise ValueError(f"{instance}: {len(connections)} nets for the {len(sub.ports)} ports of {sub.name}")
         drawn = [f.element.name for row in rows for item in row.items for f in item["fingers"]]
         missing = [e.name for e in sub.elements if e.name not in drawn]
         if missing:
             raise ValueError(f"{sub.name}: {', '.join(missing)} in no row; the block's drawing function needs them")
-        self.instance, self.sub, self.rows = instance, sub, rows
+        self.instance, self.sub, self.rows, self.merge = instance, sub, rows, merge
         self.connections = dict(zip(sub.ports, connections))
 
     def net(self, local):
         return self.connections.get(local, f"{self.instance}_{local}")
 
     def place(self, top, shared):
-        """Stacks the rows downward from top; returns the block's lowest y."""
-        self.frames, y = [], top
+        """Stacks the rows downward from top; returns the block's lowest y. A row whose upper
+        channel holds a side named in merge, as does the lower channel of the row above, shares it."""
+        sides, channels = [], []
         for row in self.rows:
             pins = row.layout(self.net)
-            sd = channel_order({p.net for p in pins if p.side == "sd"}, shared)
-            gate = channel_order({p.net for p in pins if p.side == "gate"}, shared)
-            above, below = (gate, sd) if row.gates_up else (sd, gate)
-            tracks = {}
-            for k, net in enumerate(above):
-                tracks[net, "gate" if row.gates_up else "sd"] = y - 0.15 - k * TRACK_PITCH
-            edge = y - len(above) * TRACK_PITCH - 0.1
+            upper, lower = ("gate", "sd") if row.gates_up else ("sd", "gate")
+            nets = {side: {p.net for p in pins if p.side == side} for side in (upper, lower)}
+            if upper in self.merge and channels and channels[-1][0] == upper:
+                channels[-1][1].update(nets[upper])
+            else:
+                channels.append((upper, set(nets[upper])))
+            channels.append((lower, set(nets[lower])))
+            sides.append(((upper, len(channels) - 2), (lower, len(channels) - 1)))
+        orders = [channel_order(nets, shared) for _, nets in channels]
+
+        self.frames, y, placed = [], top, {}
+        for row, ((upper, above), (lower, below)) in zip(self.rows, sides):
+            if above not in placed:
+                placed[above] = [y - 0.15 - k * TRACK_PITCH for k in range(len(orders[above]))]
+                bottom = y - len(orders[above]) * TRACK_PITCH
+            edge = bottom - 0.1
             if row.gates_up:
                 base = edge + PAD_LOW - 0.1  # frame y = base - local y
                 low = base - max(row.height, 0.41) - 0.4
             else:
                 base = edge - max(row.height, 0.41) - 0.4
                 low = base + PAD_LOW - 0.1
-            for k, net in enumerate(below):
-                tracks[net, "sd" if row.gates_up else "gate"] = low - 0.15 - k * TRACK_PITCH
-            y = low - len(below) * TRACK_PITCH - 0.25
-            self.frames.append((row, base, tracks))
+            placed[below] = [low - 0.15 - k * TRACK_PITCH for k in range(len(orders[below]))]
+            bottom = low - len(orders[below]) * TRACK_PITCH
+            y = bottom - 0.25
+            tracks, channel = {}, {}
+            for side, index in ((upper, above), (lower, below)):
+                for net, ty in zip(orders[index], placed[index]):
+                    tracks[net, side] = ty
+                channel[side] = (self.instance, index)
+            self.frames.append((row, base, tracks, channel))
         self.bottom = y
         self.width = max(row.width for row in self.rows)
         return y
 
+    def shifts(self, width):
+        """Each row centred in width, unless one of its stubs would meet a stub of another net
+        from the row on the other side of a shared channel. Then the row moves to the nearest
+        offset where none does, working outward from the widest row, which stays centred."""
+        frames = self.frames
+        shifts = [snap((width - row.width) / 2) for row, *_ in frames]
+
+        def stubs(k, side):
+            row, _, tracks, _ = frames[k]
+            return [(p.net, p.x + shifts[k], tracks[p.net, p.side]) for p in row.pins if p.side == side]
+
+        def clash(upper, lower):
+            side = "sd" if frames[upper][0].gates_up else "gate"
+            if frames[upper][3][side] != frames[lower][3].get(side):
+                return False
+            return any(a != b and abs(xa - xb) < STUB + 0.14 and ya <= yb + 1e-6
+                       for a, xa, ya in stubs(upper, side) for b, xb, yb in stubs(lower, side))
+
+        widest = max(range(len(frames)), key=lambda k: frames[k][0].width)
+        for k in [*range(widest - 1, -1, -1), *range(widest + 1, len(frames))]:
+            room = width - frames[k][0].width
+            offsets = sorted((snap(j * 0.05) for j in range(int(room / 0.05 + 1e-6) + 1)),
+                             key=lambda x: abs(x - room / 2))
+            for shifts[k] in offsets:
+                if not clash(*sorted((k, k + 1 if k < widest else k - 1))):
+                    break
+            else:
+                raise ValueError(f"{self.instance}: row {k} has no offset that clears its neighbour")
+        return shifts
+
     def draw(self, canvas, width):
-        """Draws the rows centred in width; returns the tracks that their pins reach."""
+        """Draws the rows in width; returns the tracks that their pins reach."""
         spans, channels = {}, {}
-        for index, (row, base, tracks) in enumerate(self.frames):
-            shift = snap((width - row.width) / 2)
+        for (row, base, tracks, channel), shift in zip(self.frames, self.shifts(width)):
             frame = Flipped(canvas, base, row.gates_up, shift)
             row.draw(frame)
             for pin in row.pins:
@@ -427,16 +489,16 @@ class Block:
                 canvas.via1(x, ty)
                 low, high = spans.get((pin.net, ty), (x, x))
                 spans[pin.net, ty] = (min(low, x), max(high, x))
-                channels[pin.net, ty] = (self.instance, index, pin.side)
+                channels[pin.net, ty] = channel[pin.side]
             for (net, side), ty in tracks.items():
                 if net.startswith("~"):
                     continue
                 if (net, ty) not in spans:  # a shield, or a bitline's twin track
                     spans[net, ty] = (0.0, 0.0)
-                    channels[net, ty] = (self.instance, index, side)
+                    channels[net, ty] = channel[side]
         # one well over each run of PMOS rows
         wells = []
-        for row, _, _ in self.frames:
+        for row, *_ in self.frames:
             if row.kind == "p" and wells and wells[-1][2]:
                 wells[-1][0:2] = [min(wells[-1][0], row.extent[0]), max(wells[-1][1], row.extent[1])]
             elif row.kind == "p":
@@ -449,32 +511,50 @@ class Block:
 
 
 # PERIPHERY BLOCKS
-def draw_precharge(instance, connections):
-    """Each polarity in one run, mirrored about its middle: BLT's devices to the left and BLB's
-    to the right."""
-    sub = load("precharge")
-    rows = []
-    for kind in ("p", "n"):
-        names = [e.name for e in sub.elements if flavour(e)[1][0] == kind]
-        left = sorted(n for n in names if n.endswith("t"))
-        right = sorted((n for n in names if n.endswith("b")), reverse=True)
-        order = left + sorted(set(names) - set(left) - set(right)) + right
-        if order:
-            body = sub.element(order[0]).nets[3]
-            rows.append(Row(kind, [matched(sub, order) if len(order) > 1 else single(sub, order[0])], body))
-    return Block(instance, sub, connections, rows)
+def merged(parts):
+    """Several instances as one subcircuit, each device renamed instance.device and each net
+    named as in the column, so that a row may hold devices of more than one block."""
+    elements, nets = [], set()
+    for instance, sub, connections in parts:
+        mapping = dict(zip(sub.ports, connections))
+        for e in sub.elements:
+            wired = [mapping.get(n, f"{instance}_{n}") for n in e.nets]
+            elements.append(Element(f"{instance}.{e.name}", wired, e.model, e.params))
+            nets.update(wired)
+    return Subckt("+".join(sub.name for _, sub, _ in parts), sorted(nets), elements)
 
 
-def draw_sense_amp(instance, connections):
-    sub = load("sense_amp")
+def precharge_run(sub, instance, kind):
+    """One polarity of the precharge in one run, mirrored about its middle: BLT's devices to the
+    left and BLB's to the right."""
+    names = [e.name for e in sub.elements if e.name.startswith(instance + ".") and flavour(e)[1][0] == kind]
+    left = sorted(n for n in names if n.endswith("t"))
+    right = sorted((n for n in names if n.endswith("b")), reverse=True)
+    return matched(sub, left + sorted(set(names) - set(left) - set(right)) + right)
+
+
+def draw_precharge_and_amp(precharge, amp):
+    """The precharge and the sense amplifier as one block whose rows share their channels, so
+    that every firing and equaliser line is one track across the column, reached from the rows
+    on both sides of it."""
+    sub = merged([(precharge[0], load("precharge"), precharge[1]), (amp[0], load("sense_amp"), amp[1])])
+    pre, sa = precharge[0], amp[0]
+
+    def ones(*names):
+        return [single(sub, f"{sa}.{n}") for n in names]
+
+    def pair(*names):
+        return matched(sub, [f"{sa}.{n}" for n in names])
+
     rows = [
-        Row("p", [single(sub, n) for n in ("xkick_up1", "xhead1", "xhead2", "xkick_up2")], "vdd"),
-        Row("p", [matched(sub, ["xmp1", "xmp2"])], "vdd"),
-        Row("n", [matched(sub, ["xmn1", "xmn2"])], "vss"),
-        Row("n", [single(sub, n) for n in ("xfoot1", "xfire1", "xfull_n1", "xfull_n2", "xfire2", "xfoot2")], "vss"),
-        Row("n", [single(sub, n) for n in ("xkick_dn1", "xrest_n1", "xlink1", "xlink2", "xrest_n2", "xkick_dn2")], "vss"),
+        Row("p", [precharge_run(sub, pre, "p")], "vdd", gates_up=False),
+        Row("n", ones("xrest_n1", "xlink1") + [precharge_run(sub, pre, "n")] + ones("xlink2", "xrest_n2"), "vss", gates_up=True),
+        Row("n", [pair("xmn1", "xmn2")], "vss", gates_up=False),
+        Row("p", [pair("xmp1", "xmp2")], "vdd", gates_up=True),
+        Row("p", ones("xkick_up1", "xhead1", "xhead2", "xkick_up2"), "vdd", gates_up=False),
+        Row("n", ones("xfoot1", "xfire1", "xkick_dn1", "xfull_n1", "xfull_n2", "xkick_dn2", "xfire2", "xfoot2"), "vss", gates_up=True),
     ]
-    return Block(instance, sub, connections, rows)
+    return Block(f"{pre}+{sa}", sub, sub.ports, rows, merge={"gate"})
 
 
 def draw_column_io(instance, connections):
@@ -486,7 +566,7 @@ def draw_column_io(instance, connections):
     return Block(instance, sub, connections, [pmos, nmos])
 
 
-BLOCKS = {"precharge": draw_precharge, "sense_amp": draw_sense_amp, "column_io": draw_column_io}
+BLOCKS = {"column_io": draw_column_io}
 
 
 # BITCELLS
@@ -516,6 +596,7 @@ BL_X = 1.4  # BLT at -BL_X, BLB at +BL_X from the column's centre
 SHIELDS = (0.0,)  # VSS line between the bitlines
 VSS_RISER_X = 2.8  # outer VSS risers below the array
 BL_FOOT = -1.9  # bitlines turn to met3 here, 1.2 um under the MIM's bottom plate
+PITCH = 14.41  # the macro's column pitch, the least width the column is drawn at
 
 
 def draw_bitcells(canvas, xc, cell, wordlines, dummies, column_width):
@@ -628,13 +709,34 @@ def plan_risers(segments, xc, width):
     slots = [snap(0.5 + k * RISER_PITCH) for k in range(int((width - 1.0) / RISER_PITCH) + 1)]
     slots = [x for x in slots if all(abs(x - f) >= RISER_PITCH - 1e-6 for f in fixed)]
     taken = {x: [] for x in slots}
-    for net in sorted(by_net, key=lambda n: -len(by_net[n])):
-        if net in ("blt", "blb", "vss") or len(by_net[net]) < 2:
+    spans = {}
+    for net, group in by_net.items():
+        if net not in ("blt", "blb", "vss") and len(group) > 1:
+            spans[net] = (min(s.y for s in group) - 0.2, max(s.y for s in group) + 0.2)
+
+    def clear(x, low, high):
+        return all(high + 0.4 < a or low - 0.4 > b for a, b in taken.get(x, []))
+
+    # Each sense pair takes mirrored slots on its own side of the bitlines, DN nearer the middle
+    # and UP two slots out, and its risers span alike with the slots beside them empty, so that
+    # UP and DN of an inverter carry the same wiring.
+    sides = ([x for x in slots if x < xc][::-1], [x for x in slots if x > xc])
+    for pair, side in zip(SENSE_PAIRS, sides):
+        if not all(net in spans for net in pair):
             continue
-        ys = [s.y for s in by_net[net]]
-        low, high = min(ys) - 0.2, max(ys) + 0.2
+        low, high = min(spans[n][0] for n in pair), max(spans[n][1] for n in pair)
+        if len(side) < 4:
+            return None
+        for net, x in zip(pair, (side[2], side[0])):
+            spans.pop(net)
+            for near in (x - RISER_PITCH, x, x + RISER_PITCH):
+                taken.setdefault(snap(near), []).append((low, high))
+            risers[net, x] = (low, high)
+
+    for net in sorted(spans, key=lambda n: -len(by_net[n])):
+        low, high = spans[net]
         centre = sum((s.x0 + s.x1) / 2 for s in by_net[net]) / len(by_net[net])
-        free = [x for x in slots if all(high + 0.4 < a or low - 0.4 > b for a, b in taken[x])]
+        free = [x for x in slots if clear(x, low, high)]
         if not free:
             return None
         x = min(free, key=lambda x: abs(x - centre))
@@ -643,6 +745,8 @@ def plan_risers(segments, xc, width):
     return risers
 
 
+SENSE_PAIRS = [("xamp_up1", "xamp_dn1"), ("xamp_up2", "xamp_dn2")]
+SENSE = {net for pair in SENSE_PAIRS for net in pair}
 OWN_PORTS = {"csel", "wdata", "dl"}  # differ from column to column, so kept off the column's edges
 
 
@@ -652,7 +756,7 @@ def draw_column(out):
     top = library.new_cell("column")
     canvas = Canvas(top)
 
-    wordlines, dummies, blocks = [], 0, []
+    wordlines, dummies, blocks, core = [], 0, [], {}
     for element in column.elements:
         if element.model == "bitcell":
             if element.nets[0] != "blt":
@@ -662,17 +766,22 @@ def draw_column(out):
             dummies += sum(e.count for e in load("dummy").elements)
         elif "g5v0d10v5" in element.model:
             dummies += int(number(element.params.get("m", "1")))
+        elif element.model in ("precharge", "sense_amp"):
+            core[element.model] = (element.name, element.nets)
         elif element.model in BLOCKS:
             blocks.append(BLOCKS[element.model](element.name, element.nets))
         else:
             raise ValueError(f"column: no drawing for {element.name} ({element.model})")
+    if len(core) != 2:
+        raise ValueError("column: the drawing needs one precharge and one sense_amp")
+    blocks.insert(0, draw_precharge_and_amp(core["precharge"], core["sense_amp"]))
     cell = bitcell_sizes()
 
     shared = set(column.ports) - OWN_PORTS
     y = BL_FOOT - 0.5
     for block in blocks:
         y = block.place(y, shared)
-    width = up(max([block.width for block in blocks] + [2 * (cell.cap_width / 2 + 1.54 + cell.width / 2 + 1.3)]))
+    width = up(max([PITCH] + [block.width for block in blocks] + [2 * (cell.cap_width / 2 + 1.54 + cell.width / 2 + 1.3)]))
     while True:
         scratch = Canvas(gdstk.Cell("scratch"))
         segments = [segment for block in blocks for segment in block.draw(scratch, width)]

@@ -45,6 +45,7 @@ IMPLANT = 0.125
 WELL = 0.18
 TRACK_WIDTH = 0.30
 TRACK_PITCH = 0.46
+LINE_WIDTH = 0.14  # firing and equaliser lines
 STUB = 0.26  # met1 stubs, wide enough for a via on top
 RISER = 0.37
 RISER_PITCH = 0.70
@@ -358,12 +359,13 @@ class Segment:
     channel: tuple
 
 
-# Firing and equaliser lines, top to bottom of the one channel each pair of rows shares. An
-# empty track (~) keeps every line 0.62 um from the next, and a rail runs between each line and
-# its complement and beside nbias.
+# Firing and equaliser lines, top to bottom of the one channel each pair of rows shares. The
+# lines are drawn at met2's least width with an empty track (~) beside each, so that no two are
+# closer than 0.7 um. A rail runs between each line and its complement, and beside nbias. Each
+# line lies next to the row that holds most of its gates, so that fewer stubs cross the channel.
 LINE_TRACKS = [
     ["sae", "~", "sae2", "~", "vdd", "~", "sae_b", "~", "sae2_b", "~", "full", "~", "vss", "nbias"],
-    ["eq", "~", "vdd", "~", "eq_b"],
+    ["eq_b", "~", "vdd", "~", "eq"],
 ]
 LINES = {net for plan in LINE_TRACKS for net in plan} - {"~", "vdd", "vss"}
 
@@ -747,6 +749,10 @@ def plan_risers(segments, xc, width):
 
 SENSE_PAIRS = [("xamp_up1", "xamp_dn1"), ("xamp_up2", "xamp_dn2")]
 SENSE = {net for pair in SENSE_PAIRS for net in pair}
+UP_LINES = {up for up, _ in SENSE_PAIRS}
+# UP's riser is drawn wide to carry the wiring that DN has in its extra devices (kick_dn, full-on
+# and the link to VSL). 1.0 um left both pairs within 1 fF (signoff extract of the column).
+UP_RISER = 1.0
 OWN_PORTS = {"csel", "wdata", "dl"}  # differ from column to column, so kept off the column's edges
 
 
@@ -811,13 +817,15 @@ def draw_column(out):
             else:
                 low, high = extent[(s.channel, "bitline") if net in ("blt", "blb") else (s.channel, net)]
                 low, high = low - 0.2, high + 0.2
-            canvas.rect(MET2, low, s.y - TRACK_WIDTH / 2, high, s.y + TRACK_WIDTH / 2)
+            half = LINE_WIDTH / 2 if net in LINES else TRACK_WIDTH / 2
+            canvas.rect(MET2, low, s.y - half, high, s.y + half)
             for x in xs:
                 if risers[net, x][0] <= s.y <= risers[net, x][1]:
                     canvas.via2(x, s.y)
     for (net, x), (low, high) in risers.items():
         if net not in ("blt", "blb"):
-            canvas.rect(MET3, x - RISER / 2, low, x + RISER / 2, high)
+            half = UP_RISER / 2 if net in UP_LINES else RISER / 2
+            canvas.rect(MET3, x - half, low, x + half, high)
             continue
         # Bitline risers run in met4, which has no other wire outside the array, and step down
         # to met3 only at their tracks and their foot.

@@ -433,6 +433,19 @@ the 20 to 30 fF that ip/line_driver.spice carries for wiring. The same run found
   at ff gave 2.294 V;
 - sae and full each couple 1.7 fF onto nbias in every column.
 
-Not fixed yet. The lines must be redrawn apart, with shields between complements, and the
-sense lines balanced, before the macro can run on the extracted column. Until then it runs on
-the schematic with the bitline wiring as capacitors (macro_extracted on the pending list).
+The precharge and the amplifier are now drawn as one block of six rows, in which facing rows
+share a gate channel, so each firing and eq line is a single spaced met2 track across the
+column with a VDD track between complements and nbias beside a VSS track. Each line now
+carries 3.1 to 4.7 fF a column (``signoff extract``), complements couple by 0.4 to 0.8 fF,
+nbias takes under 0.1 fF from sae and full, and UP1/DN1 and UP2/DN2 are within 1 fF of each
+other. The line drivers' wiring capacitors now hold the drawn lines of 16 columns (50 to
+75 fF). Attempts on the way:
+
+- Sharing the source-drain channels as well shorted stubs of facing rows (LVS: 56 nets against
+  62), so only gate channels are shared.
+- With the width left free the column shrank to 13.71 um, but the sense lines came out
+  unequal (UP1 9.0 fF against DN1 14.3 fF), so the pitch stays 14.41 um and the sense risers
+  take mirrored slots with an empty slot beside each, the UP risers 1.0 um wide.
+- Two empty tracks between lines made the column 3.7 um taller and the stubs longer, so sae
+  and eq came out worse (3.73 and 6.65 fF).
+

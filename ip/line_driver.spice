@@ -1,6 +1,6 @@
 .subckt line_driver eq_in sae_in sae2_in sae2_b_in eq eq_b sae sae_b sae2 sae2_b full vdd vss
 * FIRING CONTROLS
-* Each drives 16 switch gates and a line across the columns, about 40 fF.
+* Each drives 16 switch gates and a line across the columns, about 90 fF.
 xbuf_sae sae_in vss vss vdd vdd sae sky130_fd_sc_hd__buf_4
 xinv_sae sae_in vss vss vdd vdd sae_b sky130_fd_sc_hd__inv_4
 xbuf_sae2 sae2_in vss vss vdd vdd sae2 sky130_fd_sc_hd__buf_4
@@ -14,18 +14,18 @@ xbuf_full full_d vss vss vdd vdd full sky130_fd_sc_hd__buf_4
 xinv_full full_d vss vss vdd vdd full_b sky130_fd_sc_hd__inv_1
 
 * EQUALISE
-* eq reaches 16 precharges and 32 sense-line equalisers, about 100 fF. It waits until the
+* eq reaches 16 precharges and 32 sense-line equalisers, about 150 fF. It waits until the
 * second inverters and the full-on devices are released, because a column still pulling a
 * sense line to a rail drains VBLP through the equalisers otherwise.
 xgate_eq full eq_in sae2_b full_b vss vss vdd vdd eq sky130_fd_sc_hd__and4b_4
 xinv_eq eq vss vss vdd vdd eq_b sky130_fd_sc_hd__inv_4
 
-* estimated wire loads, 16 column pitches each
-cwire_sae sae vss 20f
-cwire_sae_b sae_b vss 20f
-cwire_sae2 sae2 vss 20f
-cwire_sae2_b sae2_b vss 20f
-cwire_full full vss 20f
-cwire_eq eq vss 30f
-cwire_eq_b eq_b vss 30f
+* wiring of 16 drawn columns, from the column's extraction
+cwire_sae sae vss 56f
+cwire_sae_b sae_b vss 60f
+cwire_sae2 sae2 vss 60f
+cwire_sae2_b sae2_b vss 60f
+cwire_full full vss 50f
+cwire_eq eq vss 75f
+cwire_eq_b eq_b vss 59f
 .ends line_driver

@@ -99,16 +99,23 @@ def nanoseconds(ps):
     return f"{whole}.{fraction:03d}".rstrip("0").rstrip(".") + "n"
 
 
-def initial_conditions(preloads, cells):
-    """.ic lines that hold each preloaded word in its stores at the operating point."""
+def initial_conditions(preloads, cells, release_ps):
+    """Each preloaded word's stores: .ic at the operating point, and a bench switch that holds
+    them to their level until release_ps, since the sequencer may run a row at power-up."""
     if preloads and not cells:
         raise ValueError("a preload needs the store node of a cell (--cells)")
-    lines = []
+    if not preloads:
+        return []
+    lines = [f"Vpreload preload_hold 0 PWL(0 {{vdd}} {release_ps - EDGE_PS // 2}p {{vdd}} {release_ps + EDGE_PS // 2}p 0)",
+             "Vpreload_high preload_high 0 {vdd}",
+             ".model preload_switch sw vt={vdd/2} vh=0 ron=1k roff=1e15"]
     for op in preloads:
         for bit in range(sequence.BITS):
             row, column = sequence.cell_of(op.row, op.col, bit)
-            level = "{vdd}" if op.data >> bit & 1 else "0"
-            lines.append(f".ic v({cells.format(row=row, column=column)})={level}")
+            node = cells.format(row=row, column=column)
+            high = op.data >> bit & 1
+            lines.append(f".ic v({node})={'{vdd}' if high else '0'}")
+            lines.append(f"Spreload_{row}_{column} {node} {'preload_high' if high else '0'} preload_hold 0 preload_switch")
     return lines
 
 
@@ -151,7 +158,7 @@ def render_variants(variants, sources, param, reset_cycles=RESET_CYCLES, idle_cy
     lines.append(CLOCK)
     for node in nodes:
         lines += pwl(node, [variant.get(node, []) for variant in changes], param)
-    lines += initial_conditions(loaded[0], cells)
+    lines += initial_conditions(loaded[0], cells, starts[0] - PERIOD_PS)
     return "\n".join(lines) + "\n"
 
 

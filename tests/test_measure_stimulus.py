@@ -256,3 +256,23 @@ def test_cli_rejects_garbled_cells(tmp_path, cells):
     assert result.returncode != 0
     assert "--cells" in result.stderr
     assert not out.exists()
+
+
+def test_preloaded_stores_are_held_until_the_first_access():
+    ops = sequence.parse(CASES / "seq_preload.txt")
+    text = stimulus.render(ops, "seq_preload.txt", 4, 2, CELLS)
+    held = dict(re.findall(r"^Spreload_\S+ (\S+) (\S+) preload_hold 0 preload_switch$", text, re.M))
+    assert held == {node: ("preload_high" if level == "{vdd}" else "0") for node, level in stores(text).items()}
+
+    # the hold falls one clock before the first access
+    joined = re.sub(r"\n\+", " ", text)
+    points = re.search(r"^Vpreload preload_hold 0 PWL\((.*)\)$", joined, re.M).group(1).split()
+    times = np.array([seconds(cell) for cell in points[0::2]])
+    levels = np.array([VDD if cell == "{vdd}" else float(cell) for cell in points[1::2]])
+    release = waves.crossings(times, levels, VDD / 2, "fall")
+    assert release == pytest.approx([params(text)["tfirst"] - 2.5 * NS])
+
+
+def test_no_preload_adds_no_hold():
+    ops = sequence.parse(CASES / "seq_basic.txt")
+    assert "preload" not in stimulus.render(ops, "seq_basic.txt", 4, 2, CELLS)

@@ -449,3 +449,16 @@ other. The line drivers' wiring capacitors now hold the drawn lines of 16 column
 - Two empty tracks between lines made the column 3.7 um taller and the stubs longer, so sae
   and eq came out worse (3.73 and 6.65 fF).
 
+
+Preloaded stores lost at power-up
+---------------------------------
+
+The cycle bench now stores its two rows before power-up (``preload`` in the access sequence)
+instead of writing them through the port, which cuts a run from 355 to 164 s of CPU at tt
+-40 C with the same trc (16.248 ns). With the stores set only by ``.ic``, every read at ss
+-40 C returned 0: the sequencer's flops came out of the operating point in the middle of an
+access, which raised WL7 to 3.0 V at 13 ns, during reset, and the restore left row 7 at the
+bitlines' level. A chip's contents after power-up are undefined anyway, so the design is not
+changed. The bench holds each preloaded store to its level through a switch until one clock
+before the first access, and the same run then gives 19.02 ns against 19.006 ns with the rows
+written through the port (cycle bench, ss -40 C, schematic, with the drawn firing-line wiring).

@@ -449,6 +449,11 @@ other. The line drivers' wiring capacitors now hold the drawn lines of 16 column
 - Two empty tracks between lines made the column 3.7 um taller and the stubs longer, so sae
   and eq came out worse (3.73 and 6.65 fF).
 
+With the drawn line wiring in the schematic the row energy at tt rose from 5.83 to 6.70 pJ
+(energy bench), and the cycle at ss -40 C from 18.27 to 19.02 ns, with the data and close
+margins at -0.17 and -0.39 ns (cycle bench). The whole macro with the new drawing extracted in
+all 16 places gave 8.72 pJ at tt, against 13.05 pJ with the old drawing (energy bench).
+
 
 Preloaded stores lost at power-up
 ---------------------------------

@@ -128,14 +128,19 @@ def measure(data, template):
             signals[case, column] = signal(t, data[f"xarray.xcol{column}.blt"], data[f"xarray.xcol{column}.blb"],
                                            stored(row, column), fire)
 
+    # A held-off read that settles against its data has no split time, but the signals stand.
     access, row = HELD_OFF
     start, stop = window(access)
+    problems = []
     for column in COLUMNS:
         split = data[f"xarray.xcol{column}.blt"] - data[f"xarray.xcol{column}.blb"]
         if not stored(row, column):
             split = -split
-        times[column] = split_time(t, split, data[f"xarray.wl{row}"], vpp, start, stop)
-    return signals, times
+        try:
+            times[column] = split_time(t, split, data[f"xarray.wl{row}"], vpp, start, stop)
+        except ValueError as error:
+            problems.append(f"held off, column {column}: {error}")
+    return signals, times, problems
 
 
 def main(argv=None):
@@ -148,7 +153,7 @@ def main(argv=None):
 
     try:
         data = waves.read(args.waves, probes(args.lines))
-        signals, times = measure(data, args.lines)
+        signals, times, problems = measure(data, args.lines)
     except ValueError as error:
         print(f"split: {error}", file=sys.stderr)
         return 1
@@ -158,7 +163,11 @@ def main(argv=None):
     for column, value in times.items():
         print(f"split: held off, column {column}: {value * 1e9:.4f} ns", file=sys.stderr)
     print(f"signal_mv = {min(signals.values()) * 1e3:.2f}")
-    print(f"wl_to_split_ns = {max(times.values()) * 1e9:.4f}")
+    if problems:
+        for problem in problems:
+            print(f"split: no wl_to_split_ns, {problem}", file=sys.stderr)
+    else:
+        print(f"wl_to_split_ns = {max(times.values()) * 1e9:.4f}")
     return 0
 
 

@@ -245,3 +245,16 @@ def test_missing_sae_fails(tmp_path, capsys):
     code, figures, err = run(tmp_path, capsys, data)
     assert code != 0 and figures == {}
     assert "sae" in err
+
+
+def test_held_off_read_against_its_data_keeps_the_signal(tmp_path, capsys):
+    data = bench_waves(signals={("after_restore", 4): -0.05})
+    start, stop = split.window(split.HELD_OFF[0])
+    inside = (data["time"] >= start) & (data["time"] < stop)
+    data["xarray.xcol4.blt"] = np.where(inside, 2 * HALF - data["xarray.xcol4.blt"], data["xarray.xcol4.blt"])
+    data["xarray.xcol4.blb"] = np.where(inside, 2 * HALF - data["xarray.xcol4.blb"], data["xarray.xcol4.blb"])
+    code, figures, err = run(tmp_path, capsys, data)
+    assert code == 0, err
+    assert figures["signal_mv"] == pytest.approx(-50, abs=2)
+    assert "wl_to_split_ns" not in figures
+    assert "no wl_to_split_ns, held off, column 4" in err and "against the stored data" in err

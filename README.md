@@ -18,7 +18,7 @@ Every block is hand-written SPICE and runs as transistors, and the sequencer is 
 sky130_fd_sc_hd cells and runs as their transistors on VDDL. The column is drawn with gdstk
 (`layout/column.py`), passes DRC and LVS, and its extracted netlist is simulated on its own
 (`signoff/column.toml`). The whole macro is still simulated on the schematic, with the drawn
-column's bitline wiring added as capacitors. What is not met or not built yet is listed in
+column's bitline and firing-line wiring added as capacitors. What is not met or not built yet is listed in
 `signoff/pending`, with its best figure.
 
 ## Block diagram
@@ -105,11 +105,15 @@ figures beside them are from the table above (sf 85 C, ss 85 C and ff) or from
 | cycle_time | cycle, ss -40 C | 3 bits read wrong | 18.26 ns |
 | offset | offset, tt, 2 samples | no value, every trial resolved low | -25.5 and 11.6 mV |
 
-The drawn firing and equaliser lines carry 190 to 320 fF each across the 16 columns, against
-the 20 to 30 fF that the line driver's estimates held. The firing lines' share of the energy
-at tt went from 1.73 to 7.38 pJ. The configuration keeps the schematic column until the
-cycle and offset benches pass on the extracted one, and the run-times document gives what the
-extracted column costs in CI.
+The table above was run with the first drawing of the column, whose firing and equaliser lines
+carried 190 to 320 fF each across the 16 columns. The lines are now drawn as single spaced
+tracks of 3.1 to 4.7 fF a column, 50 to 75 fF across the array, and the schematic's line
+drivers carry that wiring. With the new drawing extracted in all 16 places the row energy at
+tt is 8.72 pJ (energy bench, `signoff sim`, 18:15), and the offset bench at tt still resolves
+low over its whole bracket in both samples it ran. The cycle bench cannot run on it yet,
+because its preloaded stores are named by their schematic path. The configuration keeps the
+schematic column until the offset bench passes on the extracted one, and the run-times
+document gives what the extracted column costs in CI.
 
 ## Using it
 

@@ -489,3 +489,86 @@ same access, UP1 had risen 530 mV and DN1 had fallen 140 mV, and BLT went high. 
 within 3 mV of VDD/2 in both. In the drawn column DN1 carries 16.6 fF of wiring and UP1
 12.9 fF, which the servo's schematic replica does not see and which could make the foot side
 fire late. This was read from the waves and is not yet confirmed by a change.
+
+Whole CI run
+------------
+
+``.ci/run`` on a clean clone of commit 940068d, started on 2026-12-24 at 18:37 with nothing
+else on the machine, took 42 min 9 s and 18641 s of CPU (user and system of the whole run,
+``/usr/bin/time -v``), that is 311 CPU-minutes against the budget of 240. The table gives each
+bench's ngspice processes, their CPU time read from the process counters every 2 s. The
+machine ran eight simulations at a time, so a run took up to a third longer than on an idle
+machine (checkerboard 830 s against 629 s).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - CPU a run
+     - total, CPU minutes
+   * - checkerboard
+     - 10
+     - 830 s
+     - 138.3
+   * - offset
+     - 200
+     - 15.4 s
+     - 51.2
+   * - cycle, rows preloaded
+     - 10
+     - 162 s
+     - 27.1
+   * - rw
+     - 5
+     - 266 s
+     - 22.1
+   * - column (column configuration)
+     - 10
+     - 89 s
+     - 14.8
+   * - conventional
+     - 40
+     - 15.8 s
+     - 10.6
+   * - energy
+     - 5
+     - 124 s
+     - 10.3
+   * - precharge
+     - 5
+     - 113 s
+     - 9.4
+   * - split and stress
+     - 13
+     - 28 to 56 s
+     - 6.5
+   * - dead-firing fault (split)
+     - 10
+     - 24 s
+     - 4.0
+   * - loops
+     - 10
+     - 22 s
+     - 3.6
+   * - servo fault (loops)
+     - 10
+     - 14 s
+     - 2.3
+   * - retention
+     - 5
+     - 25 s
+     - 2.1
+   * - all ngspice
+     - 333
+     -
+     - 302.5
+
+The cycle bench now stores its two rows before power-up and holds them through reset, which
+took a run from 355 s to 164 s at tt -40 C with the same trc (16.248 ns). After this run the
+offset bench bisects over twice its bracket in 8 steps, 17 accesses a run in place of 15.
+What was tried and is not kept: a 200 ps step limit in the offset bench took a run from 58 s
+to 34 s, but moved a sample's offset by 3.3 mV (tt, 4 samples), which is more than the
+bisection's resolution. The checkerboard alone takes more than half the budget, and it must
+write and read all 256 cells at every corner, so the configuration stays over 240 CPU-minutes
+until its deck or the macro simulates faster.

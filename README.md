@@ -58,37 +58,37 @@ released.
 
 ## Results
 
-Unless a row says otherwise, a figure below comes from one `signoff run signoff/sukdrive.toml`
-started on 2026-12-24 at 07:12 on this machine, on the schematic with the drawn column's bitline
-wiring as capacitors. Rows marked (14:40) come from `signoff sim` runs of the split, stress and rw
-benches on 2026-12-24 after the bitline wiring was redrawn and the split bench's firing moment
-was corrected, and column_signal from the `signoff run signoff/column.toml` of 14:43 on the
+The figures below come from the CI run of commit 940068d on a clean clone (`.ci/run`,
+2026-12-24, 18:37), on the schematic with the drawn column's bitline and firing-line wiring as
+capacitors, and column_signal from the same run's `signoff run signoff/column.toml` on the
 extracted column. Worst is over the five locked corners (split, cycle and loops at -40 C and
 85 C at each).
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| rw_typical | 0 bits | 0 | tt | met |
-| rw_every_corner | 0 bits | 0 | every corner (ff run of 11:20) | met |
+| rw_typical, rw_every_corner | 0 bits | 0 | every corner | met on the schematic |
 | checkerboard, both patterns, sequencer in d_cosim | 0 bits | 0 | every corner | met on the schematic |
-| bitline_signal (14:40) | at least 150 mV | 186.5 mV | sf 85 C | met on the schematic |
-| column_signal, extracted column | at least 150 mV | 189.2 mV | sf 85 C | met |
-| wl_split (14:40) | at most 4 ns | 1.02 ns | ss 85 C | met on the schematic |
-| thin_oxide_peak (project row, 14:40) | at most 1.98 V | 2.038 V | ff | missed, pending |
-| cycle_time | at most 20 ns | 17.6 ns | ss -40 C | met |
-| offset, 40 samples | within 50 mV | sigma 13.7 mV at tt; 54 to 60 mV from 12-sample runs | every corner | missed, pending |
-| loop_stability | at least 45 deg | about 66 deg | ff -40 C | met |
-| loop_startup | at most 10 mV | 13.7 mV | fs 85 C | missed, pending |
-| energy | at most 4 pJ | 5.60 pJ | tt | missed, pending |
-| precharge_settled (project row, 14:55) | at most 20 mV | 27.1 mV | fs | missed, pending |
+| bitline_signal | at least 150 mV | 185.1 mV | sf 85 C | met on the schematic |
+| column_signal, extracted column | at least 150 mV | 196.2 mV | sf 85 C | met |
+| wl_split | at most 4 ns | 1.02 ns | ss 85 C | met on the schematic |
+| cycle_time | at most 20 ns | 19.02 ns | ss -40 C | met on the schematic |
+| loop_stability (servo and VBLP) | at least 45 deg | 53.8 deg | ff 85 C | met |
+| loop_startup (servo and VBLP) | at most 10 mV | 6.9 mV | fs -40 C | met |
+| precharge_settled (project row) | at most 20 mV | 8.5 mV | fs | met |
+| vblp_level (project row) | at most 10 mV | 8.9 mV | fs | met |
+| offset, 40 samples | within 50 mV | no figure: 11 of 200 runs fell outside the bracket, which is now twice as wide | | missed, pending |
+| energy | at most 4 pJ | 6.70 pJ | tt | missed, pending |
+| thin_oxide_peak (project row) | at most 1.98 V | 2.038 V | ff | missed, pending |
 | model_split, logic_*, flow_* | | not built | | pending |
 
-The verdict of that run was SIGNOFF FAIL, and the pending list was written from it.
+That run ended SIGNOFF FAIL on two items that have since been mended: the offset goal had no
+figure because two runs at tt fell outside the offset bench's bracket, and the dead-firing
+fault made the split bench's post fail outright instead of failing bitline_signal.
 
 The whole macro was also run with the extracted column in all 16 places and without the
-estimated bitline loads. `signoff sim` runs on 2026-12-24 gave these figures. The schematic
-figures beside them are from the table above (sf 85 C, ss 85 C and ff) or from
-`signoff sim` runs of the same day.
+estimated bitline loads, with the first drawing of the column, before the firing-line wiring
+entered the schematic. `signoff sim` runs on 2026-12-24 gave these figures, beside
+schematic runs of the same day.
 
 | row | bench and corner | extracted | schematic |
 |---|---|---|---|

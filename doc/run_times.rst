@@ -567,7 +567,8 @@ machine (checkerboard 830 s against 629 s).
 The cycle bench now stores its two rows before power-up and holds them through reset, which
 took a run from 355 s to 164 s at tt -40 C with the same trc (16.248 ns). After this run the
 offset bench bisects over twice its bracket in 8 steps, 17 accesses a run in place of 15.
-What was tried and is not kept: a 200 ps step limit in the offset bench took a run from 58 s
+The CI run of commit 5476d4c (2026-12-24, 19:29), with that offset bench, took 37 min 56 s and
+16597 s of CPU, 277 CPU-minutes. What was tried and is not kept: a 200 ps step limit in the offset bench took a run from 58 s
 to 34 s, but moved a sample's offset by 3.3 mV (tt, 4 samples), which is more than the
 bisection's resolution. The checkerboard alone takes more than half the budget, and it must
 write and read all 256 cells at every corner, so the configuration stays over 240 CPU-minutes

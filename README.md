@@ -76,14 +76,16 @@ extracted column. Worst is over the five locked corners (split, cycle and loops 
 | loop_startup (servo and VBLP) | at most 10 mV | 6.9 mV | fs -40 C | met |
 | precharge_settled (project row) | at most 20 mV | 8.5 mV | fs | met |
 | vblp_level (project row) | at most 10 mV | 8.9 mV | fs | met |
-| offset, 40 samples | within 50 mV | no figure: 11 of 200 runs fell outside the bracket, which is now twice as wide | | missed, pending |
+| offset, 40 samples (CI run of 5476d4c, 19:29) | within 50 mV | no figure: 7 of 200 runs did not split by VDD/6; sigma 14.7 mV at tt | ss | missed, pending |
 | energy | at most 4 pJ | 6.70 pJ | tt | missed, pending |
 | thin_oxide_peak (project row) | at most 1.98 V | 2.038 V | ff | missed, pending |
 | model_split, logic_*, flow_* | | not built | | pending |
 
-That run ended SIGNOFF FAIL on two items that have since been mended: the offset goal had no
-figure because two runs at tt fell outside the offset bench's bracket, and the dead-firing
-fault made the split bench's post fail outright instead of failing bitline_signal.
+That run ended SIGNOFF FAIL on two items that were then mended: the offset goal had no figure
+because two runs at tt fell outside the offset bench's bracket, and the dead-firing fault made
+the split bench's post fail outright instead of failing bitline_signal. The CI run of commit
+5476d4c (19:29) ended SIGNOFF OPEN for the whole macro and SIGNOFF PASS for the column, with
+both faults caught and every other figure as above.
 
 The whole macro was also run with the extracted column in all 16 places and without the
 estimated bitline loads, with the first drawing of the column, before the firing-line wiring

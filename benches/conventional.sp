@@ -7,7 +7,7 @@ xno_lead_b sae_in 0 0 vdd vdd sae2_b_raw sky130_fd_sc_hd__inv_1
 vno_lead sae2_raw sae_in 0
 
 .control
-* twice the amplifier's bracket, since 4 of 40 latches at tt fell outside that one
+* 4 of 40 latches at tt fell outside half this bracket
 let bracket = 0.128
 let steps = 8
 .include $ROOT/benches/offset_search.spice

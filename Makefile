@@ -44,9 +44,11 @@ build/stim/cycle.spice: benches/cycle.seq measure/stimulus.py measure/sequence.p
 	$(PYTHON) -m measure.stimulus --cells 'xsukdrive.xarray.xcol{column}.xcell{row}.store' $< $@
 
 # one drive for both checkerboard runs, chosen by the deck's pattern parameter
+# and the clock as digital events for the sequencer in Icarus
 build/stim/checkerboard.spice: benches/checkerboard.seq benches/checkerboard_inverse.seq measure/stimulus.py measure/sequence.py
 	@mkdir -p build/stim
-	$(PYTHON) -m measure.stimulus --param pattern benches/checkerboard.seq benches/checkerboard_inverse.seq $@
+	$(PYTHON) -m measure.stimulus --param pattern --clock-events build/stim/checkerboard_clock.txt \
+	  benches/checkerboard.seq benches/checkerboard_inverse.seq $@
 
 # LEVELS WITH A PROBE ON EACH BLOCK'S SUPPLY
 levels: build/energy/levels.spice

@@ -6,12 +6,16 @@
 
 * SEQUENCER
 * The synthesised netlist runs in Icarus. The bridges switch in 20 ps, and every output
-* passes through a kit buffer on VDDL before it reaches the array or a load.
+* passes through a kit buffer on VDDL before it reaches the array or a load. The clock comes
+* from the stimulus as digital events (clk_logic). As a PULSE through a bridge its 2076 edges
+* were breakpoints that each cut the step to a tenth: the first 300 ns at tt took 4399 time
+* points against 2051, and a whole run 919 to 953 s of CPU at a load of six against 481 to
+* 499 s at a load of two, with 0 bits wrong in all four (schematic, 2026-12-24).
 .model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sequencer"]
 .model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
-asense [ clk rst_n req we row0 row1 row2 row3 col0 col1 din0 din1 din2 din3 dl0 dl1 dl2 dl3 ] [
-+ clk_logic rst_n_logic req_logic we_logic row0_logic row1_logic row2_logic row3_logic col0_logic
+asense [ rst_n req we row0 row1 row2 row3 col0 col1 din0 din1 din2 din3 dl0 dl1 dl2 dl3 ] [
++ rst_n_logic req_logic we_logic row0_logic row1_logic row2_logic row3_logic col0_logic
 + col1_logic din0_logic din1_logic din2_logic din3_logic rdata0_logic rdata1_logic rdata2_logic
 + rdata3_logic ] to_logic
 asequencer [ clk_logic rst_n_logic req_logic we_logic row0_logic row1_logic row2_logic row3_logic
@@ -72,17 +76,17 @@ xarray wl_sel0 wl_sel1 wl_sel2 wl_sel3 wl_sel4 wl_sel5 wl_sel6 wl_sel7 wl_sel8 w
 + wl_sel11 wl_sel12 wl_sel13 wl_sel14 wl_sel15 eq sae csel0 csel1 csel2 csel3 wen wdata0 wdata1
 + wdata2 wdata3 dl0 dl1 dl2 dl3 vdd vpp 0 array
 
-.save v(clk) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3)
+.save v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3)
 * XSPICE cuts trtol to 1 for the whole circuit once a code model is present, which made
 * this run four times longer. The bridges switch digitally, so the usual 7 is restored.
 * Device bypass and a 1 ns step limit cut the first 300 ns at tt from 153 s to 105 s of CPU
-* (schematic, amplifier before the servo). The clock's edges still set the steps.
+* (schematic, amplifier before the servo).
 .options xtrtol=7 klu bypass=1
 .tran 1n {tstop}
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata checkerboard.dat v(clk) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3)
+wrdata checkerboard.dat v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3)
 .endc
 .end

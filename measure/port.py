@@ -5,7 +5,7 @@ import sys
 from measure import common, sequence, waves
 
 BITS = 4
-COLUMNS = ["time", "clk", "dvalid"] + [f"dout{i}" for i in range(BITS)]
+COLUMNS = ["time", "dvalid"] + [f"dout{i}" for i in range(BITS)]
 
 
 def pulses(t, dvalid, vdd):

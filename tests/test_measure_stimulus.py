@@ -276,3 +276,65 @@ def test_preloaded_stores_are_held_until_the_first_access():
 def test_no_preload_adds_no_hold():
     ops = sequence.parse(CASES / "seq_basic.txt")
     assert "preload" not in stimulus.render(ops, "seq_basic.txt", 4, 2, CELLS)
+
+
+def clock_table(text):
+    """(time in s, level) of each d_source line, comments left out."""
+    rows = [line.split() for line in text.splitlines() if line and not line.startswith("*")]
+    return [(float(time), {"0s": 0, "1s": 1}[level]) for time, level in rows]
+
+
+def test_clock_events_rise_at_each_pulse_mid_edge():
+    table = clock_table(stimulus.clock_events(10000, "seq.txt"))
+    assert table[0] == (0.0, 0)
+    rises = [time for time, level in table if level == 1]
+    falls = [time for time, level in table[1:] if level == 0]
+    assert rises == pytest.approx([1.25 * NS, 3.75 * NS, 6.25 * NS, 8.75 * NS])
+    assert falls == pytest.approx([2.5 * NS, 5 * NS, 7.5 * NS, 10 * NS])
+    # the PULSE's own mid-edge crossing of its first rise
+    _, pulse = sources(stimulus.render(sequence.parse(CASES / "seq_basic.txt"), "seq_basic.txt", 2, 1))
+    assert seconds(pulse[2]) + seconds(pulse[3]) / 2 == pytest.approx(rises[0])
+    assert seconds(pulse[6]) == pytest.approx(rises[1] - rises[0])
+
+
+def test_clock_events_stop_at_the_end():
+    table = clock_table(stimulus.clock_events(3000, "seq.txt"))
+    assert table == [(0.0, 0), (pytest.approx(1.25 * NS), 1), (pytest.approx(2.5 * NS), 0)]
+    assert clock_table(stimulus.clock_events(1000, "seq.txt")) == [(0.0, 0)]
+
+
+def test_cli_writes_clock_events_on_the_accesses_rising_edges(tmp_path):
+    out = tmp_path / "stimulus.sp"
+    # the file must stand under the project's root, so it is written there and removed after
+    name = f"build/test_stimulus_{tmp_path.name}/clock.txt"
+    try:
+        result = subprocess.run([sys.executable, "-m", "measure.stimulus", "--clock-events", name,
+                                 str(CASES / "seq_basic.txt"), str(out), "--reset-cycles", "2", "--idle-cycles", "1"],
+                                cwd=ROOT, capture_output=True, text=True)
+        assert result.returncode == 0, result.stderr
+        text = out.read_text()
+        assert not re.search(r"^Vclk .*PULSE", text, re.M)
+        assert f'd_source(input_file="$ROOT/{name}")' in text
+        assert re.search(r"^aclock \[clk_logic\] clock_events$", text, re.M)
+        table = clock_table((ROOT / name).read_text())
+        rises = [time for time, level in table if level == 1]
+        assert params(text)["tfirst"] == pytest.approx(8.75 * NS)
+        assert any(abs(rise - 8.75 * NS) < 1e-15 for rise in rises)
+        assert table[-1][0] <= params(text)["tstop"]
+        assert table[-1][0] > params(text)["tstop"] - 2.5 * NS
+    finally:
+        (ROOT / name).unlink(missing_ok=True)
+        if (ROOT / name).parent.exists():
+            (ROOT / name).parent.rmdir()
+
+
+@pytest.mark.parametrize("name", ["/tmp/clock.txt", "../clock.txt", "build/../../clock.txt", "build/my clock.txt",
+                                  'build/"clock.txt', ""])
+def test_cli_rejects_clock_events_outside_the_root(tmp_path, name):
+    out = tmp_path / "stimulus.sp"
+    result = subprocess.run([sys.executable, "-m", "measure.stimulus", "--clock-events", name,
+                             str(CASES / "seq_basic.txt"), str(out)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "plain path" in result.stderr
+    assert not out.exists()

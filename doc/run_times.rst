@@ -143,8 +143,45 @@ servo and every dummy a device of its own:
 
 The clock's edges every 1.25 ns set the time steps, so a limit above 1 ns gains nothing.
 Dropping the event nodes' data (``esave none``) gave the same time points and no gain. The
-deck now runs at the 1 ns step with device bypass and saves only CLK, DVALID and DOUT. rw
+deck runs at the 1 ns step with device bypass and saves only DVALID and DOUT. rw
 takes the same two settings, which brought its tt run from 503 s to 452 s.
+
+Each corner of the clock's PULSE is a breakpoint, where ngspice cuts its step to a tenth
+before it grows it again, and the clock has 2076 edges in a run. Since the sequencer runs in
+Icarus, the stimulus now gives it the clock as digital events (an XSPICE ``d_source`` read
+from ``build/stim/checkerboard_clock.txt``) at the PULSE's mid-edge times. On the first
+300 ns at tt the time points fell from 4399 to 2051 and the CPU from 71 to 44 s (ngspice
+alone, two threads, schematic). Whole runs on one thread, 2026-12-24:
+
+.. list-table::
+   :header-rows: 1
+
+   * - clock
+     - corner
+     - pattern 0
+     - pattern 1
+     - load
+   * - PULSE through a bridge
+     - tt
+     - 953 s
+     - 919 s
+     - about 6
+   * - digital events
+     - tt
+     - 499 s
+     - 481 s
+     - about 2
+   * - digital events
+     - ss
+     - 436 s
+     - 437 s
+     - about 3
+
+The PULSE runs and the ss runs are ``signoff sim`` runs, timed from the deck's writing to the
+waves' (ngspice held 99.8% of a core throughout), and the tt runs with events are ngspice
+alone under ``/usr/bin/time``. Every one of them read its 64 words with no bit error. The
+load differed between the first two rows, so part of the gain is the machine's, but the
+time points alone halved.
 
 Whole runs, each with no bit error:
 

@@ -35,13 +35,25 @@ def run(command, folder, log):
         raise Failed(f"{' '.join(map(str, command))} exited with {status}, see {log}")
 
 
+def expand(text, values):
+    """The deck with its placeholders filled in; one that has no value fails."""
+    def value(match):
+        if match.group(1) not in values:
+            raise Failed(f"no value for ${match.group(1)}")
+        return values[match.group(1)]
+    return PLACEHOLDER.sub(value, text)
+
+
+def log_problems(text):
+    return [line.strip() for line in text.splitlines()
+            if re.search(r"error\b|\baborted\b|not converge", line, re.IGNORECASE)]
+
+
 def simulate(deck, folder, values):
-    text = (ROOT / "benches" / f"{deck}.sp").read_text()
-    (folder / f"{deck}.sp").write_text(PLACEHOLDER.sub(lambda match: values[match.group(1)], text))
+    (folder / f"{deck}.sp").write_text(expand((ROOT / "benches" / f"{deck}.sp").read_text(), values))
     log = folder / f"{deck}.log"
     run(["ngspice", "-b", f"{deck}.sp"], folder, log)
-    problems = [line.strip() for line in log.read_text(errors="replace").splitlines()
-                if re.search(r"\berror\b|\baborted\b|not converge", line, re.IGNORECASE)]
+    problems = log_problems(log.read_text(errors="replace"))
     if problems:
         raise Failed(f"{deck}: {problems[0]} (see {log})")
 

@@ -143,10 +143,11 @@ d_cosim) and `make picture` (`doc/column.png` from the drawn column).
 | `ip/` | leaf blocks (bitcell, dummy, precharge, vblp, sense_amp, servo, line_driver, lead_delay, wl_driver, column_io) and the levels column, array and sukdrive |
 | `layout/` | the column's gdstk drawing and its picture |
 | `rtl/` | the access sequencer |
+| `model/` | the real-number SystemVerilog model of the array and its split bench |
 | `syn/` | Yosys script and the netlist-to-SPICE converter |
-| `benches/` | ngspice decks, one per bench, and the access sequences they run |
-| `measure/` | Python that reads the waves a deck writes and prints figures (port words, cycle time, energy, split, offset, loops) |
-| `scripts/` | the device-table generator and the generators of the benches' load netlists |
+| `benches/` | ngspice decks, one per bench or block run, and the access sequences they run |
+| `measure/` | Python that reads the waves a deck writes and prints figures (port words, cycle time, energy, split, offset, loops, the model's parameters) |
+| `scripts/` | the device-table generator, the generators of the benches' load netlists, and the model bench |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | design review, design failures, crossings, the drawn column and run times |

@@ -12,7 +12,7 @@ vddl vddl 0 {vdd}
 vmid mid 0 {vdd/2}
 
 * STORE CAPACITANCE
-* AC into the bitline of a cell that is on and of one that is off; the store is the difference
+* AC into the bitline of a cell that is on and of one that is off, whose difference is the store
 vbl_on bl_on 0 dc {vdd/2} ac 1
 xcell_on bl_on vpp 0 bitcell
 vbl_off bl_off 0 dc {vdd/2} ac 1
@@ -30,7 +30,7 @@ xcouple_on bl_couple_on gate_on 0 bitcell
 vstore_couple_on xcouple_on.store 0 {vdd/2}
 
 * LEAKAGE
-* wordline low, bitline at VDD/2, store held at 0 and at VDD; taken again 30 C hotter
+* wordline low, bitline at VDD/2, store held at 0 and at VDD, then again 30 C hotter
 vleak_zero xleak_zero.store 0 0
 xleak_zero mid 0 0 bitcell
 vleak_one xleak_one.store 0 {vdd}
@@ -105,6 +105,11 @@ xlead sae sae2_raw sae2_b_raw vdd 0 lead_delay
 xamp mid mid sae sae_b sae2 sae2_b full nbias eq_line eq_line_b vsl vdd 0 sense_amp
 xothers mid mid sae sae_b sae2 sae2_b full nbias eq_line eq_line_b vsl vdd 0 sense_amp_x15
 xothers_pre mid mid eq_line eq_line_b vblp vdd 0 precharge_x15
+* a precharge on the same lines with its bitlines held at VDD/2 takes the charge that its
+* devices give up as eq falls and take back as eq_b rises
+vrelease_t release_t 0 {vdd/2}
+vrelease_b release_b 0 {vdd/2}
+xpre_release release_t release_b eq_line eq_line_b vblp vdd 0 precharge
 
 .control
 set wr_singlescale
@@ -148,6 +153,6 @@ echo "couple_off_bitline_f = $&couple_off_bl" >> $SIGNOFF_DIR/model_blocks.txt
 echo "couple_off_store_f = $&couple_off_store" >> $SIGNOFF_DIR/model_blocks.txt
 echo "couple_on_f = $&couple_on" >> $SIGNOFF_DIR/model_blocks.txt
 tran 10p 14n
-wrdata $SIGNOFF_DIR/model_lines.dat v(sel) v(wl) v(sae) v(sae2) v(eq_in) v(eq_line)
+wrdata $SIGNOFF_DIR/model_lines.dat v(sel) v(wl) v(sae) v(sae2) v(eq_in) v(eq_line) v(eq_line_b) i(vrelease_t) i(vrelease_b)
 .endc
 .end

@@ -122,8 +122,8 @@ def edge(t, y, level, direction, after):
 
 
 def line_times(data, vdd, vpp):
-    """Wordline delay, ramp, settling, fall delay and fall time, the lead, and the delay from eq
-    to the equaliser's line, from the lines run."""
+    """Wordline delay, ramp, settling, fall delay and fall time, the lead, and the delays from eq
+    to the equaliser's line, rising and falling, from the lines run."""
     t = data["time"]
     rise, fall = SELECT_EDGES
     select_rise = edge(t, data["sel"], vdd / 2, "rise", rise - 1e-9)
@@ -136,13 +136,43 @@ def line_times(data, vdd, vpp):
     low = edge(t, data["wl"], 0.1 * vpp, "fall", down)
     sae = edge(t, data["sae"], vdd / 2, "rise", rise - 1e-9)
     sae2 = edge(t, data["sae2"], vdd / 2, "rise", sae)
+    release_in = edge(t, data["eq_in"], vdd / 2, "fall", 0)
+    release = edge(t, data["eq_line"], vdd / 2, "fall", 0)
     eq_in = edge(t, data["eq_in"], vdd / 2, "rise", fall - 1e-9)
     eq = edge(t, data["eq_line"], vdd / 2, "rise", fall - 1e-9)
-    if eq < eq_in:
-        raise ValueError("the equaliser's line rises before eq")
+    if eq < eq_in or release < release_in:
+        raise ValueError("the equaliser's line moves before eq")
     return {"WORDLINE_DELAY": ten - select_rise, "WORDLINE_RAMP": half - ten,
             "WORDLINE_SETTLE": ninety - half, "WORDLINE_FALL": down - select_fall,
-            "WORDLINE_FALL_TIME": low - high, "LEAD": sae2 - sae, "EQUALISE_DELAY": eq - eq_in}
+            "WORDLINE_FALL_TIME": low - high, "LEAD": sae2 - sae, "EQUALISE_DELAY": eq - eq_in,
+            "EQUALISE_RELEASE": release - release_in}
+
+
+def release_charges(data, vdd):
+    """Charge that the precharge's devices put into each held bitline as eq falls, and take
+    back as eq_b rises, with the windows of both edges from eq's own fall."""
+    t = data["time"]
+    start = edge(t, data["eq_in"], vdd / 2, "fall", 0)
+    release_start = edge(t, data["eq_line"], 0.9 * vdd, "fall", 0)
+    release_end = edge(t, data["eq_line"], 0.1 * vdd, "fall", release_start)
+    cancel_start = edge(t, data["eq_line_b"], 0.1 * vdd, "rise", start)
+    cancel_end = edge(t, data["eq_line_b"], 0.9 * vdd, "rise", cancel_start)
+    current = (data["i(vrelease_t)"] + data["i(vrelease_b)"]) / 2
+
+    # the current turns from giving to taking back after its deepest point
+    inside = (t >= start) & (t <= cancel_end + (cancel_end - start))
+    deepest = t[inside][int(np.argmin(current[inside]))]
+    turns = waves.crossings(t[inside], current[inside], 0.0, "rise")
+    turns = turns[turns > deepest]
+    if current[inside].min() >= 0 or not len(turns):
+        raise ValueError("the held bitlines see no release followed by a take-back")
+    turn = float(turns[0])
+    given = (t >= start) & (t <= turn)
+    taken = (t > turn) & inside
+    return {"RELEASE_CHARGE": float(np.trapezoid(current[given], t[given])),
+            "RELEASE_START": release_start - start, "RELEASE_END": release_end - start,
+            "CANCEL_CHARGE": float(np.trapezoid(current[taken], t[taken])),
+            "CANCEL_START": cancel_start - start, "CANCEL_END": cancel_end - start}
 
 
 # PARAMETERS
@@ -212,6 +242,7 @@ def parameters(blocks, bitline, access, lines, vdd, vpp, temperature):
         "WRITE_RESISTANCE": vdd / 2 / blocks["write_a"],
     }
     found.update(line_times(lines, vdd, vpp))
+    found.update(release_charges(lines, vdd))
     found["FIRST_GAIN"] = gm_first * found["LEAD"] / found["COMPLEMENT_CAPACITANCE"]
     found["LATCH_TIME_CONSTANT"] = found["BITLINE_CAPACITANCE"] / gm_second
     for name, value in found.items():

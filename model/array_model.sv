@@ -28,6 +28,13 @@ module array_model #(
     parameter real EQUALISER_RESISTANCE = 1.8e3,
     parameter real LINK_RESISTANCE = 4.5e3,          // each bitline to VBLP
     parameter real EQUALISE_DELAY = 2.0e-9,          // eq to the equaliser's line, rising
+    parameter real EQUALISE_RELEASE = 0.26e-9,       // eq to the equaliser's line, falling
+    parameter real RELEASE_CHARGE = -1.3e-15,        // into each bitline as the equaliser's line falls
+    parameter real RELEASE_START = 0.16e-9,          // from eq falling
+    parameter real RELEASE_END = 0.40e-9,
+    parameter real CANCEL_CHARGE = 1.0e-15,          // into each bitline as eq_b rises
+    parameter real CANCEL_START = 0.40e-9,           // from eq falling
+    parameter real CANCEL_END = 0.79e-9,
 
     // WORDLINE DRIVER
     parameter real WORDLINE_DELAY = 140e-12,         // select at half swing to 10% of VPP
@@ -67,14 +74,14 @@ module array_model #(
   real rise_time[16], fall_time[16], fall_level[16];
   real leaked_at[16];          // last time each row's stores were brought up to date
   real sae_time, eq_time;
-  logic fired, equalising;
+  logic fired, equalising, eq_seen;
   logic [15:0] selected;       // wl_sel as the last step saw it
 
   // ACCESS DEVICE
-  // current from side a to side b, square law in triode and saturation, with body effect on
-  // the low side and mobility falling with overdrive
+  // current from side a to side b, square law in triode and saturation with the bulk-charge
+  // factor, body effect on the low side, and mobility falling with overdrive
   function automatic real access_current(input real gate, input real a, input real b);
-    real low, high, threshold, overdrive, drop, gain, current;
+    real low, high, threshold, overdrive, drop, gain, current, bulk;
     low = (a < b) ? a : b;
     high = (a < b) ? b : a;
     threshold = ACCESS_THRESHOLD + BODY_EFFECT * ($sqrt(SURFACE_POTENTIAL + low) - $sqrt(SURFACE_POTENTIAL));
@@ -82,7 +89,8 @@ module array_model #(
     if (overdrive <= 0.0) return 0.0;
     drop = high - low;
     gain = ACCESS_GAIN / (1.0 + MOBILITY_DEGRADATION * overdrive);
-    current = (drop < overdrive) ? gain * (overdrive - drop / 2.0) * drop : gain * overdrive * overdrive / 2.0;
+    bulk = 1.0 + BODY_EFFECT / (2.0 * $sqrt(SURFACE_POTENTIAL + low));
+    current = (drop < overdrive / bulk) ? gain * (overdrive - bulk * drop / 2.0) * drop : gain * overdrive * overdrive / (2.0 * bulk);
     return (a > b) ? current : -current;
   endfunction
 
@@ -128,6 +136,7 @@ module array_model #(
     eq_time = -1.0;
     fired = 1'b0;
     equalising = 1'b1;
+    eq_seen = 1'b1;
     selected = '0;
     dl = 4'b0;
     for (int column = 0; column < 16; column++) begin
@@ -162,8 +171,10 @@ module array_model #(
     // the step.
     if (sae && !fired) sae_time = now;
     fired = sae;
-    if (!eq) eq_time = now;
-    equalising = eq && now - eq_time >= EQUALISE_DELAY;
+    if (eq != eq_seen) eq_time = now;
+    eq_seen = eq;
+    if (eq && now - eq_time >= EQUALISE_DELAY) equalising = 1'b1;
+    if (!eq && now - eq_time >= EQUALISE_RELEASE) equalising = 1'b0;
     latched = fired && now - sae_time >= LEAD;
     for (int row = 0; row < 16; row++) begin
       if (wl_sel[row] && !selected[row]) begin
@@ -203,6 +214,16 @@ module array_model #(
         coupling = conducting(wl[row], store[row][column], blt[column]) ? GATE_COUPLING_ON / 2.0 : GATE_COUPLING_OFF;
         store[row][column] += coupling * rising[row] / STORE_CAPACITANCE;
         charge_t += coupling * rising[row];
+      end
+
+      // release of the equaliser's channel charge, and the cancellers taking it back
+      if (!eq && now - eq_time >= RELEASE_START && now - eq_time < RELEASE_END) begin
+        charge_t += RELEASE_CHARGE * STEP / (RELEASE_END - RELEASE_START);
+        charge_b += RELEASE_CHARGE * STEP / (RELEASE_END - RELEASE_START);
+      end
+      if (!eq && now - eq_time >= CANCEL_START && now - eq_time < CANCEL_END) begin
+        charge_t += CANCEL_CHARGE * STEP / (CANCEL_END - CANCEL_START);
+        charge_b += CANCEL_CHARGE * STEP / (CANCEL_END - CANCEL_START);
       end
 
       // equaliser and links to VBLP, once the line driver passes eq

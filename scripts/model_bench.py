@@ -14,6 +14,7 @@ DECKS = ("model_access", "model_blocks", "model_bitline", "model_split")
 SOURCES = (ROOT / "model/array_model.sv", ROOT / "model/split_bench.sv")
 PLACEHOLDER = re.compile(r"\$(ROOT|PDK_ROOT|HOT_TEMP|SIGNOFF_[A-Z]+)\b")
 # the kit's models need ngspice's HSPICE compatibility, which only a start-up file sets
+LINES = ["sel", "wl", "sae", "sae2", "eq_in", "eq_line", "eq_line_b", "i(vrelease_t)", "i(vrelease_b)"]
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 
@@ -36,7 +37,7 @@ def run(command, folder, log):
 
 
 def expand(text, values):
-    """The deck with its placeholders filled in; one that has no value fails."""
+    """The deck with its placeholders filled in, failing on one that has no value."""
     def value(match):
         if match.group(1) not in values:
             raise Failed(f"no value for ${match.group(1)}")
@@ -75,7 +76,7 @@ def main():
         found = model.parameters(model.read_values(folder / "model_blocks.txt", model.BLOCK_VALUES),
                                  model.read_values(folder / "model_bitline.txt", model.BITLINE_VALUES),
                                  waves.read(folder / "model_access.dat", ["v-sweep", "i(vhigh0)", "i(vhigh1)", "i(vhigh2)"]),
-                                 waves.read(folder / "model_lines.dat", ["sel", "wl", "sae", "sae2", "eq_in", "eq_line"]),
+                                 waves.read(folder / "model_lines.dat", LINES),
                                  vdd, vpp, temperature)
         (folder / "model_parameters.svh").write_text(model.overrides(found))
         for name, value in found.items():

@@ -99,7 +99,7 @@ def ramp(t, start, stop, low, high):
     return low + (high - low) * np.clip((t - start) / (stop - start), 0, 1)
 
 
-def lines_waves(lead=1.2 * NS, equalise=2.0 * NS):
+def lines_waves(lead=1.2 * NS, equalise=2.0 * NS, release=0.1 * NS):
     t = np.arange(0, 14 * NS, STEP)
     rise, fall = model.SELECT_EDGES
     return {
@@ -110,7 +110,12 @@ def lines_waves(lead=1.2 * NS, equalise=2.0 * NS):
         "sae": ramp(t, rise, rise + 0.1 * NS, 0, VDD),
         "sae2": ramp(t, rise + lead, rise + lead + 0.1 * NS, 0, VDD),
         "eq_in": VDD - ramp(t, 1.5 * NS, 1.6 * NS, 0, VDD) + ramp(t, fall, fall + 0.1 * NS, 0, VDD),
-        "eq_line": VDD - ramp(t, 1.6 * NS, 1.7 * NS, 0, VDD) + ramp(t, fall + equalise, fall + equalise + 0.1 * NS, 0, VDD),
+        "eq_line": VDD - ramp(t, 1.5 * NS + release, 1.6 * NS + release, 0, VDD) + ramp(t, fall + equalise, fall + equalise + 0.1 * NS, 0, VDD),
+        # eq_b rises from 1.8 to 2.2 ns
+        "eq_line_b": ramp(t, 1.8 * NS, 2.2 * NS, 0, VDD),
+        # -2 uA for 0.5 ns gives -1 fC, then +1 uA for 0.5 ns takes back 0.5 fC
+        "i(vrelease_t)": np.where((t > 1.6 * NS) & (t < 2.1 * NS), -2e-6, 0) + np.where((t > 2.1 * NS) & (t < 2.6 * NS), 1e-6, 0),
+        "i(vrelease_b)": np.where((t > 1.6 * NS) & (t < 2.1 * NS), -2e-6, 0) + np.where((t > 2.1 * NS) & (t < 2.6 * NS), 1e-6, 0),
     }
 
 
@@ -122,10 +127,27 @@ def test_line_times():
     assert times["WORDLINE_FALL"] == pytest.approx(0.5 * NS, abs=0.01 * NS)
     assert times["WORDLINE_FALL_TIME"] == pytest.approx(0.4 * NS, abs=0.01 * NS)
     assert times["EQUALISE_DELAY"] == pytest.approx(2.0 * NS, abs=0.01 * NS)
+    assert times["EQUALISE_RELEASE"] == pytest.approx(0.1 * NS, abs=0.01 * NS)
     assert times["LEAD"] == pytest.approx(1.2 * NS, abs=0.01 * NS)
 
 
-@pytest.mark.parametrize("late", [{"lead": -0.5 * NS}, {"equalise": -0.5 * NS}])
+def test_release_charges():
+    charges = model.release_charges(lines_waves(), VDD)
+    assert charges["RELEASE_CHARGE"] == pytest.approx(-1e-15, rel=0.02)
+    assert charges["CANCEL_CHARGE"] == pytest.approx(0.5e-15, rel=0.02)
+    assert charges["CANCEL_START"] == pytest.approx(0.29 * NS, abs=0.01 * NS)
+    assert charges["CANCEL_END"] == pytest.approx(0.61 * NS, abs=0.01 * NS)
+
+
+def test_release_without_take_back_fails():
+    data = lines_waves()
+    data["i(vrelease_t)"] = np.abs(data["i(vrelease_t)"])
+    data["i(vrelease_b)"] = np.abs(data["i(vrelease_b)"])
+    with pytest.raises(ValueError):
+        model.release_charges(data, VDD)
+
+
+@pytest.mark.parametrize("late", [{"lead": -0.5 * NS}, {"equalise": -0.5 * NS}, {"release": -0.3 * NS}])
 def test_second_line_before_the_first_fails(late):
     with pytest.raises(ValueError):
         model.line_times(lines_waves(**late), VDD, VPP)

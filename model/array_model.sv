@@ -101,8 +101,8 @@ module array_model #(
   endfunction
 
   // WORDLINE
-  // rising: a constant-current ramp while the driver's PMOS is saturated, then RC settling to
-  // VPP; falling: held through the level shifter's delay, then a ramp to VSS
+  // A rising wordline is a constant-current ramp while the driver's PMOS is saturated, then
+  // RC settling to VPP. A falling one holds through the level shifter's delay, then ramps down.
   function automatic real wordline(input int row, input real now);
     real since, level;
     if (selected[row]) begin
@@ -256,7 +256,7 @@ module array_model #(
     end
 
     // COLUMN MUX
-    // bit b of word c is column 4b+c; the data line keeps its level between reads
+    // bit b of word c is column 4b+c, and a data line keeps its level between reads
     for (int bit_index = 0; bit_index < 4; bit_index++)
       for (int word = 0; word < 4; word++)
         if (csel[word] && !wen) dl[bit_index] = blt[4 * bit_index + word] > VBLP;

@@ -86,16 +86,22 @@ the CPU time of one run in the column before it.
      - 12.4 s
      - 2.1
      - loops, tt, 85 C
+   * - model
+     - model_split
+     - 5
+     - 32 to 43 s
+     - 3.1
+     - model, all five runs, 184 s together
    * - all
      -
-     - 305
+     - 310
      -
-     - 324
+     - 327
      -
 
-The whole configuration so comes to about 324 CPU minutes, and with the column
-configuration's 13.5 (below) CI needs about 338, 98 more than the 240 it is given. The model_split row has no bench yet, and the sequencer's logic and flow rows run no
-SPICE, so neither is in the table. The four benches of the whole circuit hold most of it:
+The whole configuration so comes to about 327 CPU minutes, and with the column
+configuration's 13.5 (below) CI needs about 341, 101 more than the 240 it is given. The
+sequencer's logic and flow rows run no SPICE, so they are not in the table. The four benches of the whole circuit hold most of it:
 
 - The checkerboard runs the sequencer in Icarus through d_cosim and costs 0.29 s of CPU for
   each simulated nanosecond.

@@ -1,0 +1,243 @@
+Array model
+===========
+
+``model/array_model.sv`` is a real-number SystemVerilog model of the 16 x 16 array for Icarus
+(``iverilog -g2012``). Each column holds BLT with its 16 cells, BLB with the dummies as
+capacitance, the precharge to VBLP, the split-driving-line amplifier and its column I/O, and
+the 4:1 column mux joins them to the data lines. Every store, bitline and wordline is a real
+variable, and the model steps every column at 2 ps. Its parameters are not fixed in the
+source. The ``model`` bench extracts them at each corner from block runs of our own and
+passes them in as parameter overrides.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - ``wl_sel[15:0]``
+     - input
+     - row select, as the sequencer drives the wordline drivers
+   * - ``eq``
+     - input
+     - equalise, before the line driver
+   * - ``sae``
+     - input
+     - fires the first inverters, and the second ones a lead later
+   * - ``csel[3:0]``, ``wen``, ``wdata[3:0]``
+     - input
+     - column select, write enable and write data, bit b of word c in column 4b+c
+   * - ``dl[3:0]``
+     - output
+     - the selected column's BLT against VDD/2, held between reads
+
+Equations
+---------
+
+- The wordline ramps at constant current from its select to half of VPP, then settles to VPP
+  as an RC. It falls after the level shifter's delay, as a ramp.
+- Each open cell shares its store with BLT through its access device. The device is a
+  square law in triode and saturation with the bulk-charge factor, with the body effect of
+  its low side and mobility falling with overdrive, so a stored 1 stops short of VDD where
+  VPP leaves too little overdrive. The gate couples into the store and the bitline, through
+  its overlaps while off and its channel while on.
+- BLT and BLB are two capacitances coupled by the pair capacitance.
+- The equaliser and the links to VBLP are resistances that close once the line driver has
+  passed eq. As eq falls, their channel charge goes into both bitlines, and the cancellers
+  take most of it back as eq_b rises.
+- From sae, the first inverter moves BLB at its gain over the lead against BLT's distance
+  from the servoed threshold. From sae2 both inverters regenerate with the latch time
+  constant up to the rails, and the open cell restores through its access device.
+- The write driver pulls one bitline of each selected column to VSS through its resistance.
+- A closed cell leaks linearly in its own level between its leakage at 0 V and at VDD, and
+  the leakage doubles every ``LEAKAGE_DOUBLING`` degrees. It is applied in closed form when
+  the row next opens, so an idle row costs nothing a step.
+
+Parameters
+----------
+
+The ``model`` bench (``scripts/model_bench.py``) runs four decks through the corner's header
+and netlist, one ngspice process at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - circuit
+     - parameters
+   * - ``model_access``
+     - bitcells with 50 mV across the access device, low side at 0, VDD/2 and 0.7 VDD, gate
+       swept to VPP
+     - access resistance at VPP, threshold, body effect and surface potential, mobility
+       degradation
+   * - ``model_blocks``
+     - bitcells at 1 MHz, on and off, gate to bitline and store
+     - store capacitance, gate coupling off and on
+   * -
+     - bitcells with the wordline low and the store held at 0 and at VDD, at the corner and
+       30 C hotter
+     - leakage at 0 V and at VDD, temperature per doubling
+   * -
+     - precharge with its bitlines held apart and together, and a third on the line
+       driver's eq lines with its bitlines held
+     - equaliser and link resistance, release and canceller charge and their windows
+   * -
+     - both inverters on the servo's bias, input tied to output, and with the output held
+       and the input 10 mV either side of VDD/2
+     - first and second offset, first gain over the lead, latch time constant
+   * -
+     - column I/O writing a 0 into bitlines held at VDD/2
+     - write resistance
+   * -
+     - a wordline driver with 16 cells, and the line driver and lead delay with one
+       amplifier and 15 as loads, fed by kit buffers
+     - wordline delay, ramp, settling and fall, lead, the equaliser line's delays
+   * - ``model_bitline``
+     - the array with every control low, bitlines of column 0 held at VDD/2, 1 MHz into BLT
+       and a quarter period later into BLB
+     - BLT and BLB capacitance and their coupling
+   * - ``model_split``
+     - the array on the split bench's method: word 0 of row 3 written to 0101, then read
+       with the amplifier held off
+     - the transistors' wordline-to-split time
+
+The model then runs ``model/split_bench.sv``, the same two accesses on the same schedule, and
+``measure/model.py`` takes the wordline-to-split time of both with the split bench's own
+code. The figure is the model's larger time of a stored 0 and a stored 1 against that of the
+transistors.
+
+These are the parameters at the five corners (``signoff sim signoff/sukdrive.toml model``,
+schematic, 2026-12-24, commit 16986bb).
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - store capacitance (fF)
+     - 26.2
+     - 30.7
+     - 22.2
+     - 22.2
+     - 30.7
+   * - BLT capacitance (fF)
+     - 59.3
+     - 61.1
+     - 58.0
+     - 58.4
+     - 60.6
+   * - pair capacitance (fF)
+     - 5.07
+     - 4.81
+     - 5.14
+     - 4.68
+     - 5.10
+   * - access resistance at VPP (kOhm)
+     - 4.47
+     - 6.43
+     - 3.16
+     - 5.43
+     - 4.05
+   * - access threshold at 0 V (V)
+     - 0.80
+     - 0.79
+     - 0.82
+     - 0.58
+     - 1.03
+   * - body effect (V^0.5)
+     - 0.45
+     - 0.48
+     - 0.41
+     - 0.46
+     - 0.43
+   * - wordline 10% to 90% (ps)
+     - 345
+     - 460
+     - 254
+     - 454
+     - 313
+   * - leakage at 0 V (A)
+     - 1.3e-12
+     - 8.3e-12
+     - 3.5e-14
+     - 1.9e-10
+     - 2.8e-16
+   * - leakage at VDD (A)
+     - -1.8e-12
+     - -1.7e-12
+     - -2.0e-12
+     - -1.7e-12
+     - -1.6e-12
+   * - lead (ns)
+     - 1.18
+     - 1.51
+     - 1.01
+     - 1.25
+     - 1.61
+   * - first gain over the lead
+     - 1.05
+     - 1.11
+     - 1.20
+     - 0.67
+     - 2.82
+   * - latch time constant (ns)
+     - 1.16
+     - 1.41
+     - 0.86
+     - 1.94
+     - 0.58
+
+Note that the leakage at VDD is ngspice's gmin of 1 pS across the store at every corner, and
+at ff and fs (-40 C) the leakage at 0 V is near that floor too. A retention record made with
+the model at the cold corners therefore reads the simulator's floor, not the device.
+
+Results
+-------
+
+Wordline to split, the same runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transistors, 1 / 0
+     - model, 1 / 0
+     - model.split_error_pct
+   * - tt
+     - 0.629 / 0.551 ns
+     - 0.622 / 0.534 ns
+     - -1.13
+   * - ss
+     - 1.007 / 0.827 ns
+     - 1.031 / 0.807 ns
+     - +2.43
+   * - ff
+     - 0.388 / 0.363 ns
+     - 0.377 / 0.371 ns
+     - -2.87
+   * - sf
+     - 0.696 / 0.647 ns
+     - 0.682 / 0.652 ns
+     - -2.04
+   * - fs
+     - 0.719 / 0.555 ns
+     - 0.732 / 0.534 ns
+     - +1.82
+
+The first model (commit bc5dbfc, ``signoff sim`` at the
+five corners) had a square law without the bulk-charge factor and no release charge. It met
+the stored 1 within 3%, but was 8 to 10% fast on the stored 0 at every corner, because BLB
+follows the equaliser's release down and the cancellers bring it back only as eq_b rises,
+0.45 ns after the wordline's 10% point at tt (``model_split`` deck, tt, schematic). With both
+added, each stored value is within 4% at every corner.
+
+A corner takes 32 to 43 s of CPU in the runs above, all on one thread. In separate runs at
+tt the ``model_split`` deck took 24 s, ``model_bitline`` 9 s (the array's operating point),
+``model_blocks`` 7 s and the Icarus run 6 s.

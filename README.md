@@ -150,4 +150,4 @@ d_cosim) and `make picture` (`doc/column.png` from the drawn column).
 | `scripts/` | the device-table generator, the generators of the benches' load netlists, and the model bench |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | design review, design failures, crossings, the drawn column and run times |
+| `doc/` | design review, design failures, crossings, the drawn column, the array model and run times |

@@ -9,7 +9,6 @@ from measure import split, waves
 # BLOCK BENCH PLAN
 SWEEP_DROP = 0.05           # V across the access device in the gate sweep
 SWEEP_LOWS = (0.0, 0.5, 0.7)  # low side of each swept device, share of VDD
-PROBE_STEP = 0.01           # V either side of VDD/2 on an inverter's input
 PRECHARGE_STEP = 0.05       # V of each bitline from VDD/2 on the precharge
 LEAKAGE_RISE = 30.0         # C between the two leakage runs
 SELECT_EDGES = (2e-9, 10e-9)  # select and sae rise and fall, eq rises, in the lines run

@@ -13,8 +13,8 @@ from measure import model, waves  # noqa: E402
 DECKS = ("model_access", "model_blocks", "model_bitline", "model_split")
 SOURCES = (ROOT / "model/array_model.sv", ROOT / "model/split_bench.sv")
 PLACEHOLDER = re.compile(r"\$(ROOT|PDK_ROOT|HOT_TEMP|SIGNOFF_[A-Z]+)\b")
-# the kit's models need ngspice's HSPICE compatibility, which only a start-up file sets
 LINES = ["sel", "wl", "sae", "sae2", "eq_in", "eq_line", "eq_line_b", "i(vrelease_t)", "i(vrelease_b)"]
+# the kit's models need ngspice's HSPICE compatibility, which only a start-up file sets
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 

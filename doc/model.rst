@@ -238,6 +238,11 @@ follows the equaliser's release down and the cancellers bring it back only as eq
 0.45 ns after the wordline's 10% point at tt (``model_split`` deck, tt, schematic). With both
 added, each stored value is within 4% at every corner.
 
+The step is the ``STEP`` parameter. With the tt parameters of the runs above, the model's
+split bench gave -1.13% at 2 ps in 5.4 s of CPU, -1.98% at 10 ps in 1.1 s and -4.55% at 20 ps
+in 0.8 s, so long records such as march tests can run at 10 to 20 ps. Every access still costs
+its steps while a row is open, about 2.7 s of CPU an access at 2 ps.
+
 A corner takes 32 to 43 s of CPU in the runs above, all on one thread. In separate runs at
 tt the ``model_split`` deck took 24 s, ``model_bitline`` 9 s (the array's operating point),
 ``model_blocks`` 7 s and the Icarus run 6 s.

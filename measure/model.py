@@ -273,6 +273,25 @@ def split_times(path):
     return max(times.values()), times
 
 
+def held_off_signals(path):
+    """|BLT - BLB| of each column where the held-off read's wordline falls through half VPP, taken
+    the way of its data, and the smallest of them."""
+    names = ["time", "vpp", WORDLINE]
+    for column in STORED:
+        names += [f"xarray.xcol{column}.blt", f"xarray.xcol{column}.blb"]
+    data = waves.read(path, names)
+    t = data["time"]
+    vpp = float(data["vpp"][0])
+    start, stop = HELD_OFF
+    on = split.wordline_on(t, data[WORDLINE], vpp, start, stop)
+    off = split.first_crossing(t, data[WORDLINE], split.WORDLINE_OFF * vpp, "fall", on, stop, "the wordline")
+    signals = {}
+    for column, bit in STORED.items():
+        pair = data[f"xarray.xcol{column}.blt"] - data[f"xarray.xcol{column}.blb"]
+        signals[column] = float(waves.value_at(t, pair if bit else -pair, off))
+    return min(signals.values()), signals
+
+
 def error_pct(model, transistors):
     if not transistors > 0:
         raise ValueError(f"transistor split time {transistors} s is not positive")

@@ -91,6 +91,7 @@ def main():
         transistors, transistor_columns = model.split_times(folder / "model_split.dat")
         modelled, model_columns = model.split_times(folder / "model_waves.dat")
         figure = model.error_pct(modelled, transistors)
+        signal, column_signals = model.held_off_signals(folder / "model_waves.dat")
     except (Failed, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -98,7 +99,10 @@ def main():
     for column, stored in model.STORED.items():
         print(f"model: column {column} stored {stored}: transistors {transistor_columns[column] * 1e9:.4f} ns,"
               f" model {model_columns[column] * 1e9:.4f} ns", file=sys.stderr)
+    for column, value in column_signals.items():
+        print(f"model: column {column} held-off signal {value * 1e3:.1f} mV", file=sys.stderr)
     print(f"split_error_pct = {figure:.2f}")
+    print(f"held_off_signal_mv = {signal * 1e3:.1f}")
     return 0
 
 

@@ -241,3 +241,40 @@ def test_error_sign_and_size():
     assert model.error_pct(2.0e-9, 1.0e-9) == pytest.approx(100.0)
     with pytest.raises(ValueError):
         model.error_pct(1.0e-9, 0.0)
+
+
+@pytest.mark.parametrize("weak", [0, 4])
+def test_held_off_signal_is_the_smallest(tmp_path, weak):
+    data = held_off_waves({column: 0.2 * NS for column in model.STORED})
+    # column weak settles at half the others' 250 mV
+    other = {0: 4, 4: 0}[weak]
+    for column in (weak,):
+        middle = (data[f"xarray.xcol{column}.blt"] + data[f"xarray.xcol{column}.blb"]) / 2
+        half = (data[f"xarray.xcol{column}.blt"] - data[f"xarray.xcol{column}.blb"]) / 2
+        data[f"xarray.xcol{column}.blt"] = middle + half / 2
+        data[f"xarray.xcol{column}.blb"] = middle - half / 2
+    path = tmp_path / "waves.dat"
+    wavefile.write(path, data)
+    smallest, signals = model.held_off_signals(path)
+    assert smallest == pytest.approx(0.125, rel=0.01)
+    assert signals[weak] == pytest.approx(0.125, rel=0.01)
+    assert signals[other] == pytest.approx(0.25, rel=0.01)
+
+
+def test_held_off_signal_against_the_data_is_negative(tmp_path):
+    data = held_off_waves({column: 0.2 * NS for column in model.STORED})
+    data["xarray.xcol8.blt"], data["xarray.xcol8.blb"] = data["xarray.xcol8.blb"], data["xarray.xcol8.blt"]
+    path = tmp_path / "waves.dat"
+    wavefile.write(path, data)
+    smallest, signals = model.held_off_signals(path)
+    assert smallest == pytest.approx(-0.25, rel=0.01)
+    assert signals[8] < 0
+
+
+def test_held_off_signal_needs_the_pairs(tmp_path):
+    data = held_off_waves({column: 0.2 * NS for column in model.STORED})
+    del data["xarray.xcol12.blb"]
+    path = tmp_path / "waves.dat"
+    wavefile.write(path, data)
+    with pytest.raises(ValueError, match="xcol12"):
+        model.held_off_signals(path)

@@ -211,9 +211,10 @@ def cuts(low, high, pitch=CUT_PITCH, cut=CUT, margin=0.0):
 
 
 # ROWS OF DEVICES
-# A row is drawn in its own frame: diffusion from y = 0 up to the device's width, gate
-# contacts below at GATE_Y, source and drain stubs leaving upward. A row with its gates on
-# top is the same drawing mirrored.
+# A row is drawn in its own frame: gate contacts below at GATE_Y, source and drain stubs
+# leaving upward, and each device's diffusion against the row's upper edge, so that a narrow
+# device beside a wide one keeps its stubs short. A row with its gates on top is the same
+# drawing mirrored.
 GATE_Y = -0.40
 PAD_LOW = -0.565
 PAD_HIGH = -0.235
@@ -224,6 +225,7 @@ class Pin:
     net: str
     x: float
     side: str  # "sd" or "gate"
+    low: float = 0.0  # where the diffusion under an sd pin begins
 
 
 @dataclasses.dataclass
@@ -238,8 +240,9 @@ def fingers(element, count=1):
     return [Finger(element, snap(element.size("w") / count), element.size("l")) for _ in range(count * element.count)]
 
 
-def single(sub, name):
-    return {"fingers": fingers(sub.element(name)), "dummies": False}
+def single(sub, name, flip=False):
+    """One device; flip puts its drain on the left."""
+    return {"fingers": fingers(sub.element(name)), "dummies": False, "flip": flip}
 
 
 def matched(sub, names):
@@ -284,8 +287,11 @@ class Row:
                 model = flavour(f.element)[0]
                 extension = FLAVOURS[model][2]
                 drain, gate, source = (net(n) for n in f.element.nets[:3])
-                self.pins.append(Pin(source, x + extension - GATE_TO_CUT - CUT / 2, "sd"))
-                self.pins.append(Pin(drain, x + extension + f.length + GATE_TO_CUT + CUT / 2, "sd"))
+                if item.get("flip"):
+                    drain, source = source, drain
+                low = self.height - f.width
+                self.pins.append(Pin(source, x + extension - GATE_TO_CUT - CUT / 2, "sd", low))
+                self.pins.append(Pin(drain, x + extension + f.length + GATE_TO_CUT + CUT / 2, "sd", low))
                 self.pins.append(Pin(gate, x + extension + f.length / 2, "gate"))
                 self.shapes.append(("mos", x, f.width, f.length, extension, model))
                 x += 2 * extension + f.length + DIFF_GAP
@@ -314,9 +320,10 @@ class Row:
             elif shape[0] == "mos":
                 _, x, width, length, extension, model = shape
                 right = x + 2 * extension + length
-                c.rect(DIFF, x, 0, right, width)
+                low = h - width
+                c.rect(DIFF, x, low, right, h)
                 gx = x + extension + length / 2
-                c.rect(POLY, gx - length / 2, PAD_LOW, gx + length / 2, width + POLY_END)
+                c.rect(POLY, gx - length / 2, PAD_LOW, gx + length / 2, h + POLY_END)
                 pad = max(0.135, length / 2)
                 c.rect(POLY, gx - pad, PAD_LOW, gx + pad, PAD_HIGH)
                 c.square(LICON, gx, GATE_Y, CUT / 2)
@@ -324,13 +331,13 @@ class Row:
                 c.rect(LI, gx - CUT / 2, PAD_LOW, gx + CUT / 2, PAD_HIGH)
                 c.square(MCON, gx, GATE_Y, CUT / 2)
                 for cx in (x + extension - GATE_TO_CUT - CUT / 2, right - extension + GATE_TO_CUT + CUT / 2):
-                    contact_column(c, cx, 0, width, 0.04)
+                    contact_column(c, cx, low, h, 0.04)
                 marker = FLAVOURS[model][1]
                 if marker is not None:
                     if runs and runs[-1][0] == marker and x - runs[-1][2] < 1.2:
-                        runs[-1][2:] = [right, max(runs[-1][3], width)]
+                        runs[-1][2] = right
                     else:
-                        runs.append([marker, x, right, width])
+                        runs.append([marker, x, right, h])
             elif shape[0] == "dummy":
                 _, x0, length = shape
                 c.rect(POLY, x0, -0.3, x0 + length, h + POLY_END)
@@ -364,29 +371,37 @@ class Segment:
 # closer than 0.7 um. A rail runs between each line and its complement, and beside nbias. Each
 # line lies next to the row that holds most of its gates, so that fewer stubs cross the channel.
 LINE_TRACKS = [
-    ["sae", "~", "sae2", "~", "vdd", "~", "sae_b", "~", "sae2_b", "~", "full", "~", "vss", "nbias"],
+    ["sae", "~", "sae2", "~", "vdd", "~", "sae_b", "~", "sae2_b", "~", "full", "~", "eq", "~", "vss", "nbias"],
     ["eq_b", "~", "vdd", "~", "eq"],
 ]
 LINES = {net for plan in LINE_TRACKS for net in plan} - {"~", "vdd", "vss"}
 
 
-def channel_order(nets, shared):
-    """Tracks of a channel: shared nets, then others. Where a channel holds a bitline, both
-    bitlines get a track, with a VSS track between them and an empty one outside each, so that
-    both see alike."""
+def channel_order(nets, shared, above=False):
+    """Tracks of a channel, top to bottom: shared nets, then others. Where a channel holds a
+    bitline, both bitlines get a track, with a VSS track between them and an empty one outside
+    each, so that both see alike. Sense lines take the end next to their row, which lies below
+    the channel where above is set."""
     nets = set(nets)
-    for plan in LINE_TRACKS:
-        if nets & set(plan) & LINES:
-            stray = nets - set(plan)
-            if stray:
-                raise ValueError(f"{', '.join(sorted(stray))} in a channel of firing lines")
-            return [f"~{k}" if net == "~" else net for k, net in enumerate(plan)]
-    # sense lines at the end away from the rails, which they would otherwise couple to unequally
-    order = sorted(nets - {"blt", "blb", "vss"}, key=lambda n: (n not in SENSE, n not in shared, n))
+    if nets & LINES:
+        plans = [plan for plan in LINE_TRACKS if nets & LINES <= set(plan)]
+        stray = nets - set(plans[0]) if plans else nets & LINES
+        if stray:
+            raise ValueError(f"{', '.join(sorted(stray))} in a channel of firing lines")
+        return [f"~{k}" if net == "~" else net for k, net in enumerate(plans[0])]
+    sense = [net for net in SENSE_ORDER if net in nets]
+    others = sorted(nets - SENSE - {"blt", "blb", "vss"}, key=lambda n: (n not in shared, n))
+    if {"xamp_up1", "xamp_up2", "vsl"} <= nets:  # VSL between the UP lines, so both see alike
+        sense[sense.index("xamp_up1"):sense.index("xamp_up2")] = ["~4", "xamp_up1", "vsl"]
+        sense.append("~5")
+        others.remove("vsl")
     if nets & {"blt", "blb"}:  # the other bitline gets a track of the same length as well
-        return order + ["~1", "blt", "vss", "blb", "~2"]
-    return order + sorted(nets & {"vss"}) + sorted(nets & {"blt", "blb"}) if nets & SENSE else \
-        sorted(nets & {"vss"}) + order + sorted(nets & {"blt", "blb"})
+        rest = others + ["~1", "blt", "vss", "blb", "~2"]
+    elif sense:
+        rest = others + sorted(nets & {"vss"})
+    else:
+        return sorted(nets & {"vss"}) + others
+    return rest + sense if above else sense + rest
 
 
 class Block:
@@ -407,20 +422,24 @@ class Block:
         return self.connections.get(local, f"{self.instance}_{local}")
 
     def place(self, top, shared):
-        """Stacks the rows downward from top; returns the block's lowest y. A row whose upper
-        channel holds a side named in merge, as does the lower channel of the row above, shares it."""
-        sides, channels = [], []
-        for row in self.rows:
+        """Stacks the rows downward from top; returns the block's lowest y. A row whose index
+        is in merge shares its upper channel with the lower channel of the row above, which must
+        hold the same side."""
+        sides, channels, tops = [], [], set()
+        for k, row in enumerate(self.rows):
             pins = row.layout(self.net)
             upper, lower = ("gate", "sd") if row.gates_up else ("sd", "gate")
             nets = {side: {p.net for p in pins if p.side == side} for side in (upper, lower)}
-            if upper in self.merge and channels and channels[-1][0] == upper:
+            if k in self.merge:
+                if not channels or channels[-1][0] != upper:
+                    raise ValueError(f"{self.instance}: row {k} cannot share a channel with the row above")
                 channels[-1][1].update(nets[upper])
             else:
+                tops.add(len(channels))
                 channels.append((upper, set(nets[upper])))
             channels.append((lower, set(nets[lower])))
             sides.append(((upper, len(channels) - 2), (lower, len(channels) - 1)))
-        orders = [channel_order(nets, shared) for _, nets in channels]
+        orders = [channel_order(nets, shared, k in tops) for k, (_, nets) in enumerate(channels)]
 
         self.frames, y, placed = [], top, {}
         for row, ((upper, above), (lower, below)) in zip(self.rows, sides):
@@ -462,7 +481,10 @@ class Block:
             side = "sd" if frames[upper][0].gates_up else "gate"
             if frames[upper][3][side] != frames[lower][3].get(side):
                 return False
-            return any(a != b and abs(xa - xb) < STUB + 0.14 and ya <= yb + 1e-6
+            # Stubs of one net that reach the same track either merge or keep the spacing of
+            # their via pads.
+            return any(abs(xa - xb) < STUB + 0.14 and ya <= yb + 1e-6 if a != b else
+                       STUB - 0.05 < abs(xa - xb) < 0.46 and abs(ya - yb) < 1e-6
                        for a, xa, ya in stubs(upper, side) for b, xb, yb in stubs(lower, side))
 
         widest = max(range(len(frames)), key=lambda k: frames[k][0].width)
@@ -479,13 +501,13 @@ class Block:
 
     def draw(self, canvas, width):
         """Draws the rows in width; returns the tracks that their pins reach."""
-        spans, channels = {}, {}
+        spans, channels, bare = {}, {}, []
         for (row, base, tracks, channel), shift in zip(self.frames, self.shifts(width)):
             frame = Flipped(canvas, base, row.gates_up, shift)
             row.draw(frame)
             for pin in row.pins:
                 ty, x = tracks[pin.net, pin.side], pin.x + shift
-                start = frame.y(-0.02 if pin.side == "sd" else GATE_Y + 0.16)
+                start = frame.y(pin.low - 0.02 if pin.side == "sd" else GATE_Y + 0.16)
                 end = ty + math.copysign(0.16, ty - start)
                 canvas.rect(MET1, x - STUB / 2, start, x + STUB / 2, end)
                 canvas.via1(x, ty)
@@ -493,11 +515,12 @@ class Block:
                 spans[pin.net, ty] = (min(low, x), max(high, x))
                 channels[pin.net, ty] = channel[pin.side]
             for (net, side), ty in tracks.items():
-                if net.startswith("~"):
-                    continue
-                if (net, ty) not in spans:  # a shield, or a bitline's twin track
-                    spans[net, ty] = (0.0, 0.0)
-                    channels[net, ty] = channel[side]
+                if not net.startswith("~"):
+                    bare.append((net, ty, channel[side]))
+        for net, ty, where in bare:
+            if (net, ty) not in spans:  # a shield, or a bitline's twin track
+                spans[net, ty] = (0.0, 0.0)
+                channels[net, ty] = where
         # one well over each run of PMOS rows
         wells = []
         for row, *_ in self.frames:
@@ -545,18 +568,22 @@ def draw_precharge_and_amp(precharge, amp):
     def ones(*names):
         return [single(sub, f"{sa}.{n}") for n in names]
 
+    def mirrored(*names):
+        """The devices of the first inverter, then those of the second in mirror image."""
+        return ones(*names) + [single(sub, f"{sa}.{n[:-1]}2", flip=True) for n in reversed(names)]
+
     def pair(*names):
         return matched(sub, [f"{sa}.{n}" for n in names])
 
     rows = [
         Row("p", [precharge_run(sub, pre, "p")], "vdd", gates_up=False),
-        Row("n", ones("xrest_n1", "xlink1") + [precharge_run(sub, pre, "n")] + ones("xlink2", "xrest_n2"), "vss", gates_up=True),
+        Row("n", [precharge_run(sub, pre, "n")], "vss", gates_up=True),
+        Row("p", mirrored("xhead1", "xkick_up1"), "vdd", gates_up=False),
+        Row("n", mirrored("xfoot1", "xfire1", "xkick_dn1", "xfull_n1", "xlink1", "xrest_n1"), "vss", gates_up=True),
         Row("n", [pair("xmn1", "xmn2")], "vss", gates_up=False),
         Row("p", [pair("xmp1", "xmp2")], "vdd", gates_up=True),
-        Row("p", ones("xkick_up1", "xhead1", "xhead2", "xkick_up2"), "vdd", gates_up=False),
-        Row("n", ones("xfoot1", "xfire1", "xkick_dn1", "xfull_n1", "xfull_n2", "xkick_dn2", "xfire2", "xfoot2"), "vss", gates_up=True),
     ]
-    return Block(f"{pre}+{sa}", sub, sub.ports, rows, merge={"gate"})
+    return Block(f"{pre}+{sa}", sub, sub.ports, rows, merge={1, 3, 5})
 
 
 def draw_column_io(instance, connections):
@@ -708,8 +735,9 @@ def plan_risers(segments, xc, width):
     risers |= {("vss", xc): (vss_low, 0.0), ("vss", xc - VSS_RISER_X): (vss_low, BL_FOOT),
                ("vss", xc + VSS_RISER_X): (vss_low, BL_FOOT)}
     fixed = [x for _, x in risers] + [xc + offset for offset in SHIELDS] + [xc - BL_X, xc + BL_X]
-    slots = [snap(0.5 + k * RISER_PITCH) for k in range(int((width - 1.0) / RISER_PITCH) + 1)]
-    slots = [x for x in slots if all(abs(x - f) >= RISER_PITCH - 1e-6 for f in fixed)]
+    slots = sorted({snap(xc + sign * k * RISER_PITCH) for k in range(int(width / RISER_PITCH) + 1) for sign in (-1, 1)})
+    slots = [x for x in slots if 0.5 - 1e-6 <= x <= width - 0.5 + 1e-6
+             and all(abs(x - f) >= RISER_PITCH - 1e-6 for f in fixed)]
     taken = {x: [] for x in slots}
     spans = {}
     for net, group in by_net.items():
@@ -719,26 +747,46 @@ def plan_risers(segments, xc, width):
     def clear(x, low, high):
         return all(high + 0.4 < a or low - 0.4 > b for a, b in taken.get(x, []))
 
-    # Each sense pair takes mirrored slots on its own side of the bitlines, DN nearer the middle
-    # and UP two slots out, and its risers span alike with the slots beside them empty, so that
-    # UP and DN of an inverter carry the same wiring.
+    # The two nets of a mirror pair take mirrored slots, one on each side of the bitlines, with
+    # the same span and the slots beside them empty, so that both carry the same wiring. A
+    # sense line's riser keeps clear of the fixed risers as well. VDD and eq are their own
+    # mirrors and get a riser on each side, since a single one would pass one sense line
+    # closer than the other. Other risers keep two slots from a sense line's riser where they
+    # can.
     sides = ([x for x in slots if x < xc][::-1], [x for x in slots if x > xc])
-    for pair, side in zip(SENSE_PAIRS, sides):
-        if not all(net in spans for net in pair):
+    quiet = {x: [] for x in slots}
+
+    def calm(x, low, high):
+        return all(high + 0.4 < a or low - 0.4 > b for a, b in quiet.get(x, []))
+
+    for pair in MIRRORS + [("vdd", "vdd"), ("eq", "eq")]:
+        if not any(net in spans for net in pair):
             continue
+        if not all(net in spans for net in pair):
+            raise ValueError(f"{' and '.join(pair)} need risers alike")
         low, high = min(spans[n][0] for n in pair), max(spans[n][1] for n in pair)
-        if len(side) < 4:
+        free = [k for k in range(min(map(len, sides))) if all(clear(side[k], low, high) for side in sides)]
+        if pair[0] in SENSE:
+            free = [k for k in free if all(abs(side[k] - f) > RISER_PITCH + 1e-6 for side in sides for f in fixed)]
+        else:
+            free = [k for k in free if all(calm(side[k], low, high) for side in sides)] or free
+        if not free:
             return None
-        for net, x in zip(pair, (side[2], side[0])):
-            spans.pop(net)
+        for net, side in zip(pair, sides):
+            x = side[free[0]]
+            spans.pop(net, None)
             for near in (x - RISER_PITCH, x, x + RISER_PITCH):
                 taken.setdefault(snap(near), []).append((low, high))
+            if net in SENSE:
+                for near in (x - 2 * RISER_PITCH, x + 2 * RISER_PITCH):
+                    quiet.setdefault(snap(near), []).append((low, high))
             risers[net, x] = (low, high)
 
     for net in sorted(spans, key=lambda n: -len(by_net[n])):
         low, high = spans[net]
         centre = sum((s.x0 + s.x1) / 2 for s in by_net[net]) / len(by_net[net])
         free = [x for x in slots if clear(x, low, high)]
+        free = [x for x in free if calm(x, low, high)] or free
         if not free:
             return None
         x = min(free, key=lambda x: abs(x - centre))
@@ -747,12 +795,9 @@ def plan_risers(segments, xc, width):
     return risers
 
 
-SENSE_PAIRS = [("xamp_up1", "xamp_dn1"), ("xamp_up2", "xamp_dn2")]
-SENSE = {net for pair in SENSE_PAIRS for net in pair}
-UP_LINES = {up for up, _ in SENSE_PAIRS}
-# UP's riser is drawn wide to carry the wiring that DN has in its extra devices (kick_dn, full-on
-# and the link to VSL). 1.0 um left both pairs within 1 fF (signoff extract of the column).
-UP_RISER = 1.0
+MIRRORS = [("xamp_up1", "xamp_up2"), ("xamp_dn1", "xamp_dn2"), ("xamp_foot1", "xamp_foot2")]
+SENSE_ORDER = ["xamp_dn1", "xamp_dn2", "xamp_foot1", "xamp_foot2", "xamp_up1", "xamp_up2"]  # from the row out
+SENSE = set(SENSE_ORDER)
 OWN_PORTS = {"csel", "wdata", "dl"}  # differ from column to column, so kept off the column's edges
 
 
@@ -809,6 +854,20 @@ def draw_column(out):
         key = (s.channel, "bitline") if s.net in ("blt", "blb") else (s.channel, s.net)
         low, high = extent.get(key, (math.inf, -math.inf))
         extent[key] = (min([low, s.x0] + xs), max([high, s.x1] + xs))
+
+    # the shorter track of a mirror pair in a channel grown outward to the other's length
+    for pair in MIRRORS:
+        for channel in {c for c, n in extent if n == pair[0]} & {c for c, n in extent if n == pair[1]}:
+            spans = {n: extent[channel, n] for n in pair}
+            short, longer = sorted(pair, key=lambda n: spans[n][1] - spans[n][0])
+            length = spans[longer][1] - spans[longer][0]
+            low, high = spans[short]
+            if (low + high) / 2 < xc:
+                low = max(0.2, high - length)
+                extent[channel, short] = (low, low + length)
+            else:
+                high = min(width - 0.2, low + length)
+                extent[channel, short] = (high - length, high)
     for net, group in by_net.items():
         xs = [x for (n, x) in risers if n == net]
         for s in group:
@@ -824,8 +883,7 @@ def draw_column(out):
                     canvas.via2(x, s.y)
     for (net, x), (low, high) in risers.items():
         if net not in ("blt", "blb"):
-            half = UP_RISER / 2 if net in UP_LINES else RISER / 2
-            canvas.rect(MET3, x - half, low, x + half, high)
+            canvas.rect(MET3, x - RISER / 2, low, x + RISER / 2, high)
             continue
         # Bitline risers run in met4, which has no other wire outside the array, and step down
         # to met3 only at their tracks and their foot.

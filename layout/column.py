@@ -749,17 +749,16 @@ def plan_risers(segments, xc, width):
 
     # The two nets of a mirror pair take mirrored slots, one on each side of the bitlines, with
     # the same span and the slots beside them empty, so that both carry the same wiring. A
-    # sense line's riser keeps clear of the fixed risers as well. VDD and eq are their own
-    # mirrors and get a riser on each side, since a single one would pass one sense line
-    # closer than the other. Other risers keep two slots from a sense line's riser where they
-    # can.
+    # sense line's riser keeps clear of the fixed risers as well. eq and VDD take a mirrored
+    # pair of their own, so that both sense lines of a pair pass them alike. Other risers keep
+    # two slots from a sense line's riser where they can.
     sides = ([x for x in slots if x < xc][::-1], [x for x in slots if x > xc])
     quiet = {x: [] for x in slots}
 
     def calm(x, low, high):
         return all(high + 0.4 < a or low - 0.4 > b for a, b in quiet.get(x, []))
 
-    for pair in MIRRORS + [("vdd", "vdd"), ("eq", "eq")]:
+    for pair in MIRRORS + [("eq", "vdd")]:
         if not any(net in spans for net in pair):
             continue
         if not all(net in spans for net in pair):
@@ -772,15 +771,15 @@ def plan_risers(segments, xc, width):
             free = [k for k in free if all(calm(side[k], low, high) for side in sides)] or free
         if not free:
             return None
+        own = {net: spans.pop(net) for net in pair}
         for net, side in zip(pair, sides):
             x = side[free[0]]
-            spans.pop(net, None)
             for near in (x - RISER_PITCH, x, x + RISER_PITCH):
                 taken.setdefault(snap(near), []).append((low, high))
             if net in SENSE:
                 for near in (x - 2 * RISER_PITCH, x + 2 * RISER_PITCH):
                     quiet.setdefault(snap(near), []).append((low, high))
-            risers[net, x] = (low, high)
+            risers[net, x] = own[net] if net not in SENSE else (low, high)
 
     for net in sorted(spans, key=lambda n: -len(by_net[n])):
         low, high = spans[net]
@@ -870,8 +869,10 @@ def draw_column(out):
                 extent[channel, short] = (high - length, high)
     for net, group in by_net.items():
         xs = [x for (n, x) in risers if n == net]
+        highest = max(s.y for s in group)
         for s in group:
-            if net in shared:
+            # a line that also reaches a lower channel spans the column in its top one alone
+            if net in shared and (net not in LINES or s.y == highest):
                 low, high = 0.0, width
             else:
                 low, high = extent[(s.channel, "bitline") if net in ("blt", "blb") else (s.channel, net)]

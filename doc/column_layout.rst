@@ -17,7 +17,7 @@ The 16 bitcells sit at the top at a pitch of 4.5 um, each on its own wordline. T
 is placed below them: the precharge and the sense amplifier as one block, then the column I/O.
 All of it fits within one column pitch of 14.41 um, the pitch of the macro, which the drawing
 keeps as its least width. It widens by one riser slot at a time only where a row or the met3
-risers would not fit. The column is 138.7 um tall (1999 um2).
+risers would not fit. The column is 139.6 um tall (2012 um2).
 
 .. list-table::
    :header-rows: 1
@@ -27,10 +27,10 @@ risers would not fit. The column is 138.7 um tall (1999 um2).
      - rows, top to bottom
      - height
    * - precharge and sense amplifier
-     - PMOS balancers and links; NMOS links, cancellers and the equaliser, with the
-       amplifier's rest and link devices at both ends; MN1 and MN2; MP1 and MP2; heads and
-       kick_up cancellers; feet, fire, full-on and kick_dn cancellers
-     - 44.3 um
+     - PMOS balancers and links; NMOS links, cancellers and the equaliser; heads and kick_up
+       cancellers; feet, fire devices, kick_dn cancellers, full-on devices and the
+       amplifier's links and rest devices; MN1 and MN2; MP1 and MP2
+     - 45.2 um
    * - column I/O
      - read PMOS, its copy and the local inverters; write stacks, read NMOS, its copy and the
        local inverters
@@ -63,27 +63,31 @@ capacitance only) on the column as now drawn, as the sum of every wiring capacit
 =====  ========  ========
 net    to VSS    total
 =====  ========  ========
-BLT    23.6 fF   41.4 fF
-BLB    26.3 fF   40.2 fF
+BLT    23.8 fF   39.5 fF
+BLB    25.9 fF   39.5 fF
 =====  ========  ========
 
-BLT carries 1.2 fF more than BLB in all, mostly to VBLP and DL. BLT and BLB couple to each
-other by 4.7 fF. The 15 fF for each bitline that the schematic carried as an estimate is about
-a third of what is drawn.
+BLT and BLB couple to each other by 4.1 fF. The 15 fF for each bitline that the schematic
+carried as an estimate is about a third of what is drawn.
 
 Periphery rows
 --------------
 
-- Each device is one finger, with its source on the left and its drain on the right, so all
-  devices of a row have the same orientation. Gates are contacted on one side of the row and
-  sources and drains on the other, and each side has its own channel of met2 tracks.
+- Each device is one finger, with its source on the left and its drain on the right, unless
+  it is the mirror image of a device of the other inverter. Gates are contacted on one side of
+  the row and sources and drains on the other, and each side has its own channel of met2
+  tracks.
+- Every device's diffusion lies against the source and drain side of its row, so that the
+  stubs of a narrow device beside a wide one stay short. Its gate poly runs across the rest
+  of the row to the gate contact.
 - Every net has one track in each channel it reaches. A met3 riser joins the tracks of a net
   that reaches more than one channel. Ports that are shared by every column run the full
   width of the column, so columns abut. CSEL, WDATA and DL differ from column to column and
   stop short of the edges.
 - In the precharge and amplifier block, two rows whose gates face each other share one gate
   channel. Where a stub of one row would meet a stub of another net from the facing row, the
-  narrower row is moved sideways to the nearest offset that clears it.
+  narrower row is moved sideways to the nearest offset that clears it. Stubs of one net that
+  meet on one track either overlap or keep the spacing of their via pads.
 - MP1 with MP2 and MN1 with MN2 are each drawn as ABBA, each device halved, with dummy poly
   at both ends of the run. The precharge's devices of each polarity form one run, mirrored
   about its middle, with dummy poly at its ends.
@@ -97,52 +101,141 @@ fire device, sae_b its head and kick_dn canceller, and likewise sae2 and sae2_b)
 row and the feet row face each other across one gate channel. Each of sae, sae2, sae_b, sae2_b,
 full and nbias is then a single met2 track across the column, with no riser. The precharge's
 PMOS row and the NMOS row below it face each other in the same way across the channel of eq
-and eq_b, and the amplifier's rest and link devices sit in that NMOS row, so eq is one track
-too. Before this, each line had a track in two channels and a met3 riser of 12 to 47 um
-between them, next to the risers of the other lines.
+and eq_b. eq also gates the amplifier's rest and link devices, which sit in the feet row (see
+Sense lines), so it has a second track in the firing lines' channel and a riser on each side
+of the column between the two. Before the firing lines were redrawn, each line had a track in
+two channels and a met3 riser of 12 to 47 um between them, next to the risers of the other
+lines.
 
 The lines are drawn at met2's least width (0.14 um) on every other track, so that no two are
 closer than 0.7 um. A VDD track runs between each line and its complement (sae2 and sae_b, eq_b
-and eq), and nbias lies between a VSS track and the feet row, away from full and the firing
-lines. Each line lies next to the row that holds most of its gates (eq next to the NMOS row,
-which holds seven of its nine), so that fewer stubs cross the channel.
-
-The sense lines reach three channels each, so they keep their risers. The risers of UP1 and
-DN1 take mirrored slots on the left of the bitlines and those of UP2 and DN2 on the right, DN
-next to the middle and UP two slots out, with an empty slot beside each. Both risers of a pair
-span the same height, and the sense lines' tracks lie at the end of their channels away from
-the VDD and VSS tracks. DN reaches more devices than UP (the kick_dn canceller, the full-on
-device and the link to VSL), and with risers alike it carried about 2 fF more in both pairs.
-The UP risers are therefore drawn 1.0 um wide, against 0.37 um for the others.
+and eq), and nbias lies between a VSS track and the feet row, away from the firing lines. Each
+line lies next to the row that holds most of its gates, so that fewer stubs cross the channel.
 
 The figures below are the sum of every wiring capacitor on the net in
 ``build/extracted/column.spice``, from ``signoff extract signoff/column.toml column``, for one
-column, before the redraw (the drawing with the rest PMOS devices removed) and after it.
+column, before the firing lines were redrawn (the drawing with the rest PMOS devices removed)
+and on the column as drawn now.
 
 ========  ========  ========  ==============================
-net       before    after     largest coupling after
+net       before    now       largest coupling now
 ========  ========  ========  ==============================
-sae       13.8 fF   3.5 fF    VSS 1.0 fF, sae2 0.8 fF
-sae_b     12.0 fF   3.8 fF    sae2_b 1.0 fF, VDD 1.0 fF
-sae2      12.7 fF   3.7 fF    VSS 1.0 fF, VDD 1.0 fF
-sae2_b    14.8 fF   3.7 fF    sae_b 1.0 fF, full 0.9 fF
-full      3.5 fF    3.1 fF    VSS 1.6 fF, sae2_b 0.9 fF
-eq        20.1 fF   4.7 fF    VSS 2.1 fF, VDD 1.2 fF
-eq_b      9.3 fF    3.7 fF    VDD 1.3 fF, VSS 1.2 fF
-nbias     5.1 fF    3.6 fF    VSS 2.6 fF
-UP1       11.7 fF   11.9 fF   VDD 4.8 fF, DN1 2.7 fF
-DN1       12.9 fF   12.2 fF   VSS 5.7 fF, UP1 2.7 fF
-UP2       10.8 fF   11.3 fF   VSS 3.1 fF, VDD 2.9 fF
-DN2       11.6 fF   12.2 fF   VSS 5.1 fF, UP2 2.7 fF
+sae       13.8 fF   3.8 fF    VSS 1.1 fF, sae2 0.8 fF
+sae_b     12.0 fF   4.1 fF    VSS 1.1 fF, VDD 1.0 fF
+sae2      12.7 fF   4.1 fF    VSS 1.1 fF, VDD 1.0 fF
+sae2_b    14.8 fF   4.0 fF    VSS 1.1 fF, full 0.9 fF
+full      3.5 fF    3.9 fF    VSS 1.3 fF, eq 1.1 fF
+eq        20.1 fF   12.2 fF   VSS 6.3 fF, VDD 1.8 fF
+eq_b      9.3 fF    4.0 fF    VDD 1.4 fF, VSS 1.4 fF
+nbias     5.1 fF    3.5 fF    VSS 2.4 fF
 ========  ========  ========  ==============================
 
-sae and sae_b, and sae2 and sae2_b, now couple by 0.40 fF, and eq and eq_b by 0.78 fF. nbias
-couples at most 0.15 fF to any switching net. Over 16 columns a firing line carries about
-60 fF of wiring, still twice the 20 to 30 fF that the line driver's estimates hold.
+sae and sae_b, and sae2 and sae2_b, couple by 0.45 fF, and eq and eq_b by 0.79 fF. nbias
+couples at most 0.15 fF to any switching net (eq). Over 16 columns a firing line carries about
+60 fF of wiring. eq carries about 200 fF, against 75 fF while the rest and link devices sat in
+the precharge's NMOS row, because of its second track and its two risers.
 
 We also tried two empty tracks between lines, which makes the column 3.7 um taller. The longer stubs
 and risers across it gave back what the wider spacing saved (sae 3.7 fF, eq 6.7 fF), so the
 single empty track was kept. Without any empty track, sae2 and sae_b rose to 4.3 fF.
+
+Sense lines
+-----------
+
+Each inverter has two sense lines. DN reaches its half of the NMOS pair, the fire device,
+the kick_dn canceller, the full-on device, the link to VSL and the rest device. UP reaches its
+half of the PMOS pair, the head, the kick_up canceller and the rest device. Wiring on DN costs
+far more offset than wiring on UP, because the starved foot discharges DN slowly, so the
+drawing keeps DN short and lets UP carry the rest.
+
+- The feet row lies directly above the NMOS pair and holds every DN device besides the pair,
+  the rest and link devices included. DN then has one track in the feet row's channel and one
+  in the NMOS pair's channel, and a riser of 8 um between them that crosses no row.
+- In every channel the sense lines' tracks lie at the end next to their row. In the feet row's
+  channel VSL runs between UP1 and UP2, with an empty track outside each.
+- The second inverter's devices in the feet row and the heads row are the mirror image of the
+  first's, with source and drain swapped, and each foot lies beside its fire device.
+- Riser slots are mirrored about the column's centre. UP and DN of the two inverters take
+  mirrored slots with an empty slot on each side, away from the fixed VSS and bitline risers.
+  VDD and eq get a riser on each side as well. eq falls just as the rest devices let go of the
+  sense lines, and with a single eq riser beside one half the offset moved by up to 3.2 mV.
+- Where the two tracks of a mirror pair in one channel differ in length, the shorter one is
+  grown to the length of the other.
+
+The figures below are from ``signoff extract signoff/column.toml column`` as above, and the
+offsets from the offset bench at tt without mismatch (``--samples 0``) on the extracted
+column, with the harness's bitline wiring capacitors left out, since the extraction holds them.
+
+========  ================  ========  ============================
+net       before the redraw now       largest coupling now
+========  ================  ========  ============================
+UP1       11.9 fF           9.4 fF    VSS 3.4 fF, VDD 1.9 fF
+DN1       12.2 fF           5.8 fF    VSS 2.2 fF, UP1 0.84 fF
+UP2       11.3 fF           9.9 fF    VSS 3.6 fF, VDD 2.0 fF
+DN2       12.2 fF           6.0 fF    VSS 2.3 fF, UP2 0.81 fF
+foot1     1.3 fF            1.2 fF    VSS 0.56 fF, DN1 0.44 fF
+foot2     2.4 fF            1.3 fF    VSS 0.59 fF, DN2 0.50 fF
+========  ================  ========  ============================
+
+The offset was 29.4 mV for a one and 34.8 mV for a zero before the redraw and is 12.2 and
+14.6 mV now. The schematic gives 7.2 and 10.0 mV. With DN's wiring capacitors removed from the
+extracted netlist it falls to 5.9 and 8.4 mV, while removing UP's changes it by less than
+0.5 mV. Per fF, DN's coupling to the bitlines costs most (2.1 fF in all, 7.9 and 10.8 mV
+without it), then its coupling to UP (1.7 fF, 9.7 and 12.6 mV without it) and to VSS (4.5 fF,
+9.7 and 12.1 mV without it).
+
+The attempts below led to this drawing, each measured as above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - drawing
+     - DN1, DN2
+     - UP1, UP2
+     - offset, one and zero
+   * - before the redraw: rest and link devices in the precharge's NMOS row, UP risers 1.0 um
+       wide
+     - 12.2, 12.2 fF
+     - 11.9, 11.3 fF
+     - 29.4, 34.8 mV
+   * - feet row above the NMOS pair with the rest and link devices, both rows sharing one
+       channel (VSS above the bitlines there)
+     - 7.6, 7.3 fF
+     - 10.0, 10.4 fF
+     - 19.4, 22.5 mV
+   * - each row with its own channel and a short DN riser
+     - 7.2, 7.6 fF
+     - 9.4, 10.5 fF
+     - not run
+   * - diffusion against the stub side of each row
+     - 6.2, 6.5 fF
+     - 9.0, 10.2 fF
+     - not run
+   * - sense tracks next to the NMOS pair in its channel
+     - 5.6, 5.6 fF
+     - 9.0, 9.7 fF
+     - 11.9, 14.8 mV
+   * - mirrored halves and slots, VDD and eq risers on both sides (now)
+     - 5.8, 6.0 fF
+     - 9.4, 9.9 fF
+     - 12.2, 14.6 mV
+   * - DN risers inside the UP risers
+     - 5.4, 5.6 fF
+     - 9.4, 9.9 fF
+     - 13.2, 15.6 mV
+   * - one eq riser beside VDD's, left of the centre (eq 10.1 fF)
+     - 5.7, 5.9 fF
+     - 9.2, 9.8 fF
+     - 12.6, 15.1 mV
+   * - one eq riser beside VDD's, right of the centre
+     - 5.7, 5.9 fF
+     - 9.3, 9.7 fF
+     - 14.9, 17.8 mV
+
+UP1 and UP2 still differ by 0.5 fF, mostly in their coupling to VSS and VDD. Moving VDD's
+riser to the other side of the centre, an empty track between the UP tracks and VDD's, and
+mirror-image UP tracks in the PMOS pair's channel each changed the difference by about 0.1 fF.
 
 Ports
 -----
@@ -169,15 +262,15 @@ an access of the other value. The figure is the split at the moment UP1 or DN1 h
 20 mV the firing way after its rest 3 ns past T0, the least of the four reads.
 
 The figures below are from the ``signoff run -j 2 signoff/column.toml`` of 2026-12-24 started
-at 17:48, on the extracted column with the firing lines and sense risers drawn as above. All
-DRC, LVS and fault items passed, and the verdict was SIGNOFF PASS.
+at 22:39, on the extracted column with the sense lines drawn as above. All DRC, LVS and fault
+items passed, and the verdict was SIGNOFF PASS.
 
 ======  ===============  ==============
 corner  -40 C            85 C
 ======  ===============  ==============
-tt      243.8 mV         241.3 mV
-ss      240.7 mV         237.9 mV
-ff      242.4 mV         239.1 mV
-sf      198.3 mV         196.4 mV
-fs      245.5 mV         234.5 mV
+tt      248.5 mV         246.1 mV
+ss      247.1 mV         243.7 mV
+ff      247.0 mV         243.7 mV
+sf      202.7 mV         200.7 mV
+fs      247.8 mV         239.5 mV
 ======  ===============  ==============

@@ -749,16 +749,18 @@ def plan_risers(segments, xc, width):
 
     # The two nets of a mirror pair take mirrored slots, one on each side of the bitlines, with
     # the same span and the slots beside them empty, so that both carry the same wiring. A
-    # sense line's riser keeps clear of the fixed risers as well. eq and VDD take a mirrored
-    # pair of their own, so that both sense lines of a pair pass them alike. Other risers keep
-    # two slots from a sense line's riser where they can.
+    # sense line's riser keeps clear of the fixed risers as well. VDD and eq are their own
+    # mirrors and get a riser on each side. eq falls just as the rest devices let go of the
+    # sense lines, and a single eq riser nearer one half moved the offset by up to 3.2 mV
+    # (offset bench, tt, extracted). Other risers keep two slots from a sense line's riser
+    # where they can.
     sides = ([x for x in slots if x < xc][::-1], [x for x in slots if x > xc])
     quiet = {x: [] for x in slots}
 
     def calm(x, low, high):
         return all(high + 0.4 < a or low - 0.4 > b for a, b in quiet.get(x, []))
 
-    for pair in MIRRORS + [("eq", "vdd")]:
+    for pair in MIRRORS + [("vdd", "vdd"), ("eq", "eq")]:
         if not any(net in spans for net in pair):
             continue
         if not all(net in spans for net in pair):
@@ -771,7 +773,7 @@ def plan_risers(segments, xc, width):
             free = [k for k in free if all(calm(side[k], low, high) for side in sides)] or free
         if not free:
             return None
-        own = {net: spans.pop(net) for net in pair}
+        own = {net: spans.pop(net) for net in set(pair)}
         for net, side in zip(pair, sides):
             x = side[free[0]]
             for near in (x - RISER_PITCH, x, x + RISER_PITCH):

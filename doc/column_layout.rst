@@ -224,6 +224,11 @@ The attempts below led to this drawing, each measured as above.
      - 5.4, 5.6 fF
      - 9.4, 9.9 fF
      - 13.2, 15.6 mV
+   * - DN risers beside the centre's VSS riser, within the NMOS pair (DN to the bitlines
+       1.3 and 1.2 fF)
+     - 5.6, 5.7 fF
+     - 9.2, 9.7 fF
+     - 16.1, 18.5 mV
    * - one eq riser beside VDD's, left of the centre (eq 10.1 fF)
      - 5.7, 5.9 fF
      - 9.2, 9.8 fF

@@ -8,7 +8,7 @@ STIMULI := $(patsubst benches/%.seq,build/stim/%.spice,$(SEQUENCES))
 export TMPDIR := /tmp
 export TERM := xterm
 
-.PHONY: all build rtl cosim stimuli scaled levels bench_loads tables deps unit signoff test demo clean layout picture
+.PHONY: all build rtl cosim stimuli scaled levels bench_loads tables deps unit signoff test demo clean layout picture flow
 
 all: build
 
@@ -62,6 +62,10 @@ scaled: $(SCALED)
 
 build/bench/%_x15.spice: ip/%.spice scripts/scale.py
 	$(PYTHON) scripts/scale.py $< $* 15 $@
+
+# SEQUENCER THROUGH THE STOCK OPENROAD FLOW
+flow:
+	flow/run.sh
 
 # DEVICE TABLES
 tables:

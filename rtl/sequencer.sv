@@ -33,6 +33,7 @@ module sequencer (
   // would see every clock.
   (* fsm_encoding = "none" *)
   logic [2:0] phase;
+  logic [2:0] phase_ahead;                 // next phase unless an access starts
   logic [2:0] phase_next;
   logic [1:0] reset_sync;
   logic       run;                         // reset released, synchronised
@@ -42,6 +43,7 @@ module sequencer (
   logic       access_enable;
   logic       access_clk;
   logic       strobe_enable;
+  logic       strobe_busy;
   logic       strobe_clk;
   logic       data_enable;
   logic       data_clk;
@@ -51,6 +53,8 @@ module sequencer (
   logic       open;                        // T0 to T6
   logic       close;                       // falling edge after T5 to the one after T6
   logic       read_done;
+  logic       sae_early;
+  logic       close_early;
 
   // HANDSHAKE
   // rst_n resets only the synchroniser, so READY drops at once. The banks are
@@ -67,25 +71,37 @@ module sequencer (
   // clears X in simulation after the first edge.
   always_comb begin
     case (phase)
-      PHASE0:  phase_next = PHASE1;
-      PHASE1:  phase_next = PHASE2;
-      PHASE2:  phase_next = PHASE3;
-      PHASE3:  phase_next = PHASE4;
-      PHASE4:  phase_next = PHASE5;
-      PHASE5:  phase_next = PHASE6;
-      PHASE6:  phase_next = IDLE;
-      default: if (start) phase_next = PHASE0;
-               else       phase_next = IDLE;
+      PHASE0:  phase_ahead = PHASE1;
+      PHASE1:  phase_ahead = PHASE2;
+      PHASE2:  phase_ahead = PHASE3;
+      PHASE3:  phase_ahead = PHASE4;
+      PHASE4:  phase_ahead = PHASE5;
+      PHASE5:  phase_ahead = PHASE6;
+      PHASE6:  phase_ahead = IDLE;
+      default: phase_ahead = IDLE;
     endcase
   end
+
+  // PHASE0 and IDLE differ in bit 2 alone, so REQ reaches the counter through
+  // a single gate.
+  late_clear start_clear (.late({req, ready}), .keep(phase_ahead[2]), .result(phase_next[2]));
+  assign phase_next[1:0] = phase_ahead[1:0];
 
   always_ff @(posedge clk)
     phase <= phase_next;
 
+  // RESET SYNCHRONISER
+  // run feeds every gate enable and the counter, so it takes the free clock:
+  // behind a gate it would launch a whole gate's delay late.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_sync <= '0;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
   // ACCESS BANK
   // Clocked at T0, at T5 and while held in reset. we_held and col_held are last
   // used at T5 and clear there along with the word line.
-  assign access_enable = start || phase == PHASE4 || clear;
+  late_enable #(.LATE(2)) access_start (.late({req, ready}), .early(phase == PHASE4 || clear),
+                                        .enable(access_enable));
 
   clock_gate access_gate (.clk, .enable(access_enable), .gated_clk(access_clk));
 
@@ -103,15 +119,13 @@ module sequencer (
 
   // STROBE BANK
   // Every register here takes its full next state, so the extra clocks while
-  // rst_n is low are harmless; they also step the reset synchroniser. T3 and T7
-  // change nothing, so the gate skips them.
-  assign strobe_enable = start || !run || (phase != IDLE && phase != PHASE2 && phase != PHASE6);
+  // rst_n is low are harmless. T3 and T7 change nothing, so the gate skips them.
+  // outside IDLE, PHASE2 and PHASE6
+  assign strobe_busy = phase[2] ? phase[1] : !(phase[1] && phase[0]);
+
+  late_enable #(.LATE(2)) strobe_start (.late({req, ready}), .early(!run || strobe_busy), .enable(strobe_enable));
 
   clock_gate strobe_gate (.clk, .enable(strobe_enable), .gated_clk(strobe_clk));
-
-  always_ff @(posedge strobe_clk or negedge rst_n)
-    if (!rst_n) reset_sync <= '0;
-    else        reset_sync <= {reset_sync[0], 1'b1};
 
   always_ff @(posedge strobe_clk) begin
     open      <= start || phase == PHASE0 || phase == PHASE1 || phase == PHASE2
@@ -122,14 +136,21 @@ module sequencer (
       csel <= 4'b1 << col_held;
     else
       csel <= '0;
+
+    // sae and close are decoded here from the phase that starts at this edge,
+    // so the half-clock path to the falling edge is flop to flop. A start moves
+    // the counter to PHASE0 instead of IDLE, and both decode low.
+    sae_early   <= phase_ahead == PHASE1 || phase_ahead == PHASE2 || phase_ahead == PHASE3
+                || phase_ahead == PHASE4;
+    close_early <= phase_ahead == PHASE5;
   end
 
   // sae and close change on falling edges. They map to dfxtp behind an inverter
   // on the gated clock rather than dfrtn, which would need a tie cell for its
   // unused reset.
   always_ff @(negedge strobe_clk) begin
-    sae   <= phase == PHASE1 || phase == PHASE2 || phase == PHASE3 || phase == PHASE4;
-    close <= phase == PHASE5;
+    sae   <= sae_early;
+    close <= close_early;
   end
 
   // EQUALISE
@@ -144,7 +165,8 @@ module sequencer (
   // DATA BANK
   // The gate opens for exactly one of clear, a write's T0 or a read's T5. A
   // reset clears dout too; otherwise it holds until the next read.
-  assign data_enable = (start && we) || (phase == PHASE4 && !we_held) || clear;
+  late_enable #(.LATE(3)) data_start (.late({req, we, ready}), .early((phase == PHASE4 && !we_held) || clear),
+                                      .enable(data_enable));
 
   clock_gate data_gate (.clk, .enable(data_enable), .gated_clk(data_clk));
 
@@ -179,6 +201,47 @@ module clock_gate (
     if (!clk) enable_latched <= enable;
 
   assign gated_clk = clk && enable_latched;
+`endif
+
+endmodule
+
+// LATE ENABLE
+// REQ and WE come from outside a fifth of a clock after the registers' clock,
+// while a clock gate and the phase counter take theirs near the root of the
+// tree. Their product therefore meets the other terms in one kit cell, which
+// the synthesis cannot restructure.
+module late_enable #(
+  parameter int LATE = 2
+) (
+  input  logic [LATE-1:0] late,
+  input  logic            early,
+  output logic            enable
+);
+
+`ifdef SKY130_CELLS
+  if (LATE == 2) begin : pair
+    sky130_fd_sc_hd__a21o_1 gate (.A1(late[1]), .A2(late[0]), .B1(early), .X(enable));
+  end else begin : triple
+    sky130_fd_sc_hd__a31o_1 gate (.A1(late[2]), .A2(late[1]), .A3(late[0]), .B1(early), .X(enable));
+  end
+`else
+  assign enable = &late || early;
+`endif
+
+endmodule
+
+// LATE CLEAR
+// keep, cleared by the product of the late inputs, in one kit cell as above
+module late_clear (
+  input  logic [1:0] late,
+  input  logic       keep,
+  output logic       result
+);
+
+`ifdef SKY130_CELLS
+  sky130_fd_sc_hd__a21boi_1 gate (.A1(late[1]), .A2(late[0]), .B1_N(keep), .Y(result));
+`else
+  assign result = keep && !(&late);
 `endif
 
 endmodule

@@ -92,7 +92,7 @@ def test_gate_level(tmp_path, synthesised):
     text = synthesised.read_text()
     assert text.count("sky130_fd_sc_hd__dlclkp_1 ") == 3
     free_running = re.findall(r"sky130_fd_sc_hd__df\w+\s+\S+\s*\(\s*\.CLK\(clk\)", text)
-    assert len(free_running) == 3, "only the three phase flops may take the free clock"
+    assert len(free_running) == 5, "only the three phase flops and the reset synchroniser may take the free clock"
     run_bench(tmp_path, [synthesised, *KIT_MODELS], ["-DGATE_LEVEL", *KIT_DEFINES])
 
 

@@ -20,8 +20,8 @@ test or run that covers it now. Where the run does not exist yet, the entry says
        46 fJ a clock over 8 clocks.
      - serious
      - The sequencer and its clock run from VDDL and are reported apart. Only the
-       Gray phase counter sees every clock, and the three other banks are gated by
-       sky130_fd_sc_hd__dlclkp_1.
+       Gray phase counter and the reset synchroniser see every clock, and the three
+       other banks are gated by sky130_fd_sc_hd__dlclkp_1.
      - energy bench at tt prints row_pj (VDD and VPP) and logic_pj (VDDL)
    * - R2
      - sf and fs are fast N with slow P and the reverse, for the 5 V devices too, so

@@ -91,8 +91,8 @@ module sequencer (
     phase <= phase_next;
 
   // RESET SYNCHRONISER
-  // run feeds every gate enable and the counter, so it takes the free clock:
-  // behind a gate it would launch a whole gate's delay late.
+  // run feeds every gate enable and the counter. It takes the free clock
+  // because behind a gate it would launch a gate and its subtree late.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) reset_sync <= '0;
     else        reset_sync <= {reset_sync[0], 1'b1};
@@ -120,10 +120,10 @@ module sequencer (
   // STROBE BANK
   // Every register here takes its full next state, so the extra clocks while
   // rst_n is low are harmless. T3 and T7 change nothing, so the gate skips them.
-  // outside IDLE, PHASE2 and PHASE6
-  assign strobe_busy = phase[2] ? phase[1] : !(phase[1] && phase[0]);
+  assign strobe_busy = phase[2] ? phase[1] : !(phase[1] && phase[0]);  // not IDLE, PHASE2 or PHASE6
 
-  late_enable #(.LATE(2)) strobe_start (.late({req, ready}), .early(!run || strobe_busy), .enable(strobe_enable));
+  late_enable #(.LATE(2)) strobe_start (.late({req, ready}), .early(!run || strobe_busy),
+                                        .enable(strobe_enable));
 
   clock_gate strobe_gate (.clk, .enable(strobe_enable), .gated_clk(strobe_clk));
 

@@ -79,7 +79,7 @@ extracted column. Worst is over the five locked corners (split, cycle and loops 
 | offset, 40 samples (CI run of 5476d4c, 19:29) | within 50 mV | no figure: 7 of 200 runs did not split by VDD/6; sigma 14.7 mV at tt | ss | missed, pending |
 | energy | at most 4 pJ | 6.70 pJ | tt | missed, pending |
 | thin_oxide_peak (project row) | at most 1.98 V | 2.038 V | ff | missed, pending |
-| model_split, logic_*, flow_* | | not built | | pending |
+| model_split, logic_* | | not built | | pending |
 
 That run ended SIGNOFF FAIL on two items that were then mended: the offset goal had no figure
 because two runs at tt fell outside the offset bench's bracket, and the dead-firing fault made
@@ -117,6 +117,57 @@ because its preloaded stores are named by their schematic path. The configuratio
 schematic column until the offset bench passes on the extracted one, and the run-times
 document gives what the extracted column costs in CI.
 
+## Sequencer layout
+
+The sequencer goes through the kit's stock OpenROAD flow (ORFS, platform sky130hd) from
+`rtl/sequencer.sv` to the routed and filled layout, by `flow/run.sh` (`make flow`), with all of
+its work under `build/flow`. The flow times and repairs the layout at two Liberty corners in one
+session, slow (ss_100C_1v60) and fast (ff_n40C_1v95), with a 2.5 ns clock and a 5% early and late
+derate on cells and nets (`flow/sequencer.sdc`). `measure/flow.py` takes the figures from the
+flow's final report, the detailed router's DRC report and log, and the final SDC, and the command
+bench `flow` prints them. The script fails when the flow fails or a report is missing or unreadable.
+
+The port budgets count from the mean clock arrival at the registers, since the port's neighbours
+run on the same tree. The array samples nothing on the clock, so its controls are held to a
+half clock from their own register's edge instead, which keeps the schedule's order at the array.
+
+| ports | budget | drive or load |
+|---|---|---|
+| REQ, WE, ROW, COL, DIN, RST_N, rdata | arrive 0.5 ns after the mean clock arrival | buf_2 |
+| READY, DVALID, DOUT | arrive 0.5 ns before the next mean clock arrival | 10 fF |
+| wl_sel, eq, sae, csel, wen, wdata | at the pin within 1.25 ns of the launching edge at the register | 10 fF |
+
+With the flow's default settings and these constraints, the sequencer as it stood missed setup by
+0.60 ns at the slow corner, on the half-clock path from the counter to close. These changes close
+it, and the sequencer works cycle for cycle as before (tests/test_sequencer.py passes on the RTL
+and on the gate-level netlist):
+
+- sae and close are decoded a clock ahead into strobe-bank registers, so the half-clock paths to
+  the falling-edge registers are flop to flop.
+- The reset synchroniser takes the free clock. Behind the strobe gate, run launched 0.8 ns after
+  the gates' own clock pins and fed every gate enable.
+- REQ and WE meet the other terms of each gate enable, and of the counter's bit 2, in one kit
+  cell (a21o, a31o, a21boi). The gates' clock pins sit near the root of the tree, about 0.9 ns
+  ahead of the mean register clock that the input budget counts from.
+- The tree takes the gates as plain sinks, synthesis leaves out the wide OR and AND cells and the
+  adders, which are slow at the slow corner, and the inputs are not buffered.
+
+With the synchroniser on the free clock and two more registers, the sequencer takes 5.60 pJ an
+access from VDDL at tt against 5.16 pJ before, and row_pj stays at 6.70 pJ (energy bench at tt,
+schematic, `signoff sim` runs of 2026-12-24). rw at tt still reads 0 bits wrong.
+
+`signoff sim signoff/sukdrive.toml flow` on 2026-12-24 gave these figures. The whole command took
+110 s of CPU (97.5 s user and 13.0 s system, on one thread), and 118 s in an earlier run of the
+same netlist.
+
+| row | limit | figure | status |
+|---|---|---|---|
+| flow_setup_slack | at least 0 ns | 0.08 ns, slow corner | met |
+| flow_hold_slack | at least 0 ns | 0.13 ns, fast corner | met |
+| flow_violations | 0 | 0 | met |
+| flow_period | at most 2.5 ns | 2.5 ns | met |
+| flow_derate | at least 5% | 5% | met |
+
 ## Using it
 
 The project needs these tools on the machine: ngspice 45, Yosys with read_slang, Icarus Verilog,
@@ -134,7 +185,8 @@ make test     # unit tests, then signoff run on signoff/sukdrive.toml and signof
 `.ci/run` runs `make test` with an empty home folder and prints `signoff/pending`. Other targets
 are `make tables` (the gm/ID, switch and delay tables in `tables/` that the sizes come from),
 `make rtl` and `make cosim` (the synthesised sequencer as a SPICE netlist and as an Icarus image for
-d_cosim) and `make picture` (`doc/column.png` from the drawn column).
+d_cosim), `make flow` (the sequencer through the OpenROAD flow) and `make picture`
+(`doc/column.png` from the drawn column).
 
 ## Contents
 
@@ -144,8 +196,9 @@ d_cosim) and `make picture` (`doc/column.png` from the drawn column).
 | `layout/` | the column's gdstk drawing and its picture |
 | `rtl/` | the access sequencer |
 | `syn/` | Yosys script and the netlist-to-SPICE converter |
+| `flow/` | the sequencer's OpenROAD flow configuration, constraints and run script |
 | `benches/` | ngspice decks, one per bench, and the access sequences they run |
-| `measure/` | Python that reads the waves a deck writes and prints figures (port words, cycle time, energy, split, offset, loops) |
+| `measure/` | Python that reads the waves a deck writes and prints figures (port words, cycle time, energy, split, offset, loops), and the reader of the flow's reports |
 | `scripts/` | the device-table generator and the generators of the benches' load netlists |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |

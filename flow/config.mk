@@ -18,7 +18,7 @@ export HOLD_SLACK_MARGIN = 0.05
 
 # CELLS
 # Synthesis maps at the typical corner, where the wide ORs and ANDs and the
-# adders look fast. At the slow corner they cost twice a NAND-NOR pair.
+# adders look fast. At the slow corner they take about twice a NAND-NOR pair.
 export DONT_USE_CELLS = sky130_fd_sc_hd__ha_* sky130_fd_sc_hd__fa_* \
   sky130_fd_sc_hd__or3_* sky130_fd_sc_hd__or3b_* sky130_fd_sc_hd__or4_* sky130_fd_sc_hd__or4b_* \
   sky130_fd_sc_hd__or4bb_* sky130_fd_sc_hd__and4_* sky130_fd_sc_hd__and4b_* sky130_fd_sc_hd__and4bb_*
@@ -26,8 +26,8 @@ export DONT_USE_CELLS = sky130_fd_sc_hd__ha_* sky130_fd_sc_hd__fa_* \
 # FLOORPLAN
 export CORE_UTILIZATION = 30
 
-# Inputs stay unbuffered: REQ reaches the clock gates and the counter with a
-# budget of a few gates, and a port buffer would take one of them.
+# Inputs stay unbuffered. REQ has a budget of a few gates to the clock gates
+# and the counter, and a port buffer would take one of them.
 export BUFFER_PORTS_ARGS = -outputs
 
 # CLOCK TREE

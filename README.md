@@ -154,7 +154,8 @@ and on the gate-level netlist):
 
 With the synchroniser on the free clock and two more registers, the sequencer takes 5.60 pJ an
 access from VDDL at tt against 5.16 pJ before, and row_pj stays at 6.70 pJ (energy bench at tt,
-schematic, `signoff sim` runs of 2026-12-24). rw at tt still reads 0 bits wrong.
+schematic, `signoff sim` runs of 2026-12-24). rw and the checkerboard (pattern 0, sequencer in
+d_cosim) still read 0 bits wrong at tt.
 
 `signoff sim signoff/sukdrive.toml flow` on 2026-12-24 gave these figures. The whole command took
 110 s of CPU (97.5 s user and 13.0 s system, on one thread), and 118 s in an earlier run of the

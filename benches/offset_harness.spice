@@ -26,9 +26,9 @@ xvblp vblp vsl vdd 0 vblp
 xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 eq eq_b sae sae_b sae2 sae2_b full nbias vblp vsl 0 0 0 dl vdd 0 column
 xload dl 0 0 vddl vddl dl_out sky130_fd_sc_hd__buf_2
 * the drawn column's bitline wiring, as in the array
-cwire_t xcol.blt 0 33f
-cwire_b xcol.blb 0 35f
-cwire_pair xcol.blt xcol.blb 3.5f
+cwire_t xcol.blt 0 35.8f
+cwire_b xcol.blb 0 35.6f
+cwire_pair xcol.blt xcol.blb 4.1f
 
 * SIGNAL INJECTION
 * The column has no bitline ports, so the coupling reaches them by hierarchical name.

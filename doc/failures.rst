@@ -467,3 +467,95 @@ bitlines' level. A chip's contents after power-up are undefined anyway, so the d
 changed. The bench holds each preloaded store to its level through a switch until one clock
 before the first access, and the same run then gives 19.02 ns against 19.006 ns with the rows
 written through the port (cycle bench, ss -40 C, schematic, with the drawn firing-line wiring).
+
+
+Offset of the drawn sense lines
+-------------------------------
+
+On the extracted column the offset bench at tt with no mismatch gave 29.4 mV for the
+neighbours at all 1s and 34.8 mV at all 0s, against 7.2 and 10.0 mV on the schematic
+(``signoff sim`` with the column listed with its layout, 2026-12-24). With mismatch, one of two
+samples resolved low over the whole bracket. We took capacitors out of the extracted column's
+netlist by hand and ran the same deck again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - column netlist
+     - all 1s
+     - all 0s
+   * - extracted as drawn
+     - 29.4 mV
+     - 34.8 mV
+   * - no capacitor on the sense lines and feet
+     - 7.4 mV
+     - 11.1 mV
+   * - no capacitor on BLT or BLB but to VSS and to each other
+     - 29.0 mV
+     - 32.4 mV
+   * - no sense-line capacitor, then 12 fF to VSS on DN1 and DN2
+     - 18.3 mV
+     - 22.4 mV
+   * - no sense-line capacitor, then 12 fF to VSS on UP1 and UP2
+     - 8.0 mV
+     - 12.3 mV
+
+The drawing carried about 12 fF on each sense line, since the UP risers had been widened to
+match DN. DN discharges through the starved foot, so its wiring delays the pull-down while
+the head's plain switch charges UP at once, and the first inverter leans towards a high
+output, which the latch reads as a 0. The servo's replica is static and cannot see this.
+Wiring on UP costs little for the same reason.
+
+The amplifier block was redrawn so that the DN lines stay short. The feet row, which now also
+holds the rest and link devices, sits next to the NMOS pair, DN has one track in each of the
+two channels and one riser between them that crosses no row, the two halves are mirrored, and
+the UP risers are drawn at the least width. The column grew from 138.7 to 139.6 um. Extracted
+(``signoff extract``), with the nominal offset at tt on the extracted column:
+
+.. list-table::
+   :header-rows: 1
+
+   * - drawing
+     - UP1, UP2
+     - DN1, DN2
+     - foot1, foot2
+     - all 1s
+     - all 0s
+   * - before
+     - 11.9, 11.3 fF
+     - 12.2, 12.2 fF
+     - 1.3, 2.4 fF
+     - 29.4 mV
+     - 34.8 mV
+   * - feet and NMOS pair in one shared channel, VSS above the bitlines
+     -
+     - 7.6, 7.3 fF
+     -
+     - 19.4 mV
+     - 22.5 mV
+   * - DN risers beside the centre's VSS riser
+     -
+     - 5.6, 5.7 fF
+     -
+     - 16.1 mV
+     - 18.5 mV
+   * - one eq riser left of centre
+     -
+     -
+     -
+     - 12.6 mV
+     - 15.1 mV
+   * - the design: mirrored eq risers
+     - 9.4, 9.9 fF
+     - 5.8, 6.0 fF
+     - 1.2, 1.3 fF
+     - 12.2 mV
+     - 14.6 mV
+
+Lower DN capacitance did not always lower the offset. DN next to the bitlines coupled 1.2 to
+1.3 fF to them and cost 4 mV, and a single eq riser on one side moved the offset by up to
+3 mV, because eq falls just as the rest devices release the sense lines. In the design the
+rest of the offset is mostly DN's 2.1 fF to the bitlines (7.9 and 10.8 mV without it), and UP
+wiring costs under 0.5 mV. The rest and link devices on eq in the feet row raised eq's wiring
+from 4.7 to 12.2 fF a column, about 196 fF over 16 columns, which the line driver now carries.
+UP1 and UP2 still differ by 0.5 fF.

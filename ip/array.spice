@@ -55,57 +55,57 @@ xcol15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq_
 
 * BITLINE WIRING
 * The drawn column's bitline wiring, from signoff extract on the column with met4 bitline risers:
-* each bitline's capacitance to every net but the other bitline (VSS 24.6 and 27.7 fF, the rest to
+* each bitline's capacitance to every net but the other bitline (VSS 23.5 and 25.8 fF, the rest to
 * lines that are quiet while charge is shared), and the pair's coupling. The column's schematic
 * carries no wire load, so that it matches its layout in LVS.
-cwire_t0 xcol0.blt vss 37.5f
-cwire_b0 xcol0.blb vss 36.4f
-cwire_pair0 xcol0.blt xcol0.blb 4.2f
-cwire_t1 xcol1.blt vss 37.5f
-cwire_b1 xcol1.blb vss 36.4f
-cwire_pair1 xcol1.blt xcol1.blb 4.2f
-cwire_t2 xcol2.blt vss 37.5f
-cwire_b2 xcol2.blb vss 36.4f
-cwire_pair2 xcol2.blt xcol2.blb 4.2f
-cwire_t3 xcol3.blt vss 37.5f
-cwire_b3 xcol3.blb vss 36.4f
-cwire_pair3 xcol3.blt xcol3.blb 4.2f
-cwire_t4 xcol4.blt vss 37.5f
-cwire_b4 xcol4.blb vss 36.4f
-cwire_pair4 xcol4.blt xcol4.blb 4.2f
-cwire_t5 xcol5.blt vss 37.5f
-cwire_b5 xcol5.blb vss 36.4f
-cwire_pair5 xcol5.blt xcol5.blb 4.2f
-cwire_t6 xcol6.blt vss 37.5f
-cwire_b6 xcol6.blb vss 36.4f
-cwire_pair6 xcol6.blt xcol6.blb 4.2f
-cwire_t7 xcol7.blt vss 37.5f
-cwire_b7 xcol7.blb vss 36.4f
-cwire_pair7 xcol7.blt xcol7.blb 4.2f
-cwire_t8 xcol8.blt vss 37.5f
-cwire_b8 xcol8.blb vss 36.4f
-cwire_pair8 xcol8.blt xcol8.blb 4.2f
-cwire_t9 xcol9.blt vss 37.5f
-cwire_b9 xcol9.blb vss 36.4f
-cwire_pair9 xcol9.blt xcol9.blb 4.2f
-cwire_t10 xcol10.blt vss 37.5f
-cwire_b10 xcol10.blb vss 36.4f
-cwire_pair10 xcol10.blt xcol10.blb 4.2f
-cwire_t11 xcol11.blt vss 37.5f
-cwire_b11 xcol11.blb vss 36.4f
-cwire_pair11 xcol11.blt xcol11.blb 4.2f
-cwire_t12 xcol12.blt vss 37.5f
-cwire_b12 xcol12.blb vss 36.4f
-cwire_pair12 xcol12.blt xcol12.blb 4.2f
-cwire_t13 xcol13.blt vss 37.5f
-cwire_b13 xcol13.blb vss 36.4f
-cwire_pair13 xcol13.blt xcol13.blb 4.2f
-cwire_t14 xcol14.blt vss 37.5f
-cwire_b14 xcol14.blb vss 36.4f
-cwire_pair14 xcol14.blt xcol14.blb 4.2f
-cwire_t15 xcol15.blt vss 37.5f
-cwire_b15 xcol15.blb vss 36.4f
-cwire_pair15 xcol15.blt xcol15.blb 4.2f
+cwire_t0 xcol0.blt vss 35.8f
+cwire_b0 xcol0.blb vss 35.6f
+cwire_pair0 xcol0.blt xcol0.blb 4.1f
+cwire_t1 xcol1.blt vss 35.8f
+cwire_b1 xcol1.blb vss 35.6f
+cwire_pair1 xcol1.blt xcol1.blb 4.1f
+cwire_t2 xcol2.blt vss 35.8f
+cwire_b2 xcol2.blb vss 35.6f
+cwire_pair2 xcol2.blt xcol2.blb 4.1f
+cwire_t3 xcol3.blt vss 35.8f
+cwire_b3 xcol3.blb vss 35.6f
+cwire_pair3 xcol3.blt xcol3.blb 4.1f
+cwire_t4 xcol4.blt vss 35.8f
+cwire_b4 xcol4.blb vss 35.6f
+cwire_pair4 xcol4.blt xcol4.blb 4.1f
+cwire_t5 xcol5.blt vss 35.8f
+cwire_b5 xcol5.blb vss 35.6f
+cwire_pair5 xcol5.blt xcol5.blb 4.1f
+cwire_t6 xcol6.blt vss 35.8f
+cwire_b6 xcol6.blb vss 35.6f
+cwire_pair6 xcol6.blt xcol6.blb 4.1f
+cwire_t7 xcol7.blt vss 35.8f
+cwire_b7 xcol7.blb vss 35.6f
+cwire_pair7 xcol7.blt xcol7.blb 4.1f
+cwire_t8 xcol8.blt vss 35.8f
+cwire_b8 xcol8.blb vss 35.6f
+cwire_pair8 xcol8.blt xcol8.blb 4.1f
+cwire_t9 xcol9.blt vss 35.8f
+cwire_b9 xcol9.blb vss 35.6f
+cwire_pair9 xcol9.blt xcol9.blb 4.1f
+cwire_t10 xcol10.blt vss 35.8f
+cwire_b10 xcol10.blb vss 35.6f
+cwire_pair10 xcol10.blt xcol10.blb 4.1f
+cwire_t11 xcol11.blt vss 35.8f
+cwire_b11 xcol11.blb vss 35.6f
+cwire_pair11 xcol11.blt xcol11.blb 4.1f
+cwire_t12 xcol12.blt vss 35.8f
+cwire_b12 xcol12.blb vss 35.6f
+cwire_pair12 xcol12.blt xcol12.blb 4.1f
+cwire_t13 xcol13.blt vss 35.8f
+cwire_b13 xcol13.blb vss 35.6f
+cwire_pair13 xcol13.blt xcol13.blb 4.1f
+cwire_t14 xcol14.blt vss 35.8f
+cwire_b14 xcol14.blb vss 35.6f
+cwire_pair14 xcol14.blt xcol14.blb 4.1f
+cwire_t15 xcol15.blt vss 35.8f
+cwire_b15 xcol15.blb vss 35.6f
+cwire_pair15 xcol15.blt xcol15.blb 4.1f
 
 * estimated wire loads, control lines across 16 columns and data lines across 4
 cwire_wen_a wen_a vss 30f

@@ -14,18 +14,22 @@ xbuf_full full_d vss vss vdd vdd full sky130_fd_sc_hd__buf_4
 xinv_full full_d vss vss vdd vdd full_b sky130_fd_sc_hd__inv_1
 
 * EQUALISE
-* eq reaches 16 precharges and 32 sense-line equalisers, about 150 fF. It waits until the
+* eq reaches 16 precharges and 32 sense-line equalisers, about 150 fF of gates and 196 fF of
+* wiring, since it climbs to the feet row in two mirrored risers. It waits until the
 * second inverters and the full-on devices are released, because a column still pulling a
-* sense line to a rail drains VBLP through the equalisers otherwise.
-xgate_eq full eq_in sae2_b full_b vss vss vdd vdd eq sky130_fd_sc_hd__and4b_4
+* sense line to a rail drains VBLP through the equalisers otherwise. The and4b_4 alone on
+* the drawn line left VBLP 10.4 mV off VDD/2 at fs (precharge bench, schematic), so a buf_8
+* drives the line.
+xgate_eq full eq_in sae2_b full_b vss vss vdd vdd eq_gate sky130_fd_sc_hd__and4b_4
+xbuf_eq eq_gate vss vss vdd vdd eq sky130_fd_sc_hd__buf_8
 xinv_eq eq vss vss vdd vdd eq_b sky130_fd_sc_hd__inv_4
 
 * wiring of 16 drawn columns, from the column's extraction
-cwire_sae sae vss 56f
-cwire_sae_b sae_b vss 60f
-cwire_sae2 sae2 vss 60f
-cwire_sae2_b sae2_b vss 60f
-cwire_full full vss 50f
-cwire_eq eq vss 75f
-cwire_eq_b eq_b vss 59f
+cwire_sae sae vss 61f
+cwire_sae_b sae_b vss 65f
+cwire_sae2 sae2 vss 65f
+cwire_sae2_b sae2_b vss 65f
+cwire_full full vss 63f
+cwire_eq eq vss 196f
+cwire_eq_b eq_b vss 64f
 .ends line_driver

@@ -32,6 +32,12 @@ build/cosim/sequencer: build/syn/sequencer.v benches/sequencer_cosim.v
 	iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#0.02' -s sequencer_cosim -o $@ \
 	  $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v $^
 
+# the same, printing each access as it completes
+build/cosim/sequencer_demo: build/syn/sequencer.v benches/sequencer_cosim.v
+	@mkdir -p build/cosim
+	iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#0.02' -DSHOW_ACCESSES -s sequencer_cosim -o $@ \
+	  $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v $^
+
 # BENCH STIMULI
 stimuli: $(STIMULI)
 
@@ -84,9 +90,12 @@ signoff: build
 
 test: unit signoff
 
-demo: build
-	$(SIGNOFF) sim $(CONFIG) rw --corner tt
-	$(PYTHON) -m measure.port build/signoff/sukdrive.sim.rw/spec/rw/tt/rw.dat benches/rw.seq --vdd 1.8 --print
+demo: build build/cosim/sequencer_demo build/stim/demo.spice
+	scripts/demo.sh
+
+build/stim/demo.spice: benches/rw.seq measure/stimulus.py measure/sequence.py
+	@mkdir -p build/stim
+	$(PYTHON) -m measure.stimulus --clock-events build/stim/demo_clock.txt $< $@
 
 clean:
 	rm -rf build

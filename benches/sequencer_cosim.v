@@ -31,4 +31,40 @@ module sequencer_cosim (
     release dut.phase;
   end
 
+`ifdef SHOW_ACCESSES
+  // ACCESS LOG
+  // An access is printed at the eighth clock after it is taken, when its restore is done.
+  integer taken = 0;
+  integer clocks_left = 0;
+  reg       access_we;
+  reg [3:0] access_row;
+  reg [1:0] access_col;
+  reg [3:0] access_din;
+  reg [3:0] read_word;
+
+  always @(posedge dvalid)
+    read_word = {dout3, dout2, dout1, dout0};
+
+  always @(posedge clk) begin
+    if (clocks_left == 1) begin
+      if (access_we)
+        $display("access %0d done at %0.2f ns: write row %0d word %0d 0x%h",
+                 taken, $realtime, access_row, access_col, access_din);
+      else
+        $display("access %0d done at %0.2f ns: read row %0d word %0d 0x%h",
+                 taken, $realtime, access_row, access_col, read_word);
+    end
+    if (clocks_left > 0)
+      clocks_left = clocks_left - 1;
+    if (req && ready) begin
+      taken = taken + 1;
+      clocks_left = 8;
+      access_we = we;
+      access_row = {row3, row2, row1, row0};
+      access_col = {col1, col0};
+      access_din = {din3, din2, din1, din0};
+    end
+  end
+`endif
+
 endmodule

@@ -178,10 +178,14 @@ specification's locked limits. Only a run of `signoff` whose last line reads SIG
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
-make demo     # builds the sequencer and stimuli, writes and reads a pattern at tt, prints the words
+make demo     # writes and reads a pattern at tt with the sequencer in Icarus, printing each access
 make layout   # draws the column into build/gds/column.gds
 make test     # unit tests, then signoff run on signoff/sukdrive.toml and signoff/column.toml
 ```
+
+`make demo` runs the twelve accesses of `benches/rw.seq` through the transistor array at tt and
+prints each access as its restore completes, then the words read and the bits wrong. It took 51 s
+on this machine (2026-12-24), against 9 min 37 s with the sequencer as transistors.
 
 `.ci/run` runs `make test` with an empty home folder and prints `signoff/pending`. Other targets
 are `make tables` (the gm/ID, switch and delay tables in `tables/` that the sizes come from),

@@ -51,7 +51,11 @@ module array_model #(
     parameter real LATCH_TIME_CONSTANT = 1.1e-9,
     parameter real WRITE_RESISTANCE = 1.5e3,         // write driver, bitline to VSS
 
-    parameter real STEP = 2e-12
+    // STEPPING
+    parameter real STEP = 2e-12,                     // while the charge shares and a wordline moves
+    parameter real COARSE_STEP = 20e-12,             // elsewhere, while anything moves
+    parameter real FINE_WINDOW = 2.0e-9,             // from a wordline's select or eq falling
+    parameter real SETTLED = 1e-6                    // V from VBLP, where an idle array stops stepping
 ) (
     input  logic [15:0] wl_sel,
     input  logic        eq,
@@ -67,6 +71,21 @@ module array_model #(
   localparam real ACCESS_GAIN = (1.0 + MOBILITY_DEGRADATION * ACCESS_OVERDRIVE) /
                                 (ACCESS_RESISTANCE * ACCESS_OVERDRIVE);
   localparam real WORDLINE_TAIL = WORDLINE_SETTLE / 1.6094379;   // ln 5, 50% to 90%
+  localparam real ROOT_SURFACE = $sqrt(SURFACE_POTENTIAL);
+  localparam real DET = BITLINE_CAPACITANCE * COMPLEMENT_CAPACITANCE - PAIR_CAPACITANCE * PAIR_CAPACITANCE;
+  localparam real SHARED_CAPACITANCE = STORE_CAPACITANCE * BITLINE_CAPACITANCE /
+                                       (STORE_CAPACITANCE + BITLINE_CAPACITANCE);
+
+  // equaliser and links as dV/dt = -A (V - VBLP), for the closed form over a coarse step
+  localparam real SHORT = 1.0 / EQUALISER_RESISTANCE;
+  localparam real SELF = 1.0 / EQUALISER_RESISTANCE + 1.0 / LINK_RESISTANCE;
+  localparam real A11 = (COMPLEMENT_CAPACITANCE * SELF - PAIR_CAPACITANCE * SHORT) / DET;
+  localparam real A12 = (PAIR_CAPACITANCE * SELF - COMPLEMENT_CAPACITANCE * SHORT) / DET;
+  localparam real A21 = (PAIR_CAPACITANCE * SELF - BITLINE_CAPACITANCE * SHORT) / DET;
+  localparam real A22 = (BITLINE_CAPACITANCE * SELF - PAIR_CAPACITANCE * SHORT) / DET;
+  localparam real SPREAD = $sqrt((A11 - A22) * (A11 - A22) / 4.0 + A12 * A21);
+  localparam real FAST_RATE = (A11 + A22) / 2.0 + SPREAD;
+  localparam real SLOW_RATE = (A11 + A22) / 2.0 - SPREAD;
 
   real wl[16];
   real store[16][16];          // [row][column]
@@ -76,34 +95,39 @@ module array_model #(
   real sae_time, eq_time;
   logic fired, equalising, eq_seen;
   logic [15:0] selected;       // wl_sel as the last step saw it
+  logic [15:0] moving;         // rows selected or still falling
+  real last_step, fine_until;
+  logic idle;
+  event never;
 
   // ACCESS DEVICE
   // current from side a to side b, square law in triode and saturation with the bulk-charge
   // factor, body effect on the low side, and mobility falling with overdrive
-  function automatic real access_current(input real gate, input real a, input real b);
-    real low, high, threshold, overdrive, drop, gain, current, bulk;
+  function real access_current(input real gate, input real a, input real b);
+    real low, high, root, threshold, overdrive, drop, gain, current, bulk;
     low = (a < b) ? a : b;
     high = (a < b) ? b : a;
-    threshold = ACCESS_THRESHOLD + BODY_EFFECT * ($sqrt(SURFACE_POTENTIAL + low) - $sqrt(SURFACE_POTENTIAL));
+    root = $sqrt(SURFACE_POTENTIAL + low);
+    threshold = ACCESS_THRESHOLD + BODY_EFFECT * (root - ROOT_SURFACE);
     overdrive = gate - low - threshold;
     if (overdrive <= 0.0) return 0.0;
     drop = high - low;
     gain = ACCESS_GAIN / (1.0 + MOBILITY_DEGRADATION * overdrive);
-    bulk = 1.0 + BODY_EFFECT / (2.0 * $sqrt(SURFACE_POTENTIAL + low));
+    bulk = 1.0 + BODY_EFFECT / (2.0 * root);
     current = (drop < overdrive / bulk) ? gain * (overdrive - bulk * drop / 2.0) * drop : gain * overdrive * overdrive / (2.0 * bulk);
     return (a > b) ? current : -current;
   endfunction
 
-  function automatic logic conducting(input real gate, input real a, input real b);
+  function logic conducting(input real gate, input real a, input real b);
     real low;
     low = (a < b) ? a : b;
-    return gate - low > ACCESS_THRESHOLD + BODY_EFFECT * ($sqrt(SURFACE_POTENTIAL + low) - $sqrt(SURFACE_POTENTIAL));
+    return gate - low > ACCESS_THRESHOLD + BODY_EFFECT * ($sqrt(SURFACE_POTENTIAL + low) - ROOT_SURFACE);
   endfunction
 
   // WORDLINE
   // A rising wordline is a constant-current ramp while the driver's PMOS is saturated, then
   // RC settling to VPP. A falling one holds through the level shifter's delay, then ramps down.
-  function automatic real wordline(input int row, input real now);
+  function real wordline(input int row, input real now);
     real since, level;
     if (selected[row]) begin
       since = now - rise_time[row] - WORDLINE_DELAY;
@@ -121,7 +145,7 @@ module array_model #(
   // Wordline low, a store leaks linearly in its own level towards where the two leakages
   // balance, and doubles every LEAKAGE_DOUBLING. It is brought up to date in closed form
   // when its row opens, so idle rows cost nothing a step.
-  function automatic real leaked(input real level, input real elapsed);
+  function real leaked(input real level, input real elapsed);
     real scale, slope, balance;
     scale = 2.0 ** ((TEMPERATURE - LEAKAGE_TEMPERATURE) / LEAKAGE_DOUBLING);
     slope = (LEAKAGE_AT_ZERO - LEAKAGE_AT_VDD) * scale / (VDD * STORE_CAPACITANCE);
@@ -151,19 +175,76 @@ module array_model #(
       leaked_at[row] = 0.0;
       for (int column = 0; column < 16; column++) store[row][column] = 0.0;
     end
+    moving = '0;
+    last_step = 0.0;
+    fine_until = -1.0;
+    idle = 1'b1;
   end
 
+  // STEPPING
+  // The array steps at STEP through the fine window and while a wordline falls, and in whole
+  // multiples of it up to COARSE_STEP elsewhere. Every step lands on the STEP grid, and a coarse
+  // step stops at the last grid point before the lead, the equaliser's delays or the start of
+  // a wordline's fall, so those are seen at the same step as with STEP throughout. An input
+  // change ends a step at once. Once the array is equalised with nothing driven, it waits for
+  // the next input change.
+  localparam int COARSE_STEPS = COARSE_STEP / STEP < 1.0 ? 1 : $rtoi(COARSE_STEP / STEP + 0.5);
+
+  initial begin : stepping
+    real pause_for;
+    pause_for = STEP;
+    if (FINE_WINDOW < CANCEL_END) $fatal(1, "array_model: FINE_WINDOW ends before the cancellers do");
+    forever begin
+      begin : pause
+        if (idle) @(never);
+        else #(pause_for * 1e12);
+      end
+      if (idle) last_step = $realtime * 1e-12 - STEP;
+      advance();
+      pause_for = next_step();
+    end
+  end
+
+  always @(wl_sel, eq, sae, csel, wen, wdata) disable stepping.pause;
+
+  function real next_step();
+    real now;
+    int steps;
+    now = $realtime * 1e-12;
+    if (now < fine_until) return STEP;
+    steps = COARSE_STEPS;
+    if ((moving & ~selected) != 0)
+      for (int row = 0; row < 16; row++) if (!selected[row] && wl[row] > 0.0) begin
+        if (now >= fall_time[row] + WORDLINE_FALL - 0.625 * WORDLINE_FALL_TIME) return STEP;
+        steps = short_of(steps, fall_time[row] + WORDLINE_FALL - 0.625 * WORDLINE_FALL_TIME - now);
+      end
+    if (fired && now - sae_time < LEAD) steps = short_of(steps, sae_time + LEAD - now);
+    if (eq && !equalising) steps = short_of(steps, eq_time + EQUALISE_DELAY - now);
+    if (!eq && equalising) steps = short_of(steps, eq_time + EQUALISE_RELEASE - now);
+    return steps * STEP;
+  endfunction
+
+  // whole steps that stop short of a boundary this far ahead, at least one
+  function int short_of(input int steps, input real remaining);
+    int whole;
+    if (remaining <= 0.0) return steps;
+    whole = $rtoi($ceil(remaining / STEP)) - 1;
+    if (whole < 1) return 1;
+    return whole < steps ? whole : steps;
+  endfunction
+
   // TIME STEP
-  always #(STEP * 1e12) begin : step
-    real now, level, current, charge_t, charge_b, change_t, change_b, det;
+  task advance();
+    real now, dt, level, current, share, charge_t, charge_b, change_t, change_b, drain;
     real rising[16];
-    real coupling;
+    real coupling, fast, slow, m11, m12, m21, m22, x, y, farthest;
     int open_rows[16];
     int open_count, row;
     real first_threshold, second_threshold;
-    logic latched;
+    logic latched, closed_form, releasing, cancelling;
     now = $realtime * 1e-12;
-    det = BITLINE_CAPACITANCE * COMPLEMENT_CAPACITANCE - PAIR_CAPACITANCE * PAIR_CAPACITANCE;
+    dt = now - last_step;
+    last_step = now;
     first_threshold = VBLP + FIRST_OFFSET;
     second_threshold = VBLP + SECOND_OFFSET;
 
@@ -171,16 +252,20 @@ module array_model #(
     // the step.
     if (sae && !fired) sae_time = now;
     fired = sae;
-    if (eq != eq_seen) eq_time = now;
+    if (eq != eq_seen) begin
+      eq_time = now;
+      if (!eq) fine_until = now + FINE_WINDOW;
+    end
     eq_seen = eq;
     if (eq && now - eq_time >= EQUALISE_DELAY) equalising = 1'b1;
     if (!eq && now - eq_time >= EQUALISE_RELEASE) equalising = 1'b0;
     latched = fired && now - sae_time >= LEAD;
-    for (int row = 0; row < 16; row++) begin
+    if (wl_sel != selected) for (int row = 0; row < 16; row++) begin
       if (wl_sel[row] && !selected[row]) begin
         for (int column = 0; column < 16; column++)
           store[row][column] = leaked(store[row][column], now - leaked_at[row]);
         rise_time[row] = now;
+        fine_until = now + FINE_WINDOW;
       end
       if (!wl_sel[row] && selected[row]) begin
         fall_time[row] = now;
@@ -191,80 +276,122 @@ module array_model #(
 
     // wordlines, only those selected or still falling
     open_count = 0;
-    for (int row = 0; row < 16; row++) begin
+    moving = moving | selected;
+    if (moving != 0) for (int row = 0; row < 16; row++) begin
       if (selected[row] || wl[row] > 1e-6) begin
         level = wordline(row, now);
         rising[row] = level - wl[row];
         wl[row] = level;
         leaked_at[row] = now;
         open_rows[open_count++] = row;
-      end else wl[row] = 0.0;
+      end else begin
+        wl[row] = 0.0;
+        moving[row] = 1'b0;
+      end
     end
 
-    for (int column = 0; column < 16; column++) begin
+    // Euler would overshoot the equaliser over a coarse step, so such a step takes it in
+    // closed form after the other charges.
+    closed_form = equalising && dt > STEP;
+    if (closed_form) begin
+      fast = $exp(-FAST_RATE * dt);
+      slow = $exp(-SLOW_RATE * dt);
+      m11 = (fast * (A11 - SLOW_RATE) - slow * (A11 - FAST_RATE)) / (FAST_RATE - SLOW_RATE);
+      m12 = (fast - slow) * A12 / (FAST_RATE - SLOW_RATE);
+      m21 = (fast - slow) * A21 / (FAST_RATE - SLOW_RATE);
+      m22 = (fast * (A22 - SLOW_RATE) - slow * (A22 - FAST_RATE)) / (FAST_RATE - SLOW_RATE);
+    end
+    releasing = !eq && now - eq_time >= RELEASE_START && now - eq_time < RELEASE_END;
+    cancelling = !eq && now - eq_time >= CANCEL_START && now - eq_time < CANCEL_END;
+    drain = dt / WRITE_RESISTANCE;
+    if (drain > BITLINE_CAPACITANCE) drain = BITLINE_CAPACITANCE;
+    farthest = 0.0;
+
+    // A step of no length, where an input changes just as a step ends, moves nothing.
+    if (dt > 0.0) for (int column = 0; column < 16; column++) begin
       charge_t = 0.0;
       charge_b = 0.0;
 
-      // charge sharing through each open cell, with its gate's coupling
+      // charge sharing through each open cell, with its gate's coupling, and never past the
+      // level where store and bitline meet
       for (int open = 0; open < open_count; open++) begin
         row = open_rows[open];
-        current = access_current(wl[row], store[row][column], blt[column]) * STEP;
+        current = access_current(wl[row], store[row][column], blt[column]) * dt;
+        share = (store[row][column] - blt[column]) * SHARED_CAPACITANCE;
+        if (current * share > 0.0 && current * current > share * share) current = share;
         store[row][column] -= current / STORE_CAPACITANCE;
         charge_t += current;
-        coupling = conducting(wl[row], store[row][column], blt[column]) ? GATE_COUPLING_ON / 2.0 : GATE_COUPLING_OFF;
-        store[row][column] += coupling * rising[row] / STORE_CAPACITANCE;
-        charge_t += coupling * rising[row];
+        if (rising[row] != 0.0) begin
+          coupling = conducting(wl[row], store[row][column], blt[column]) ? GATE_COUPLING_ON / 2.0 : GATE_COUPLING_OFF;
+          store[row][column] += coupling * rising[row] / STORE_CAPACITANCE;
+          charge_t += coupling * rising[row];
+        end
       end
 
       // release of the equaliser's channel charge, and the cancellers taking it back
-      if (!eq && now - eq_time >= RELEASE_START && now - eq_time < RELEASE_END) begin
-        charge_t += RELEASE_CHARGE * STEP / (RELEASE_END - RELEASE_START);
-        charge_b += RELEASE_CHARGE * STEP / (RELEASE_END - RELEASE_START);
+      if (releasing) begin
+        charge_t += RELEASE_CHARGE * dt / (RELEASE_END - RELEASE_START);
+        charge_b += RELEASE_CHARGE * dt / (RELEASE_END - RELEASE_START);
       end
-      if (!eq && now - eq_time >= CANCEL_START && now - eq_time < CANCEL_END) begin
-        charge_t += CANCEL_CHARGE * STEP / (CANCEL_END - CANCEL_START);
-        charge_b += CANCEL_CHARGE * STEP / (CANCEL_END - CANCEL_START);
+      if (cancelling) begin
+        charge_t += CANCEL_CHARGE * dt / (CANCEL_END - CANCEL_START);
+        charge_b += CANCEL_CHARGE * dt / (CANCEL_END - CANCEL_START);
       end
 
       // equaliser and links to VBLP, once the line driver passes eq
-      if (equalising) begin
-        charge_t += ((blb[column] - blt[column]) / EQUALISER_RESISTANCE + (VBLP - blt[column]) / LINK_RESISTANCE) * STEP;
-        charge_b += ((blt[column] - blb[column]) / EQUALISER_RESISTANCE + (VBLP - blb[column]) / LINK_RESISTANCE) * STEP;
+      if (equalising && !closed_form) begin
+        charge_t += ((blb[column] - blt[column]) / EQUALISER_RESISTANCE + (VBLP - blt[column]) / LINK_RESISTANCE) * dt;
+        charge_b += ((blt[column] - blb[column]) / EQUALISER_RESISTANCE + (VBLP - blb[column]) / LINK_RESISTANCE) * dt;
       end
 
       // first inverter over the lead, at its gain about the servoed threshold
       if (fired && !latched)
-        charge_b += COMPLEMENT_CAPACITANCE * FIRST_GAIN * (first_threshold - blt[column]) * STEP / LEAD;
+        charge_b += COMPLEMENT_CAPACITANCE * FIRST_GAIN * (first_threshold - blt[column]) * dt / LEAD;
 
       // latch resolution and restore, to the rails, with the open cell following its bitline
       if (latched) begin
-        charge_b += COMPLEMENT_CAPACITANCE * (first_threshold - blt[column]) * STEP / LATCH_TIME_CONSTANT;
-        charge_t += BITLINE_CAPACITANCE * (second_threshold - blb[column]) * STEP / LATCH_TIME_CONSTANT;
+        charge_b += COMPLEMENT_CAPACITANCE * (first_threshold - blt[column]) * dt / LATCH_TIME_CONSTANT;
+        charge_t += BITLINE_CAPACITANCE * (second_threshold - blb[column]) * dt / LATCH_TIME_CONSTANT;
       end
 
       // write driver pulls one side to VSS
       if (wen && csel[column % 4]) begin
-        if (wdata[column / 4]) charge_b -= blb[column] / WRITE_RESISTANCE * STEP;
-        else charge_t -= blt[column] / WRITE_RESISTANCE * STEP;
+        if (wdata[column / 4]) charge_b -= blb[column] * drain;
+        else charge_t -= blt[column] * drain;
       end
 
       // coupled pair, each total including the pair capacitance
-      change_t = (COMPLEMENT_CAPACITANCE * charge_t + PAIR_CAPACITANCE * charge_b) / det;
-      change_b = (PAIR_CAPACITANCE * charge_t + BITLINE_CAPACITANCE * charge_b) / det;
-      blt[column] = rail(blt[column] + change_t);
-      blb[column] = rail(blb[column] + change_b);
+      change_t = (COMPLEMENT_CAPACITANCE * charge_t + PAIR_CAPACITANCE * charge_b) / DET;
+      change_b = (PAIR_CAPACITANCE * charge_t + BITLINE_CAPACITANCE * charge_b) / DET;
+      // the amplifier's devices hold the bitlines within the rails
+      level = blt[column] + change_t;
+      blt[column] = level < 0.0 ? 0.0 : level > VDD ? VDD : level;
+      level = blb[column] + change_b;
+      blb[column] = level < 0.0 ? 0.0 : level > VDD ? VDD : level;
+      if (closed_form) begin
+        x = blt[column] - VBLP;
+        y = blb[column] - VBLP;
+        blt[column] = VBLP + m11 * x + m12 * y;
+        blb[column] = VBLP + m21 * x + m22 * y;
+      end
+      if (closed_form) begin
+        x = blt[column] > VBLP ? blt[column] - VBLP : VBLP - blt[column];
+        y = blb[column] > VBLP ? blb[column] - VBLP : VBLP - blb[column];
+        if (x > farthest) farthest = x;
+        if (y > farthest) farthest = y;
+      end
     end
 
     // COLUMN MUX
     // bit b of word c is column 4b+c, and a data line keeps its level between reads
-    for (int bit_index = 0; bit_index < 4; bit_index++)
-      for (int word = 0; word < 4; word++)
-        if (csel[word] && !wen) dl[bit_index] = blt[4 * bit_index + word] > VBLP;
-  end
+    if (csel != 0 && !wen)
+      for (int bit_index = 0; bit_index < 4; bit_index++)
+        for (int word = 0; word < 4; word++)
+          if (csel[word]) dl[bit_index] = blt[4 * bit_index + word] > VBLP;
 
-  // the amplifier's devices hold the bitlines within the rails
-  function automatic real rail(input real level);
-    return level < 0.0 ? 0.0 : level > VDD ? VDD : level;
-  endfunction
+    // the array idles once a coarse step leaves it equalised with nothing else driven
+    idle = closed_form && open_count == 0 && eq && !fired && !(wen && csel != 0) && farthest < SETTLED;
+  endtask
+
 
 endmodule

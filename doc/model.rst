@@ -5,7 +5,7 @@ Array model
 (``iverilog -g2012``). Each column holds BLT with its 16 cells, BLB with the dummies as
 capacitance, the precharge to VBLP, the split-driving-line amplifier and its column I/O, and
 the 4:1 column mux joins them to the data lines. Every store, bitline and wordline is a real
-variable, and the model steps every column at 2 ps. Its parameters are not fixed in the
+variable, and the model steps every column together (see Stepping). Its parameters are not fixed in the
 source. The ``model`` bench extracts them at each corner from block runs of our own and
 passes them in as parameter overrides.
 
@@ -240,9 +240,37 @@ added, each stored value is within 4% at every corner.
 
 The step is the ``STEP`` parameter. With the tt parameters of the runs above, the model's
 split bench gave -1.13% at 2 ps in 5.4 s of CPU, -1.98% at 10 ps in 1.1 s and -4.55% at 20 ps
-in 0.8 s, so long records such as march tests can run at 10 to 20 ps. Every access still costs
-its steps while a row is open, about 2.7 s of CPU an access at 2 ps.
+in 0.8 s.
 
 A corner takes 32 to 43 s of CPU in the runs above, all on one thread. In separate runs at
 tt the ``model_split`` deck took 24 s, ``model_bitline`` 9 s (the array's operating point),
 ``model_blocks`` 7 s and the Icarus run 6 s.
+
+Stepping
+--------
+
+The model first stepped every column at ``STEP`` throughout, about 2.7 s of CPU an access at
+2 ps, which is far too slow for a logic bench of 10,000 accesses. It now steps at ``STEP`` only
+through ``FINE_WINDOW`` after a wordline's select or eq falls (the charge sharing, the release
+and the cancellers) and while a wordline falls. Elsewhere it takes whole multiples of ``STEP``
+up to ``COARSE_STEP``. Every step still lands on the ``STEP`` grid, and a coarse step stops at
+the last grid point before the lead, the equaliser's delays or the start of a wordline's fall,
+so those edges are seen at the same step as with ``STEP`` throughout. Any input change ends
+a step at once. Once the array is equalised with nothing driven and every bitline is within
+``SETTLED`` of VBLP, the model waits for the next input change.
+
+A coarse step can be longer than the equaliser's time constant, about 50 ps, where Euler would
+overshoot. Every step longer than ``STEP`` therefore takes the equaliser and links in closed
+form, from the two eigenvalues of the coupled pair. The transfer through an access device is
+also limited to what brings store and bitline level, and the write driver to the charge on its
+bitline. At the fine step none of these limits is reached.
+
+The defaults are a 2 ps fine step, 20 ps coarse steps and a 2 ns window. With the model's own
+default parameters the split bench gave 648.062 ps for the stored 1 before the change and
+648.067 ps after it, in 0.8 to 1.3 s of CPU in place of 5.4 s (Icarus alone, 2026-12-24). The
+``model`` bench still gives -1.13% at tt, +2.43% at ss and -2.87% at ff (``signoff sim``,
+commit faf7a97), the figures of the table above.
+
+The logic bench runs the model at 50 ps fine steps, coarse steps of up to 1.25 ns and a 0.8 ns
+window, all on the clock's half periods. There an access costs about 45 steps and 9 ms of CPU
+(90.6 and 96.0 s of Icarus for 10430 accesses in two runs).

@@ -92,16 +92,24 @@ the CPU time of one run in the column before it.
      - 32 to 43 s
      - 3.1
      - model, all five runs, 184 s together
+   * - logic
+     - logic_mismatches, logic_accesses, logic_reset_unknowns
+     - 1, no corners
+     - 92 to 97 s
+     - 1.6
+     - logic, two runs of commit 71c8728's bench
    * - all
      -
-     - 310
+     - 311
      -
-     - 327
+     - 329
      -
 
-The whole configuration so comes to about 327 CPU minutes, and with the column
-configuration's 13.5 (below) CI needs about 341, 101 more than the 240 it is given. The
-sequencer's logic and flow rows run no SPICE, so they are not in the table. The four benches of the whole circuit hold most of it:
+The whole configuration so comes to about 329 CPU minutes, and with the column
+configuration's 13.5 (below) CI needs about 342, 102 more than the 240 it is given. The
+sequencer's flow rows are not in the table. The logic bench runs the sequencer and the array
+model in Icarus alone, 96.0 s of its 97 s, and its planted fault (early equalise) runs it once
+more in 114 s. The four benches of the whole circuit hold most of it:
 
 - The checkerboard runs the sequencer in Icarus through d_cosim and costs 0.29 s of CPU for
   each simulated nanosecond.

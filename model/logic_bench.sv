@@ -30,8 +30,8 @@ module logic_bench;
   sequencer dut (.clk, .rst_n, .req, .we, .row, .col, .din, .rdata, .ready, .dout, .dvalid,
                  .wl_sel, .eq, .sae, .csel, .wen, .wdata);
 
-  // The model runs on its own defaults, rounded tt values near those that the model bench
-  // extracts, with steps that fall on the clock's half periods.
+  // The model runs on its own defaults, which are near the tt parameters that the model bench
+  // extracts but not equal to them. Its steps fall on the clock's half periods.
   array_model #(
     .STEP(50e-12),
     .COARSE_STEP(1250e-12),

@@ -79,7 +79,8 @@ extracted column. Worst is over the five locked corners (split, cycle and loops 
 | offset, 40 samples (CI run of 5476d4c, 19:29) | within 50 mV | no figure: 7 of 200 runs did not split by VDD/6; sigma 14.7 mV at tt | ss | missed, pending |
 | energy | at most 4 pJ | 6.70 pJ | tt | missed, pending |
 | thin_oxide_peak (project row) | at most 1.98 V | 2.038 V | ff | missed, pending |
-| model_split, logic_*, flow_* | | not built | | pending |
+| logic_mismatches, logic_accesses, logic_reset_unknowns (`signoff sim`, below) | 0, at least 10000, 0 | 0, 10244, 0 | RTL in Icarus | met |
+| flow_* | | not built | | pending |
 
 That run ended SIGNOFF FAIL on two items that were then mended: the offset goal had no figure
 because two runs at tt fell outside the offset bench's bracket, and the dead-firing fault made
@@ -117,6 +118,56 @@ because its preloaded stores are named by their schematic path. The configuratio
 schematic column until the offset bench passes on the extracted one, and the run-times
 document gives what the extracted column costs in CI.
 
+## Sequencer bench
+
+The `logic` bench (`scripts/logic_bench.py`) runs two Icarus simulations of `rtl/sequencer.sv`
+as RTL and prints the three logic figures.
+
+`model/logic_bench.sv` drives the macro's port with a fixed seed, with the sequencer driving the
+array model. It first writes every word, then runs bursts of one to eight back-to-back accesses
+with idle gaps of up to five clocks between them. Rows, words, data and direction are random, and
+in one access in sixty RST_N is pulled low for one to four clocks at one of its eight clocks. A
+reference memory in the bench follows every write.
+
+- Every read is compared with the reference word at DVALID, and a read that never delivers is
+  wrong.
+- Once an access has closed its row, every cell of that row must hold its reference bit within
+  0.18 V (a tenth of VDD) of its rail, so a weak restore is found even where the word still
+  reads back right.
+- The row that is open when RST_N falls is marked unknown until each of its words is written
+  again. Reads of unknown words are counted but not compared.
+
+An access counts once in logic.mismatches however many of its checks fail, and logic.accesses
+counts the accesses that were compared. The bench stops with an error if a row, word, direction or
+data value was never taken, or if the sequencer stops taking requests.
+
+`model/reset_bench.sv` takes RST_N low at every clock and half clock of a read and of a write,
+for 1, 3 and 9 clocks, and also at power-up with every register unknown. All 33 output bits are
+sampled a quarter period after every edge, from the fall of RST_N until ten clocks after its
+release, and logic.x_after_reset counts the outputs found X or Z. Any unknown output fails the
+bench.
+
+The model runs on its own defaults, which are near the tt parameters that the model bench
+extracts but not equal to them (the equaliser's delay is 2.0 ns against 1.53 ns at tt). It takes
+50 ps steps through the charge sharing and a falling wordline and steps of up to 1.25 ns
+elsewhere (see the array model note). Figures from `signoff sim signoff/sukdrive.toml logic` on
+commit 71c8728:
+
+| figure | value | run |
+|---|---|---|
+| logic.mismatches | 0 | 10430 accesses taken, 186 of them cut by RST_N |
+| logic.accesses | 10244 | every row, word and direction at least 64 times |
+| logic.x_after_reset | 0 | 97 resets |
+
+The run took 97 s of CPU, 96.0 s of it in Icarus, and an earlier run of the same bench 92 s. With
+the early-equalise fault (`tests/faults/early_equalise.patch`) applied to a copy of the tree,
+10056 of the 10244 accesses were wrong, in 114 s of CPU, and the first it reported left cells at
+0.31 to 0.49 V for a 0 and 1.49 V for a 1. The port alone does not show it: in a run of 2000
+accesses with the fault, every read returned its word. We also ran the bench with the parameters
+that the model bench extracts at tt in place of the defaults. There 1502 accesses gave no
+mismatch, and with the fault the first cells reported stood at 0.68 V and 1.14 V, where the
+equaliser's delay is 1.53 ns against the default 2.0 ns.
+
 ## Using it
 
 The project needs these tools on the machine: ngspice 45, Yosys with read_slang, Icarus Verilog,
@@ -143,11 +194,11 @@ d_cosim) and `make picture` (`doc/column.png` from the drawn column).
 | `ip/` | leaf blocks (bitcell, dummy, precharge, vblp, sense_amp, servo, line_driver, lead_delay, wl_driver, column_io) and the levels column, array and sukdrive |
 | `layout/` | the column's gdstk drawing and its picture |
 | `rtl/` | the access sequencer |
-| `model/` | the real-number SystemVerilog model of the array and its split bench |
+| `model/` | the real-number SystemVerilog model of the array, its split bench, and the sequencer's logic and reset benches |
 | `syn/` | Yosys script and the netlist-to-SPICE converter |
 | `benches/` | ngspice decks, one per bench or block run, and the access sequences they run |
 | `measure/` | Python that reads the waves a deck writes and prints figures (port words, cycle time, energy, split, offset, loops, the model's parameters) |
-| `scripts/` | the device-table generator, the generators of the benches' load netlists, and the model bench |
+| `scripts/` | the device-table generator, the generators of the benches' load netlists, and the model and logic benches |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | design review, design failures, crossings, the drawn column, the array model and run times |

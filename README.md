@@ -79,12 +79,8 @@ extracted column. Worst is over the five locked corners (split, cycle and loops 
 | offset, 40 samples (CI run of 5476d4c, 19:29) | within 50 mV | no figure: 7 of 200 runs did not split by VDD/6; sigma 14.7 mV at tt | ss | missed, pending |
 | energy | at most 4 pJ | 6.70 pJ | tt | missed, pending |
 | thin_oxide_peak (project row) | at most 1.98 V | 2.038 V | ff | missed, pending |
-<<<<<<< HEAD
-| model_split, logic_* | | not built | | pending |
-=======
+| model_split, model_signal (project row), the model's five corners | within 15%, at least 150 mV | -2.87%, 194.8 mV | ff, sf | met on the model against the schematic |
 | logic_mismatches, logic_accesses, logic_reset_unknowns (`signoff sim`, below) | 0, at least 10000, 0 | 0, 10244, 0 | RTL in Icarus | met |
-| flow_* | | not built | | pending |
->>>>>>> logic
 
 That run ended SIGNOFF FAIL on two items that were then mended: the offset goal had no figure
 because two runs at tt fell outside the offset bench's bracket, and the dead-firing fault made
@@ -122,7 +118,6 @@ because its preloaded stores are named by their schematic path. The configuratio
 schematic column until the offset bench passes on the extracted one, and the run-times
 document gives what the extracted column costs in CI.
 
-<<<<<<< HEAD
 ## Sequencer layout
 
 The sequencer goes through the kit's stock OpenROAD flow (ORFS, platform sky130hd) from
@@ -174,7 +169,7 @@ same netlist.
 | flow_violations | 0 | 0 | met |
 | flow_period | at most 2.5 ns | 2.5 ns | met |
 | flow_derate | at least 5% | 5% | met |
-=======
+
 ## Sequencer bench
 
 The `logic` bench (`scripts/logic_bench.py`) runs two Icarus simulations of `rtl/sequencer.sv`
@@ -224,7 +219,6 @@ accesses with the fault, every read returned its word. We also ran the bench wit
 that the model bench extracts at tt in place of the defaults. There 1502 accesses gave no
 mismatch, and with the fault the first cells reported stood at 0.68 V and 1.14 V, where the
 equaliser's delay is 1.53 ns against the default 2.0 ns.
->>>>>>> logic
 
 ## Using it
 
@@ -261,13 +255,8 @@ d_cosim), `make flow` (the sequencer through the OpenROAD flow) and `make pictur
 | `syn/` | Yosys script and the netlist-to-SPICE converter |
 | `flow/` | the sequencer's OpenROAD flow configuration, constraints and run script |
 | `benches/` | ngspice decks, one per bench or block run, and the access sequences they run |
-<<<<<<< HEAD
 | `measure/` | Python that reads the waves a deck writes and prints figures (port words, cycle time, energy, split, offset, loops, the model's parameters), and the reader of the flow's reports |
-| `scripts/` | the device-table generator, the generators of the benches' load netlists, and the model bench |
-=======
-| `measure/` | Python that reads the waves a deck writes and prints figures (port words, cycle time, energy, split, offset, loops, the model's parameters) |
-| `scripts/` | the device-table generator, the generators of the benches' load netlists, and the model and logic benches |
->>>>>>> logic
+| `scripts/` | the device-table generator, the generators of the benches' load netlists, the model and logic benches and the demo |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | design review, design failures, crossings, the drawn column, the array model and run times |

@@ -63,7 +63,7 @@ def test_reset_bench_passes_the_sequencer(tmp_path, monkeypatch):
 def test_reset_bench_fails_a_counter_that_keeps_x(tmp_path, monkeypatch):
     # The counter's idle branch holds its code, so X at power-up never clears.
     text = (ROOT / "rtl" / "sequencer.sv").read_text()
-    held = text.replace("else       phase_next = IDLE;", "else       phase_next = phase;")
+    held = text.replace("default: phase_ahead = IDLE;", "default: phase_ahead = phase;")
     assert held != text
     sequencer = tmp_path / "sequencer.sv"
     sequencer.write_text(held)

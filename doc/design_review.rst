@@ -51,8 +51,8 @@ test or run that covers it now. Where the run does not exist yet, the entry says
      - Reads raise csel at T4 and writes at T3, WL falls at T6 and eq rises on the
        falling edge in T6. The array holds eq until both sae2 lines have released
        UP2/DN2 (Design failures, VBLP drained at equalise).
-     - cycle bench at every corner, -40 C and 85 C. The flow's slack comes with the
-       logic flow, which is not built yet.
+     - cycle bench at every corner, -40 C and 85 C, and the flow bench's setup and hold
+       slack at the slow and fast Liberty corners with a 5% derate
    * - R6
      - During the lead the unfired pair conducts and pushes charge into VBLP.
      - serious
@@ -125,7 +125,7 @@ test or run that covers it now. Where the run does not exist yet, the entry says
      - The offset bench fired from the operating point, took the threshold from another instance, passed a dead amplifier and had an extra mux in the lead.
      - serious
      - Trials are consecutive accesses after a full access, through the array's own line driver, lead delay, servo and VBLP; every trial must split by VDD/6 at T5 or the run fails; the conventional latch has its own deck without a mux.
-     - offset and conventional benches; tests/test_measure_offset.py. The planted dead-firing fault is not built yet
+     - offset and conventional benches; tests/test_measure_offset.py. The planted dead-firing fault (tests/faults/dead_firing.patch) is caught by bitline_signal in the split bench, since the offset bench's rows run 200 samples
    * - R15
      - split.signal_mv was read 127 ps after UP1 moved, and retention's calibration averaged 1 ns past its ramp.
      - serious
@@ -160,7 +160,7 @@ test or run that covers it now. Where the run does not exist yet, the entry says
      - UP2 rose to 2.13 V at ff -40 C with VDD at 1.98 V.
      - serious
      - No sense line floats: every line is driven by a head, foot or full-on device, or linked to VSL.
-     - no bench prints each thin-oxide device's largest gate voltage yet; listed as pending
+     - stress bench at ff prints the largest voltage between any two amplifier nodes or a rail (project row thin_oxide_peak, 2.038 V against 1.98 V, pending)
    * - R22
      - Split and cycle read the same data the cycle before left, so an incomplete equalise added signal.
      - serious

@@ -109,14 +109,17 @@ schematic runs of the same day.
 | offset | offset, tt, 2 samples | no value, every trial resolved low | -25.5 and 11.6 mV |
 
 The table above was run with the first drawing of the column, whose firing and equaliser lines
-carried 190 to 320 fF each across the 16 columns. The lines are now drawn as single spaced
-tracks of 3.1 to 4.7 fF a column, 50 to 75 fF across the array, and the schematic's line
-drivers carry that wiring. With the new drawing extracted in all 16 places the row energy at
-tt is 8.72 pJ (energy bench, `signoff sim`, 18:15), and the offset bench at tt still resolves
-low over its whole bracket in both samples it ran. The cycle bench cannot run on it yet,
-because its preloaded stores are named by their schematic path. The configuration keeps the
-schematic column until the offset bench passes on the extracted one, and the run-times
-document gives what the extracted column costs in CI.
+carried 190 to 320 fF each across the 16 columns. The firing lines are now single spaced tracks
+of 3.8 to 4.1 fF a column and eq 12.2 fF, and the sense lines were redrawn short on the side
+that the starved foot discharges (Design failures, Offset of the drawn sense lines). The
+schematic's line drivers carry that wiring. With the present drawing extracted in all 16 places,
+the offset bench at tt gave 16.7 to 27.3 mV in 4 samples, and 12.2 and 14.6 mV with no mismatch
+against 7.2 and 10.0 mV on the schematic (`signoff sim`, 2026-12-24). The checkerboard at tt on
+the extracted column, with the drawing before the sense lines were redrawn, took 1048 and 1063 s
+of CPU a run against about 490 s on the schematic, with 0 bits wrong in both. The cycle bench
+cannot run on it yet, because its preloaded stores are named by their schematic path. The
+configuration keeps the schematic column, since the whole configuration extracted would not fit
+CI's 240 CPU-minutes.
 
 ## Sequencer layout
 

@@ -17,11 +17,12 @@ xinv_full full_d vss vss vdd vdd full_b sky130_fd_sc_hd__inv_1
 * eq reaches 16 precharges and 32 sense-line equalisers, about 150 fF of gates and 196 fF of
 * wiring, since it climbs to the feet row in two mirrored risers. It waits until the
 * second inverters and the full-on devices are released, because a column still pulling a
-* sense line to a rail drains VBLP through the equalisers otherwise. The and4b_4 alone on
-* the drawn line left VBLP 10.4 mV off VDD/2 at fs (precharge bench, schematic), so a buf_8
-* drives the line.
-xgate_eq full eq_in sae2_b full_b vss vss vdd vdd eq_gate sky130_fd_sc_hd__and4b_4
-xbuf_eq eq_gate vss vss vdd vdd eq sky130_fd_sc_hd__buf_8
+* sense line to a rail drains VBLP through the equalisers otherwise. On the drawn line an
+* and4b_4 alone left VBLP 10.4 mV off VDD/2 at fs, and a buf_8 after it made eq fall so late
+* that the cell opened while the equaliser was still on (128.5 mV at sf -40 C). A nand4b_4 into an
+* inv_12 gives 5.4 mV and 193.4 mV (precharge and split benches, schematic, 2026-12-24).
+xgate_eq full eq_in sae2_b full_b vss vss vdd vdd eq_gate_b sky130_fd_sc_hd__nand4b_4
+xdrive_eq eq_gate_b vss vss vdd vdd eq sky130_fd_sc_hd__inv_12
 xinv_eq eq vss vss vdd vdd eq_b sky130_fd_sc_hd__inv_4
 
 * wiring of 16 drawn columns, from the column's extraction

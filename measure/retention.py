@@ -68,7 +68,8 @@ def tolerated_droop(signal_one, signal_zero, level_one, level_zero):
     slope = (signal_one + signal_zero) / (level_one - level_zero)
     if slope <= 0:
         raise ValueError("the read signal does not grow with the stored level")
-    return (signal_one - MIN_SIGNAL_V) / slope, (signal_zero - MIN_SIGNAL_V) / slope
+    # A read already under the bound tolerates no droop, so its retention is zero, not negative.
+    return max(0.0, (signal_one - MIN_SIGNAL_V) / slope), max(0.0, (signal_zero - MIN_SIGNAL_V) / slope)
 
 
 def measure(data, template):

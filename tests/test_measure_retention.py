@@ -107,6 +107,16 @@ def test_droop_for_each_level():
         retention.tolerated_droop(-0.40, 0.30, 1.70, 0.05)
 
 
+@pytest.mark.parametrize("weak", [1, 0])
+def test_signal_under_the_bound_tolerates_no_droop(weak):
+    signals = {1: 0.40, 0: 0.30}
+    signals[weak] = 0.12
+    one, zero = retention.tolerated_droop(signals[1], signals[0], 1.70, 0.05)
+    droops = {1: one, 0: zero}
+    assert droops[weak] == 0.0
+    assert droops[1 - weak] == pytest.approx((signals[1 - weak] - 0.15) * 1.65 / (signals[1] + signals[0]))
+
+
 def test_level_outside_the_grid_fails(tmp_path, capsys):
     code, figures, err = run(tmp_path, capsys, with_grid(bench_waves(), low=0.1))
     assert code != 0 and figures == {}

@@ -8,7 +8,8 @@ STIMULI := $(patsubst benches/%.seq,build/stim/%.spice,$(SEQUENCES))
 export TMPDIR := /tmp
 export TERM := xterm
 
-.PHONY: all build rtl cosim stimuli scaled levels bench_loads tables deps unit signoff test demo clean layout picture flow
+.PHONY: all build rtl cosim stimuli scaled levels bench_loads tables deps unit signoff test demo clean layout picture flow \
+	records march patterns walking hold
 
 all: build
 
@@ -99,6 +100,24 @@ build/stim/demo.spice: benches/rw.seq measure/stimulus.py measure/sequence.py
 
 clean:
 	rm -rf build
+
+# LONG RECORDS ON THE ARRAY MODEL
+# the sequencer as RTL around the array model, with the model bench's parameters at each corner
+RECORDS := $(PYTHON) scripts/records.py
+
+records: march patterns walking hold
+
+march:
+	$(RECORDS) march
+
+patterns:
+	$(RECORDS) patterns
+
+walking:
+	$(RECORDS) walking
+
+hold:
+	$(RECORDS) hold
 
 # COLUMN BENCH ARRAY
 bench_loads: build/bench/array_column.spice

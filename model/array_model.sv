@@ -235,7 +235,7 @@ module array_model #(
 
   // TIME STEP
   task advance();
-    real now, dt, level, current, share, charge_t, charge_b, change_t, change_b, drain;
+    real now, dt, level, current, share, charge_t, charge_b, change_t, change_b, keep_t, keep_b, pulled;
     real rising[16];
     real coupling, fast, slow, m11, m12, m21, m22, x, y, farthest;
     int open_rows[16];
@@ -303,8 +303,8 @@ module array_model #(
     end
     releasing = !eq && now - eq_time >= RELEASE_START && now - eq_time < RELEASE_END;
     cancelling = !eq && now - eq_time >= CANCEL_START && now - eq_time < CANCEL_END;
-    drain = dt / WRITE_RESISTANCE;
-    if (drain > BITLINE_CAPACITANCE) drain = BITLINE_CAPACITANCE;
+    keep_t = $exp(-dt * COMPLEMENT_CAPACITANCE / (WRITE_RESISTANCE * DET));
+    keep_b = $exp(-dt * BITLINE_CAPACITANCE / (WRITE_RESISTANCE * DET));
     farthest = 0.0;
 
     // A step of no length, where an input changes just as a step ends, moves nothing.
@@ -354,12 +354,6 @@ module array_model #(
         charge_t += BITLINE_CAPACITANCE * (second_threshold - blb[column]) * dt / LATCH_TIME_CONSTANT;
       end
 
-      // write driver pulls one side to VSS
-      if (wen && csel[column % 4]) begin
-        if (wdata[column / 4]) charge_b -= blb[column] * drain;
-        else charge_t -= blt[column] * drain;
-      end
-
       // coupled pair, each total including the pair capacitance
       change_t = (COMPLEMENT_CAPACITANCE * charge_t + PAIR_CAPACITANCE * charge_b) / DET;
       change_b = (PAIR_CAPACITANCE * charge_t + BITLINE_CAPACITANCE * charge_b) / DET;
@@ -368,6 +362,22 @@ module array_model #(
       blt[column] = level < 0.0 ? 0.0 : level > VDD ? VDD : level;
       level = blb[column] + change_b;
       blb[column] = level < 0.0 ? 0.0 : level > VDD ? VDD : level;
+
+      // The write driver pulls one side to VSS after the step's other charges, and decays it
+      // as an RC. Taken with the other charges, it stalled a coarse step against the latch,
+      // which puts back more than a bitline's level each step, and a 0 was not written.
+      if (wen && csel[column % 4]) begin
+        if (wdata[column / 4]) begin
+          pulled = blb[column] * (1.0 - keep_b);
+          blb[column] -= pulled;
+          blt[column] -= pulled * PAIR_CAPACITANCE / BITLINE_CAPACITANCE;
+        end else begin
+          pulled = blt[column] * (1.0 - keep_t);
+          blt[column] -= pulled;
+          blb[column] -= pulled * PAIR_CAPACITANCE / COMPLEMENT_CAPACITANCE;
+        end
+      end
+
       if (closed_form) begin
         x = blt[column] - VBLP;
         y = blb[column] - VBLP;

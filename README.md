@@ -242,7 +242,9 @@ on this machine (2026-12-24), against 9 min 37 s with the sequencer as transisto
 are `make tables` (the gm/ID, switch and delay tables in `tables/` that the sizes come from),
 `make rtl` and `make cosim` (the synthesised sequencer as a SPICE netlist and as an Icarus image for
 d_cosim), `make flow` (the sequencer through the OpenROAD flow) and `make picture`
-(`doc/column.png` from the drawn column).
+(`doc/column.png` from the drawn column). `make records` runs March C-, the checkerboard, the walking
+patterns and the hold time at 85 C on the array model, outside CI (about 17 CPU-minutes, see the
+records note).
 
 ## Contents
 
@@ -259,4 +261,4 @@ d_cosim), `make flow` (the sequencer through the OpenROAD flow) and `make pictur
 | `scripts/` | the device-table generator, the generators of the benches' load netlists, the model and logic benches and the demo |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | design review, design failures, crossings, the drawn column, the array model and run times |
+| `doc/` | design review, design failures, crossings, the drawn column, the array model, the records on it and run times |

@@ -103,21 +103,21 @@ clean:
 
 # LONG RECORDS ON THE ARRAY MODEL
 # the sequencer as RTL around the array model, with the model bench's parameters at each corner
-RECORDS := $(PYTHON) scripts/records.py
+RECORDS = $(PYTHON) scripts/records.py $@ $(if $(CORNERS),--corners $(CORNERS))
 
 records: march patterns walking hold
 
 march:
-	$(RECORDS) march
+	$(RECORDS)
 
 patterns:
-	$(RECORDS) patterns
+	$(RECORDS)
 
 walking:
-	$(RECORDS) walking
+	$(RECORDS)
 
 hold:
-	$(RECORDS) hold
+	$(RECORDS)
 
 # COLUMN BENCH ARRAY
 bench_loads: build/bench/array_column.spice

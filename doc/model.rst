@@ -262,8 +262,14 @@ a step at once. Once the array is equalised with nothing driven and every bitlin
 A coarse step can be longer than the equaliser's time constant, about 50 ps, where Euler would
 overshoot. Every step longer than ``STEP`` therefore takes the equaliser and links in closed
 form, from the two eigenvalues of the coupled pair. The transfer through an access device is
-also limited to what brings store and bitline level, and the write driver to the charge on its
-bitline. At the fine step none of these limits is reached.
+also limited to what brings store and bitline level. At the fine step this limit is not reached.
+
+The write driver acts after a step's other charges, as the RC decay of its bitline, with the
+pair coupling's share on the other bitline. It first took the same step's levels as the latch,
+limited to the charge on its bitline, and a coarse step then stalled it. At 1.25 ns the latch
+put back 1.15 V on BLT each step, more than the pull could take, and a 0 written over a stored
+1 left the store at 1.31 V (records bench, March C-, tt 85 C parameters). The ``model`` bench at
+tt gave the same column times before and after the change (see Records on the array model).
 
 The defaults are a 2 ps fine step, 20 ps coarse steps and a 2 ns window. With the model's own
 default parameters the split bench gave 648.062 ps for the stored 1 before the change and

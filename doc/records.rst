@@ -48,8 +48,8 @@ same corner takes the parameters from there.
      -
      -
 
-``--corners`` runs the pattern records at other corners, each at its own temperature from the
-specification's corner list.
+``CORNERS`` (for example ``make march CORNERS=ss,ff``) runs a target at other corners, each
+pattern record at its corner's own temperature from the specification's corner list.
 
 Records
 -------
@@ -100,6 +100,42 @@ where the model's split_error_pct is -0.19%.
      - 0
      - 246.3 s
 
+March C- and both checkerboards also read back with 0 bits wrong at the other four corners,
+each at its own temperature (``python3 scripts/records.py march --corners ss,ff`` and
+``--corners fs,sf``, then the same for ``patterns``, commit 09121e9). At ff -40 C the ``model``
+bench itself missed its row, with split_error_pct at +18.89%, the model slow on a stored 0
+(0.460 ns against 0.382 ns of the transistors), so the ff record runs on a model that is known
+to be off there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ``model`` bench split_error_pct
+     - March C-, 960 reads
+     - checkerboard / inverse, 64 reads each
+     - CPU in Icarus, March
+   * - ss, 85 C
+     - +2.76%
+     - 0 bits wrong
+     - 0 / 0
+     - 39.2 s
+   * - ff, -40 C
+     - +18.89%
+     - 0 bits wrong
+     - 0 / 0
+     - 33.7 s
+   * - sf, 85 C
+     - +4.95%
+     - 0 bits wrong
+     - 0 / 0
+     - 32.1 s
+   * - fs, -40 C
+     - +1.61%
+     - 0 bits wrong
+     - 0 / 0
+     - 36.4 s
+
 The first March run found 60 bits wrong at tt 85 C. A write of a 0 over a stored 1 stopped with
 the store at 1.31 V, so the next read restored the 1. The model added the write driver's pull and
 the latch's drive from the same step's levels, and limited the pull to the bitline's own charge.
@@ -107,7 +143,7 @@ Over a 1.25 ns step the latch put back 1.15 V each step, more than the pull coul
 stalled there. The write driver now acts after the step's other charges, as an RC decay of the
 pulled bitline with the pair coupling carried to the other one. At the fine step this is the
 same as before, and the ``model`` bench at tt gave the same column times to 0.1 ps before and
-after the change (-0.19%). The logic bench still gave 0 mismatches over 10244 accesses
+after the change (-0.19%). At fs -40 C it moved from +1.62% to +1.61%. The logic bench still gave 0 mismatches over 10244 accesses
 (``signoff sim signoff/sukdrive.toml logic``, 107 s of CPU).
 
 Hold time

@@ -243,8 +243,8 @@ are `make tables` (the gm/ID, switch and delay tables in `tables/` that the size
 `make rtl` and `make cosim` (the synthesised sequencer as a SPICE netlist and as an Icarus image for
 d_cosim), `make flow` (the sequencer through the OpenROAD flow) and `make picture`
 (`doc/column.png` from the drawn column). `make records` runs March C-, the checkerboard, the walking
-patterns and the hold time at 85 C on the array model, outside CI (about 17 CPU-minutes, see the
-records note).
+patterns and the hold time at 85 C on the array model, outside CI (about 17 CPU-minutes, see
+Records on the array model).
 
 ## Contents
 

@@ -7,7 +7,9 @@ bench. ``model/records_bench.sv`` drives the macro's port, compares every read a
 reference memory, and prints ``records.bit_errors`` (every bit read wrong, four for a read that
 never delivers) and ``records.reads``. ``scripts/records.py`` takes the model's parameters from
 the ``model`` bench at a corner and temperature, compiles the bench with them and runs it in
-Icarus. Any failure to run, compile or read the figures fails the target.
+Icarus. Any failure to run, compile or read the figures fails the target, and so does a bit
+read wrong in a pattern record. A ``model`` bench that misses its own row still leaves its
+parameters, and the target prints its exit status and goes on.
 
 The model steps as in the logic bench (50 ps fine steps, coarse steps of up to 1.25 ns) with a
 fine window of 1.25 ns, because the cancellers end 0.86 ns after eq at tt 85 C and 1.23 ns at

@@ -8,7 +8,7 @@ STIMULI := $(patsubst benches/%.seq,build/stim/%.spice,$(SEQUENCES))
 export TMPDIR := /tmp
 export TERM := xterm
 
-.PHONY: all build rtl cosim stimuli scaled levels bench_loads tables deps unit signoff test demo clean layout picture flow
+.PHONY: all build rtl cosim stimuli scaled levels bench_loads tables deps unit signoff test demo clean layout picture flow datasheet datasheet_runs plot_deps
 
 all: build
 
@@ -107,3 +107,16 @@ picture: doc/column.png
 
 doc/column.png: build/gds/column.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@ -rd width=720
+
+# DATASHEET PLOTS
+# Two runs at a time, so the target takes about 25 CPU-minutes in some 15 minutes of wall time.
+DATASHEET := build/datasheet
+datasheet: datasheet_runs plot_deps
+	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET) doc
+
+datasheet_runs: build
+	$(SIGNOFF) sim $(CONFIG) split -j 2 --out $(DATASHEET)/split
+	$(SIGNOFF) sim $(CONFIG) offset conventional --corner tt -j 2 --out $(DATASHEET)/offset
+
+plot_deps:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib

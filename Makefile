@@ -114,9 +114,11 @@ DATASHEET := build/datasheet
 datasheet: datasheet_runs plot_deps
 	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET) doc
 
+# signoff sim exits 1 on a missed row, which the datasheet reports, and the plots fail on a run
+# without its figures.
 datasheet_runs: build
-	$(SIGNOFF) sim $(CONFIG) split -j 2 --out $(DATASHEET)/split
-	$(SIGNOFF) sim $(CONFIG) offset conventional --corner tt -j 2 --out $(DATASHEET)/offset
+	$(SIGNOFF) sim $(CONFIG) split -j 2 --out $(DATASHEET)/split || [ $$? -eq 1 ]
+	$(SIGNOFF) sim $(CONFIG) offset conventional --corner tt -j 2 --out $(DATASHEET)/offset || [ $$? -eq 1 ]
 
 plot_deps:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib

@@ -186,8 +186,10 @@ make test     # unit tests, then signoff run on signoff/sukdrive.toml and signof
 `.ci/run` runs `make test` with an empty home folder and prints `signoff/pending`. Other targets
 are `make tables` (the gm/ID, switch and delay tables in `tables/` that the sizes come from),
 `make rtl` and `make cosim` (the synthesised sequencer as a SPICE netlist and as an Icarus image for
-d_cosim), `make flow` (the sequencer through the OpenROAD flow) and `make picture`
-(`doc/column.png` from the drawn column).
+d_cosim), `make flow` (the sequencer through the OpenROAD flow), `make picture`
+(`doc/column.png` from the drawn column) and `make datasheet` (the split bench at every corner and
+40 samples of each offset bench at tt, about 25 CPU-minutes two runs at a time, then the
+datasheet's plots in `doc/`).
 
 ## Contents
 
@@ -201,7 +203,7 @@ d_cosim), `make flow` (the sequencer through the OpenROAD flow) and `make pictur
 | `flow/` | the sequencer's OpenROAD flow configuration, constraints and run script |
 | `benches/` | ngspice decks, one per bench or block run, and the access sequences they run |
 | `measure/` | Python that reads the waves a deck writes and prints figures (port words, cycle time, energy, split, offset, loops, the model's parameters), and the reader of the flow's reports |
-| `scripts/` | the device-table generator, the generators of the benches' load netlists, and the model bench |
+| `scripts/` | the device-table generator, the generators of the benches' load netlists, the model bench and the datasheet's plots |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | design review, design failures, crossings, the drawn column, the array model and run times |
+| `doc/` | the datasheet with its plots, design review, design failures, crossings, the drawn column, the array model and run times |

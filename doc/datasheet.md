@@ -1,0 +1,351 @@
+# Sukdrive datasheet
+
+Sukdrive is a 16-row by 16-column 1T1C embedded DRAM packet buffer on SKY130 (sky130A) with a
+4-bit port. One access, a read with its restore or a write, takes 8 clocks of 400 MHz (20 ns).
+The bitcell is a thick-oxide nfet_g5v0d10v5 access device with a cap_mim_m3_1 store of about
+25 fF, so a wordline on VPP stores a full VDD. Every column has its own split-driving-line sense
+amplifier (SDSA), and all 16 columns read and restore together. Bit b of word COL is stored in
+column 4b+COL.
+
+Each amplifier is two identical inverters. The first (input BLT, output BLB) fires from its own
+sense lines UP1/DN1 at sae, and the second (input BLB, output BLT) fires from UP2/DN2 a lead later
+at sae2. Each head is a plain PMOS switch. Each foot is starved to nbias, which a servo sets so that
+a replica inverter switches at VBLP (VDD/2). Full-on NMOS devices close beside the feet for the
+restore. While eq is high the sense lines of each pair are shorted and linked to VSL, their own
+mid-rail, and the bitlines are equalised to VBLP from a buffered VDD/2 reference. The sequencer is
+synthesised to sky130_fd_sc_hd cells and runs from its own rail VDDL.
+
+All blocks are transistor-level SPICE. The column is drawn and passes DRC and LVS, and the
+whole macro is simulated on the schematic column with the drawn column's bitline and line wiring
+added as capacitors. Every figure below names its run and its view (schematic, extracted or
+model).
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | array |
+| VPP | supply | wordline rail |
+| VDDL | supply | sequencer and clock, at the level of VDD |
+| CLK | input | 400 MHz |
+| RST_N | input | asserted low; an access in flight finishes its restore first |
+| REQ, WE, ROW[3:0], COL[1:0], DIN[3:0] | input | taken at the rising edge where READY and REQ are both high |
+| READY | output | high when idle and in the last clock of an access, so accesses run back to back |
+| DOUT[3:0], DVALID | output | read word, held from the edge that raises DVALID until the next read |
+
+DVALID stays low until the reset synchroniser has released. The contents after power-up are
+undefined.
+
+## Operating conditions
+
+| parameter | min | typ | max |
+|---|---|---|---|
+| VDD, VDDL | 1.62 V | 1.80 V | 1.98 V |
+| VPP | 3.0 V | 3.3 V | 3.6 V |
+| temperature | -40 C | 27 C | 85 C |
+| clock | | 400 MHz | 400 MHz |
+
+The design is verified at five corners, each at -40 C and 85 C for the signal, split, cycle and
+loop rows.
+
+| corner | devices | VDD | VPP | temperature | passives |
+|---|---|---|---|---|---|
+| tt | typical | 1.80 V | 3.3 V | 27 C | typical |
+| ss | slow N, slow P | 1.62 V | 3.0 V | 85 C | high |
+| ff | fast N, fast P | 1.98 V | 3.6 V | -40 C | low |
+| sf | fast N, slow P | 1.62 V | 3.0 V | 85 C | low |
+| fs | slow N, fast P | 1.62 V | 3.0 V | -40 C | high |
+
+## Read and write timing
+
+T0 is the rising edge that takes REQ. The sequencer's outputs leave their flops on these edges,
+and each reaches the array through a kit buffer (the benches add 0.7 ns of clock-to-output, the
+figure at ss_100C_1v60).
+
+```
+clock edge   T0      T1    T1f   T2      T3      T4      T5    T5f   T6      T7      T0
+ns           0       2.5   3.75  5       7.5     10      12.5  13.75 15      17.5    20
+             |       |     |     |       |       |       |     |     |       |       |
+eq      ‾‾‾‾‾\_________________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+WL      _____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________________________
+sae     ___________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\________________________
+sae2    _______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\________________________
+write   _________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________________________________
+read    _________________________________________/‾‾‾‾‾‾‾\______________________________
+READY   ‾‾‾‾‾\_______________________________________________________________/‾‾‾‾‾‾‾‾‾‾
+```
+
+| edge | action |
+|---|---|
+| T0, 0 ns | eq falls, the row is decoded and its wordline rises to VPP, and the cell shares its charge with BLT |
+| T1 falling, 3.75 ns | sae fires every first inverter, and the lead delay raises sae2 about 1 to 1.6 ns later |
+| T2 to T4, 5 to 10 ns | on a write, csel and wen force BLT and BLB of the four selected columns |
+| T4 to T5, 10 to 12.5 ns | on a read, csel joins BLT of the four selected columns to the data lines |
+| T5, 12.5 ns | rdata is registered into DOUT, DVALID rises, and the wordline falls |
+| T5 falling, 13.75 ns | sae falls, and eq rises at the array once both sae2 lines are low |
+| T7, 17.5 ns | READY rises for the next T0 |
+
+Every access reads and restores the whole row, and a write overwrites its four columns while the
+row is latched, so a write is a read-modify-write of one word.
+
+## Results
+
+### At every corner
+
+The split bench's figures are from `make datasheet` (`signoff sim signoff/sukdrive.toml split`,
+schematic, 2026-12-24) on the design as it stands. The other rows are from the CI run of
+commit 5476d4c on a clean clone (2026-12-24, 19:29, schematic). The array's eq line has since
+taken the drawn column's 196 fF of wiring and a buf_8 driver, so those rows have not been run on
+the design as it stands, except the energy at tt, which is in its own section below.
+
+| row | limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| bitline_signal, -40 C | at least 150 mV | 230.4 | 232.6 | 216.7 | **128.5** | 234.9 |
+| bitline_signal, 85 C | at least 150 mV | 232.3 | 236.2 | 221.8 | 182.2 | 229.5 |
+| wl_split, -40 C | at most 4 ns | 0.520 | 0.743 | 0.386 | 1.157 | 0.712 |
+| wl_split, 85 C | at most 4 ns | 0.704 | 1.008 | 0.489 | 0.694 | 0.895 |
+| cycle_time, -40 C (ns) | at most 20 ns | 16.84 | 19.02 | 15.85 | 18.23 | 18.06 |
+| cycle_time, 85 C (ns) | at most 20 ns | 16.82 | 18.26 | 16.01 | 17.74 | 17.41 |
+| rw and checkerboard (bits wrong) | 0 | 0 | 0 | 0 | 0 | 0 |
+| loop_stability, worse of -40 C and 85 C (deg) | at least 45 deg | 57.7 | 60.1 | 53.8 | 55.2 | 58.2 |
+| loop_startup, worse of -40 C and 85 C (mV) | at most 10 mV | 0.86 | 2.54 | 0.67 | 0.65 | 6.87 |
+| precharge_settled (mV) | at most 20 mV | 3.6 | 5.2 | 2.9 | 6.3 | 8.5 |
+| vblp_level (mV) | at most 10 mV | 4.7 | 6.5 | 4.6 | 6.6 | 8.9 |
+| energy_every_corner (pJ) | printed | 6.70 | 5.18 | 8.64 | 5.29 | 5.21 |
+| retention, 85 C (us) | at least 100 us (stretch) | 139.7 | 527.7 | 34.4 | 7.7 | 1394.9 |
+| thin_oxide_peak (V) | at most 1.98 V | | | 2.038 | | |
+
+The signal and split times are in mV and ns. The checkerboard ran both patterns at every
+corner with the sequencer in Icarus through d_cosim, and rw with the sequencer as transistors.
+
+bitline_signal is missed at sf -40 C on the design as it stands. A stored 0 gives 128.5 mV
+against 150 mV, where the CI run of 5476d4c gave 185.2 mV. In that read BLB follows BLT down by
+71 mV in the first 0.6 ns after the wordline rises and recovers only to 54 mV under VDD/2, as if
+the equaliser were still closed when the cell opens (split bench, sf -40 C, schematic, read from
+the waves). The same read gives the slow held-off split of 1.157 ns. This is not yet confirmed
+by a change.
+
+### Against the specification
+
+| row | limit | figure | run and view | status |
+|---|---|---|---|---|
+| checkerboard and its inverse | 0 bits | 0 at every corner | CI run of 5476d4c, schematic with drawn wiring | met on the schematic, extracted not run |
+| bitline_signal | at least 150 mV | 128.5 mV at sf -40 C | `make datasheet`, schematic | missed |
+| column_signal, the drawn column alone | at least 150 mV | 196.2 mV at sf 85 C | CI run of 940068d, extracted | met |
+| wl_split | at most 4 ns | 1.157 ns at sf -40 C | `make datasheet`, schematic | met on the schematic |
+| cycle_time | at most 20 ns | 19.02 ns at ss -40 C | CI run of 5476d4c, schematic | met |
+| offset, mean and three sigma | within 50 mV | 43.2 mV at tt, 58.7 mV at ff | `make datasheet` at tt, CI run of 5476d4c at the other corners, schematic | met at tt, missed at ff and sf, pending |
+| energy | at most 4 pJ | 7.29 pJ at tt | `signoff sim`, energy, tt, schematic | missed, pending |
+| model_split | within 15% | +18.63% at ff | `signoff sim`, model, schematic | missed |
+| offset sigma against the conventional latch | at most 0.6 (stretch) | 1.30 at tt | `make datasheet`, schematic | missed |
+| retention | at least 100 us (stretch) | 7.7 us at sf 85 C | CI run of 5476d4c, schematic | missed |
+
+model_split is missed at ff on the design as it stands (`signoff sim signoff/sukdrive.toml model`,
+schematic, 2026-12-24). The model's stored 0 takes 0.459 ns against the transistors' 0.382 ns,
+where the runs of commit 16986bb in the array model note gave at most 2.87% at every corner. The
+cause has not been looked into. The other corners give -0.19% (tt), +2.75% (ss), +4.85% (sf) and
++1.61% (fs).
+
+The specification asks for the checkerboard, bitline_signal and wl_split on the extracted column.
+The macro with the extracted column in all 16 places has been run only with an earlier drawing
+(README, Results), and the configuration keeps the schematic column with the drawn wiring as
+capacitors until the offset bench passes on the extracted one.
+
+## Read at the worst corner
+
+![Read waveform](datasheet_read.png)
+
+The plot is the read with the smallest bitline signal in the split bench at sf 85 C, the worst
+point of bitline_signal in the CI run of 5476d4c, from `make datasheet`. The top panel holds the
+wordline and sae at the array, and the bottom one BLT, BLB, UP1 and DN1 of that column. The sense
+lines rest at about 0.7 V, below VDD/2 (0.81 V), and follow BLT down through the first inverter's
+gates while the cell shares its charge, so none of the four amplifier devices conducts before
+sae. At sae UP1 rises to VDD through the head at once, while DN1 falls through the starved foot,
+and the first inverter pulls BLB up against the low BLT before sae2 fires the second.
+
+![Bitline signal at every corner](datasheet_signal.png)
+
+## What 1.8 V changes
+
+The published design is the study of delay failures in the split-driving-line sense amplifier
+for DRAM against a conventional sense amplifier (in Korean). Its section II fires UP1 and DN1
+500 ps ahead of UP2 and DN2 at 0.9 V, sizes both amplifiers at NMOS:PMOS = 1:2, and notes that
+the first inverter decides on BLT's absolute level against its own switching threshold, so the
+margins of a stored 0 and a stored 1 balance only where that threshold sits at the precharge
+level. At 1.8 V in this kit the devices, the thresholds and the supply range all differ, and we
+changed three things.
+
+### Switching thresholds
+
+At 1.62 V VDD/2 sits only 0.15 to 0.3 V above the device thresholds when slow and cold, and the
+skew corners move the NMOS and PMOS thresholds in opposite directions. No sizing holds an
+unservoed inverter at VDD/2. The first cut's first inverter (L = 1 um, low-threshold PMOS)
+switched +8 mV from VDD/2 at tt, -35 mV at sf 85 C and +79 mV at fs -40 C, and its second
+inverter 172 mV under VDD/2 at tt (Design review, R10 and R11).
+
+Both inverters are now the same circuit on the same bias. The servo's replica is one inverter as
+fired, with its input tied to its output, and a PMOS-pair error amplifier moves nbias, the gate of
+every foot, until the replica's threshold equals VBLP. With the NMOS at W 1.5 um, nbias ranged
+from 0.56 V at sf to 0.98 V at fs 85 C (Design failures, Servo out of range at fs). The columns'
+inverters switch within these figures of VDD/2 on the servo's bias:
+
+| corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| first inverter's threshold against VDD/2 | +0.64 mV | +0.55 mV | +0.75 mV | +0.45 mV | +1.50 mV |
+| second inverter's threshold against VDD/2 | +0.64 mV | +0.55 mV | +0.75 mV | +0.45 mV | +1.50 mV |
+
+These are nominal devices, each inverter with its input tied to its output on the servo's bias,
+from the block runs of the model bench (`signoff sim signoff/sukdrive.toml model`, schematic,
+2026-12-24, the design as it stands). Mismatch moves each inverter on its own. The offset bench
+holds two more amplifiers on the same bias with their inputs tied to their outputs, and over the
+40 samples of `make datasheet` at tt their thresholds against VDD/2 had a sigma of 17.3 mV (first
+inverter) and 18.8 mV (second), and the replica's 6.2 mV. The offset's own sigma (11.45 mV,
+below) is smaller than either threshold's.
+
+### Lead
+
+The lead is bounded from both sides. It must be long enough for the first inverter, starved at
+its foot, to move BLB clearly, and it must end before BLB has moved one threshold away from BLT at
+ff and sf, where that inverter is fastest. The lead delay is a current-starved inverter chain
+whose bias stays on between accesses, since a bias started at each access made the first cut's
+lead grow from 1.5 ns back to back to 3.4 ns from cold at fs -40 C (Design review, R20).
+
+| corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| lead, sae to sae2 at the column | 1.19 ns | 1.52 ns | 1.02 ns | 1.26 ns | 1.62 ns |
+| first inverter's gain over the lead | 1.07 | 1.14 | 1.23 | 0.68 | 2.88 |
+
+Both rows are from the same model bench runs. The lead is taken between the line driver's sae
+and sae2 outputs with one amplifier and 15 as loads, and the gain is the first inverter's
+transconductance times the lead over BLB's capacitance. No bench measures the upper bound
+directly. The offset bench's 40 samples at ff and sf all resolved with this lead in the CI run of
+5476d4c.
+
+The lead is two to three times the published 500 ps. Each first inverter runs on a foot that the
+servo starves to hold its threshold, so it moves BLB slowly. At sf the servo starves the foot
+hardest (nbias 0.56 V in Design failures, Servo out of range at fs), and the gain over the lead
+is 0.68 even at 1.26 ns.
+
+### Sizing
+
+| device | published (0.9 V) | here (1.8 V) |
+|---|---|---|
+| MP1, MP2 | PMOS, twice the NMOS | pfet_01v8_lvt, W 1 um, L 0.5 um |
+| MN1, MN2 | NMOS | nfet_01v8_lvt, W 1.5 um, L 0.5 um |
+| ratio NMOS:PMOS | 1:2 | 1.5:1 |
+| head | not given | pfet_01v8, W 1 um, L 0.15 um, plain switch on sae_b or sae2_b |
+| foot | not given | nfet_01v8, W 2 um, L 0.5 um on nbias, under a W 1 um, L 0.15 um fire switch |
+
+The ratio is set by the servo's range and the firing kick, not by equal drive:
+
+- The PMOS side fires through a plain switch and the NMOS side through a starved foot, so the
+  NMOS must be the wider device for the replica to reach VDD/2. With a W 1 um NMOS the error
+  amplifier ran out of range at fs (Design failures, Servo out of range at fs).
+- The sense lines swing from mid-rail to opposite rails at sae, and their kicks through the gates
+  into BLT cancel only when the PMOS and NMOS gate areas are close. A W 2, L 1 PMOS with a W 1,
+  L 0.5 NMOS lifted BLT by 58 mV before the first inverter had decided (Design failures, Firing
+  kick through the inverter gates).
+- Low-threshold devices on both sides, at L = 0.5 um, give the inverters gain at VDD/2 when slow
+  and cold. The attempts with other widths and lengths are in Design failures, Amplifier offset
+  over 50 mV.
+
+## Energy by block
+
+`signoff sim signoff/sukdrive.toml energy --corner tt`, schematic, 2026-12-24, one read-restore
+cycle of the whole circuit on the design as it stands:
+
+| block | rail | energy |
+|---|---|---|
+| wordline drivers | VPP | 0.561 pJ |
+| wordline drivers | VDD | 0.023 pJ |
+| sense amplifiers, with the bitlines' restore | VDD | 2.313 pJ |
+| line driver, firing lines and eq | VDD | 3.155 pJ |
+| servo | VDD | 0.519 pJ |
+| control cells in the array | VDD | 0.249 pJ |
+| VBLP buffer and VSL | VDD | 0.235 pJ |
+| lead delay | VDD | 0.208 pJ |
+| column I/O | VDD | 0.023 pJ |
+| precharge | VDD | 0 (it draws from VBLP) |
+| row_pj, VDD and VPP | | 7.286 pJ |
+| logic_pj, sequencer and clock | VDDL | 5.603 pJ |
+
+The row energy misses 4 pJ. The bitlines set a floor of about 1.82 pJ, since every access lifts
+one line of each pair from VDD/2 to VDD and equalising returns that charge to neither rail (Design
+failures, Row energy over 4 pJ). The firing lines and eq rose from 2.53 pJ in the CI run of
+5476d4c to 3.16 pJ, now that eq carries 196 fF of drawn wiring and a buf_8 driver.
+
+## Offset
+
+The offset is the input at which the amplifier resolves either way after a full access, found by
+bisection to 1 mV, and taken as the larger of BLT - BLB and BLT - VDD/2 at that boundary. It so
+holds the first inverter's threshold against VDD/2. The offset bench fires the amplifier as in
+operation, and the conventional bench fires the same devices as a conventional latch (all four
+lines at once). Both draw a fresh mismatch sample for every run with fixed seeds.
+
+![Offset histogram](datasheet_offset.png)
+
+| corner | bench | samples with a figure | mean | sigma | mean - 3 sigma | mean + 3 sigma | run |
+|---|---|---|---|---|---|---|---|
+| tt | offset | 40 of 40 | 8.85 mV | 11.45 mV | -25.50 mV | 43.20 mV | `make datasheet` |
+| tt | conventional | 40 of 40 | 17.35 mV | 8.83 mV | -9.13 mV | 43.83 mV | `make datasheet` |
+| tt | offset | 40 of 40 | 8.4 mV | 14.7 mV | -35.8 mV | 52.5 mV | CI run of 5476d4c |
+| ss | offset | 33 of 40 | 8.7 mV | 11.6 mV | -26.0 mV | 43.5 mV | CI run of 5476d4c |
+| ff | offset | 40 of 40 | 6.6 mV | 17.4 mV | -45.5 mV | 58.7 mV | CI run of 5476d4c |
+| sf | offset | 40 of 40 | 9.5 mV | 14.8 mV | -34.9 mV | 54.0 mV | CI run of 5476d4c |
+| fs | offset | 40 of 40 | 8.4 mV | 9.6 mV | -20.4 mV | 37.3 mV | CI run of 5476d4c |
+| tt | conventional | 40 of 40 | 19.6 mV | 10.6 mV | -12.1 mV | 51.3 mV | CI run of 5476d4c |
+
+Every run is on the schematic, and sigma is taken over the samples with n - 1. The CI run's
+figures are computed from its post logs, one sample a run.
+
+The specification's row holds mean plus and minus three sigma within 50 mV. On the design as it
+stands it is met at tt (43.2 mV), and the other corners have not been run on it. In the CI run
+of 5476d4c, before the array carried the drawn eq wiring, the row was missed at tt, ff and sf,
+and at ss 7 of 40 runs did not split by VDD/6 by T5, so the row had no figure there. The
+split-driving-line amplifier's sigma is 1.30 times the conventional latch's at tt (11.45 against
+8.83 mV), against the stretch aim of at most 0.6. Unlike the published design, each first
+inverter here is starved and servoed, so the replica's own mismatch (its error amplifier alone
+has 5.7 mV of sigma) adds to every column's. Nine attempts are recorded in Design failures, Amplifier offset over 50 mV.
+
+## Retention
+
+A stored 0 leaks through its access device with the wordline at 0 V, and the wordline's fall and
+the column select kick the store a little below VSS. Retention is the store capacitance times the
+droop a read still tolerates, over that leakage.
+
+| corner | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| tt, stored 0 leakage | 0.056 pA | 3.27 pA | 54.0 pA |
+| tt, retention | 5852 us | 2335 us | 141.5 us |
+| sf, stored 0 leakage | 0.50 pA | 34.6 pA | 391 pA |
+| sf, retention | no figure | 58.7 us | 7.07 us |
+
+The runs are `signoff sim signoff/sukdrive.toml retention --corner sf,tt --at temp=-40,27,85`
+(schematic, 2026-12-24, the design as it stands), with the corners' supplies. The stored 1
+leaks 1.6 to 1.9 pA at every point, which is ngspice's gmin of 1 pS across the store. The
+stored 0 sets every figure above but tt -40 C, where that floor sets it, so the figure there is a
+bound set by the simulator. At sf -40 C the stored 0's signal is already 122.9 mV, under the
+150 mV the measurement counts down to, and the bench prints a negative retention (-5685 us),
+which we read as no figure. The 85 C figures at the other corners are in the
+results table.
+
+The stored 0's leakage rises 11 to 17 times from 27 C to 85 C, and at sf 85 C retention is
+7.07 us against the stretch aim of 100 us (7.71 us in the CI run of 5476d4c). A negative
+wordline low level is the lever, since -0.2 V gave about 157 us in a block bench of the first
+cut.
+
+## Drawn column
+
+![Drawn column](column.png)
+
+The column is 14.41 um by 139.6 um, with the 16 bitcells at the top and the precharge, the sense
+amplifier and the column I/O below them. It passes DRC and LVS (`signoff run signoff/column.toml`).
+
+## Making the plots
+
+`make datasheet` runs the split bench at every corner and both temperatures (10 runs) and 40
+samples each of the offset and conventional benches at tt (80 runs), two ngspice processes at a
+time, into `build/datasheet`, and `scripts/datasheet_plots.py` then draws the three PNGs above.
+The target installs matplotlib when it is missing. The run of 2026-12-24 from 23:21 took
+13 min 33 s of wall time and 1611 s of CPU (1578 s user and 33 s system, `/usr/bin/time -v` on
+the make target), 26.9 CPU-minutes, and the plots above are from that run.

@@ -120,10 +120,12 @@ corner with the sequencer in Icarus through d_cosim, and rw with the sequencer a
 
 bitline_signal is missed at sf -40 C on the design as it stands. A stored 0 gives 128.5 mV
 against 150 mV, where the CI run of 5476d4c gave 185.2 mV. In that read BLB follows BLT down by
-71 mV in the first 0.6 ns after the wordline rises and recovers only to 54 mV under VDD/2, as if
-the equaliser were still closed when the cell opens (split bench, sf -40 C, schematic, read from
-the waves). The same read gives the slow held-off split of 1.157 ns. This is not yet confirmed
-by a change.
+71 mV in the first 0.6 ns after the wordline rises and recovers only to 54 mV under VDD/2. The
+same read gives the slow held-off split of 1.157 ns. A copy of that run's deck with the column's
+eq lines saved (ngspice alone, sf -40 C, schematic) shows the equaliser closed while the cell
+shares its charge. 0.5 ns after T0 the wordline stands at 2.04 V and eq at the column still at
+1.49 V, eq falls through mid-rail only at 0.6 ns, and eq_b rises through 0.6 V at 1.0 ns. No fix
+has been tried yet.
 
 ### Against the specification
 

@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 export TERM := xterm
 
 .PHONY: all build rtl cosim stimuli scaled levels bench_loads tables deps unit signoff test demo clean layout picture flow \
-	records march patterns walking hold
+	records march patterns walking hold datasheet datasheet_runs plot_deps
 
 all: build
 
@@ -135,3 +135,18 @@ picture: doc/column.png
 
 doc/column.png: build/gds/column.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@ -rd width=720
+
+# DATASHEET PLOTS
+# Two runs at a time, so the target takes about 25 CPU-minutes in some 15 minutes of wall time.
+DATASHEET := build/datasheet
+datasheet: datasheet_runs plot_deps
+	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET) doc
+
+# signoff sim exits 1 on a missed row, which the datasheet reports, and the plots fail on a run
+# without its figures.
+datasheet_runs: build
+	$(SIGNOFF) sim $(CONFIG) split -j 2 --out $(DATASHEET)/split || [ $$? -eq 1 ]
+	$(SIGNOFF) sim $(CONFIG) offset conventional --corner tt -j 2 --out $(DATASHEET)/offset || [ $$? -eq 1 ]
+
+plot_deps:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib

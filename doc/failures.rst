@@ -559,3 +559,54 @@ rest of the offset is mostly DN's 2.1 fF to the bitlines (7.9 and 10.8 mV withou
 wiring costs under 0.5 mV. The rest and link devices on eq in the feet row raised eq's wiring
 from 4.7 to 12.2 fF a column, about 196 fF over 16 columns, which the line driver now carries.
 UP1 and UP2 still differ by 0.5 fF.
+
+
+Equaliser line late after the redraw
+------------------------------------
+
+The redrawn column put 196 fF of eq wiring on the line driver, against 75 fF before. The
+and4b_4 alone then left VBLP 10.4 mV off VDD/2 at fs (vblp_level, 10 mV). A buf_8 after it
+brought VBLP to 7.8 mV and the cycle at ss -40 C to 18.92 ns, but made eq fall so late at T0
+that at sf -40 C the wordline stood at 2.04 V while eq at the column was still 1.49 V. BLB then
+followed BLT down by 71 mV, and the bitline signal fell to 128.5 mV (split bench, schematic).
+The model's stored 0 at ff came out 18.9% slow against the transistors for the same reason
+(model bench). A nand4b_4 into an inv_12 drives the line in two stages in place of four, which
+gave 193.4 mV at sf -40 C, VBLP 5.4 mV off at fs and the model within 5% at every corner
+(``signoff sim``, 2026-12-24).
+
+
+Sequencer timing at 400 MHz
+---------------------------
+
+The first run of the stock OpenROAD flow (slow and fast Liberty, 2.5 ns, 5% derate) missed setup
+by 1.72 ns, because every array control was given an output budget against the next rising edge
+counted from the clock port. With the controls held instead to a half clock from their own
+launching register, three paths still failed at the slow corner:
+
+- the counter to the falling-edge registers of sae and close (-0.60 ns). sae and close are now
+  decoded a clock ahead into registers, and the falling-edge registers only retime them;
+- the reset synchroniser behind the strobe gate into every gate enable (-0.72 ns). It now runs
+  on the free clock;
+- REQ three or four gates deep into the gate enables and the counter (-0.08 ns). REQ and WE now
+  meet the other terms in one kit cell each.
+
+With wide OR and AND cells kept out of synthesis the setup slack is 0.08 ns and the hold slack
+0.13 ns (flow bench). The sequencer takes 5.60 pJ an access from VDDL at tt against 5.16 pJ
+before (energy bench, schematic).
+
+
+Array model
+-----------
+
+- The model's wordline first fell as a bare exponential, so at ss it was still at 1.4 V when
+  the equaliser closed, and the written 0 rose to 0.16 V. The model was 48% fast at ss. The
+  wordline now holds through the level shifter's delay and then ramps, and the equaliser closes
+  after its measured delay.
+- Stored 0s were 8 to 10% fast at every corner until the equaliser's release charge, the
+  cancellers' return and the access device's bulk-charge factor were modelled.
+- A write of 0 over a stored 1 stalled at 1.31 V over a 1.25 ns coarse step, since the write
+  driver's pull was taken from the same step's levels as the latch's. The write driver now acts
+  after the step's other charges, as an RC decay.
+- An early equalise (the planted logic fault) left every read right at the port in 2000
+  accesses, with cells restored to 0.31 to 0.49 V and 1.49 V. The sequencer's bench therefore
+  also checks that every cell of a closed row holds its bit within a tenth of VDD of its rail.

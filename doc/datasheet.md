@@ -149,9 +149,11 @@ cause has not been looked into. The other corners give -0.19% (tt), +2.75% (ss),
 +1.61% (fs).
 
 The specification asks for the checkerboard, bitline_signal and wl_split on the extracted column.
-The macro with the extracted column in all 16 places has been run only with an earlier drawing
-(README, Results), and the configuration keeps the schematic column with the drawn wiring as
-capacitors until the offset bench passes on the extracted one.
+The configuration keeps the schematic column with the drawn wiring as capacitors, because the
+whole configuration with the extracted column in all 16 places would not fit CI's 240
+CPU-minutes: the checkerboard alone took 1048 and 1063 s of CPU a run at tt extracted against
+about 490 s on the schematic, with 0 bits wrong in both. With the present drawing extracted, the
+offset bench at tt gave 16.7 to 27.3 mV in 4 samples (README, Results).
 
 ## Read at the worst corner
 
@@ -198,7 +200,7 @@ inverters switch within these figures of VDD/2 on the servo's bias:
 
 These are nominal devices, each inverter with its input tied to its output on the servo's bias,
 from the block runs of the model bench (`signoff sim signoff/sukdrive.toml model`, schematic,
-2026-12-24, the design as it stands). Mismatch moves each inverter on its own. The offset bench
+2026-12-24, commit b3a260c; the eq driver has since changed, and neither figure passes through it). Mismatch moves each inverter on its own. The offset bench
 holds two more amplifiers on the same bias with their inputs tied to their outputs, and over the
 40 samples of `make datasheet` at tt their thresholds against VDD/2 had a sigma of 17.3 mV (first
 inverter) and 18.8 mV (second), and the replica's 6.2 mV. The offset's own sigma (11.45 mV,
@@ -320,15 +322,15 @@ droop a read still tolerates, over that leakage.
 | tt, stored 0 leakage | 0.056 pA | 3.27 pA | 54.0 pA |
 | tt, retention | 5852 us | 2335 us | 141.5 us |
 | sf, stored 0 leakage | 0.50 pA | 34.6 pA | 391 pA |
-| sf, retention | no figure | 58.7 us | 7.07 us |
+| sf, retention | none (signal under 150 mV) | 58.7 us | 7.07 us |
 
 The runs are `signoff sim signoff/sukdrive.toml retention --corner sf,tt --at temp=-40,27,85`
 (schematic, 2026-12-24, the design as it stands), with the corners' supplies. The stored 1
 leaks 1.6 to 1.9 pA at every point, which is ngspice's gmin of 1 pS across the store. The
 stored 0 sets every figure above but tt -40 C, where that floor sets it, so the figure there is a
-bound set by the simulator. At sf -40 C the stored 0's signal is already 122.9 mV, under the
-150 mV the measurement counts down to, and the bench prints a negative retention (-5685 us),
-which we read as no figure. The 85 C figures at the other corners are in the
+bound set by the simulator. At sf -40 C, with the buf_8 that then drove eq, the stored 0's signal was already 122.9 mV,
+under the 150 mV the measurement counts down to, and the bench printed a negative retention
+(-5685 us). The measurement now takes such a read as tolerating no droop and prints zero. The 85 C figures at the other corners are in the
 results table.
 
 The stored 0's leakage rises 11 to 17 times from 27 C to 85 C, and at sf 85 C retention is

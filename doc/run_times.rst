@@ -624,3 +624,91 @@ to 34 s, but moved a sample's offset by 3.3 mV (tt, 4 samples), which is more th
 bisection's resolution. The checkerboard alone takes more than half the budget, and it must
 write and read all 256 cells at every corner, so the configuration stays over 240 CPU-minutes
 until its deck or the macro simulates faster.
+
+The CI run of commit 2e0448e
+----------------------------
+
+``.ci/run`` on a clean clone of commit 2e0448e, started on 2026-12-25 at 00:15, took 43 min 24 s
+and 18538 s of CPU (``/usr/bin/time -v``), 309 CPU-minutes. It ended SIGNOFF FAIL only because
+the early-equalise fault's patch no longer applied to the sequencer, which commit 5b3b5e3 mends
+(the patched copy then gave 10056 mismatches in ``signoff sim ... logic``, 124 s of CPU). The
+checkerboard now takes its clock as digital events, and the model, logic and flow benches and
+two more faults are new. CPU of each bench's processes, read every 2 s (processes shorter than
+that, such as the model bench's Icarus runs and Yosys, are left out):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - CPU a run
+     - total, CPU minutes
+   * - checkerboard
+     - 10
+     - 592 s
+     - 98.6
+   * - offset
+     - 200
+     - 21.1 s
+     - 70.4
+   * - cycle
+     - 10
+     - 178 s
+     - 29.7
+   * - rw
+     - 5
+     - 322 s
+     - 26.8
+   * - column (column configuration)
+     - 10
+     - 98 s
+     - 16.4
+   * - conventional
+     - 40
+     - 16.5 s
+     - 11.0
+   * - energy
+     - 5
+     - 128 s
+     - 10.7
+   * - precharge
+     - 5
+     - 109 s
+     - 9.1
+   * - split and stress
+     - 11
+     - 38 s
+     - 6.9
+   * - dead-firing fault (split)
+     - 10
+     - 26 s
+     - 4.4
+   * - model bench and store fault, ngspice
+     - 31
+     - 8 s
+     - 4.1
+   * - loops
+     - 10
+     - 16 s
+     - 2.6
+   * - servo fault (loops)
+     - 10
+     - 15 s
+     - 2.5
+   * - retention
+     - 5
+     - 24 s
+     - 2.0
+   * - logic (Icarus)
+     - 1
+     - 114 s
+     - 1.9
+   * - flow (OpenROAD alone)
+     - 12
+     - 6 s
+     - 1.1
+
+The checkerboard's runs took 592 s at CI's load of eight simulations against 436 to 499 s at a
+load of two or three, and the offset bench's 21 s against 12 to 15 s, so the whole run gained
+less than the checkerboard's own halving promised. The configuration stays over 240
+CPU-minutes.

@@ -58,35 +58,38 @@ released.
 
 ## Results
 
-The figures below come from the CI run of commit 940068d on a clean clone (`.ci/run`,
-2026-12-24, 18:37), on the schematic with the drawn column's bitline and firing-line wiring as
+The figures below come from the CI run of commit 2e0448e on a clean clone (`.ci/run`,
+2026-12-25, 00:15), on the schematic with the drawn column's bitline and line wiring as
 capacitors, and column_signal from the same run's `signoff run signoff/column.toml` on the
 extracted column. Worst is over the five locked corners (split, cycle and loops at -40 C and
-85 C at each).
+85 C at each). That run ended SIGNOFF FAIL on one item only: the early-equalise fault's patch no
+longer applied to the sequencer. Commit 5b3b5e3 mends the patch, and on a patched copy the logic
+bench then counted 10056 mismatches (`signoff sim`, 2026-12-25). The column run ended SIGNOFF PASS.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | rw_typical, rw_every_corner | 0 bits | 0 | every corner | met on the schematic |
 | checkerboard, both patterns, sequencer in d_cosim | 0 bits | 0 | every corner | met on the schematic |
-| bitline_signal | at least 150 mV | 185.1 mV | sf 85 C | met on the schematic |
-| column_signal, extracted column | at least 150 mV | 196.2 mV | sf 85 C | met |
-| wl_split | at most 4 ns | 1.02 ns | ss 85 C | met on the schematic |
-| cycle_time | at most 20 ns | 19.02 ns | ss -40 C | met on the schematic |
+| bitline_signal | at least 150 mV | 190.7 mV | sf 85 C | met on the schematic |
+| column_signal, extracted column | at least 150 mV | 201.6 mV | sf 85 C | met |
+| wl_split | at most 4 ns | 1.03 ns | ss 85 C | met on the schematic |
+| cycle_time | at most 20 ns | 18.67 ns | ss -40 C | met on the schematic |
 | loop_stability (servo and VBLP) | at least 45 deg | 53.8 deg | ff 85 C | met |
 | loop_startup (servo and VBLP) | at most 10 mV | 6.9 mV | fs -40 C | met |
-| precharge_settled (project row) | at most 20 mV | 8.5 mV | fs | met |
-| vblp_level (project row) | at most 10 mV | 8.9 mV | fs | met |
-| offset, 40 samples (CI run of 5476d4c, 19:29) | within 50 mV | no figure: 7 of 200 runs did not split by VDD/6; sigma 14.7 mV at tt | ss | missed, pending |
-| energy | at most 4 pJ | 6.70 pJ | tt | missed, pending |
-| thin_oxide_peak (project row) | at most 1.98 V | 2.038 V | ff | missed, pending |
-| model_split, model_signal (project row), the model's five corners | within 15%, at least 150 mV | -2.87%, 194.8 mV | ff, sf | met on the model against the schematic |
-| logic_mismatches, logic_accesses, logic_reset_unknowns (`signoff sim`, below) | 0, at least 10000, 0 | 0, 10244, 0 | RTL in Icarus | met |
+| precharge_settled (project row) | at most 20 mV | 4.8 mV | sf | met |
+| vblp_level (project row) | at most 10 mV | 5.4 mV | fs | met |
+| model_split | within 15% | -4.74% | ff | met, model against the schematic |
+| model_signal (project row) | at least 150 mV | 203.9 mV | sf | met on the model |
+| logic_mismatches, logic_accesses, logic_reset_unknowns | 0, at least 10000, 0 | 0, 10244, 0 | RTL in Icarus | met |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 0.08 ns, 0.13 ns | slow, fast Liberty | met |
+| flow_violations, flow_period, flow_derate | 0, at most 2.5 ns, at least 5% | 0, 2.5 ns, 5% | | met |
+| offset, 40 samples | within 50 mV | no figure: 7 of 200 runs did not split by VDD/6; 45.8 mV at tt | ss | missed, pending |
+| energy | at most 4 pJ | 7.32 pJ | tt | missed, pending |
+| thin_oxide_peak (project row) | at most 1.98 V | 2.039 V | ff | missed, pending |
+| retention (stretch) | at least 100 us | 8.69 us | sf 85 C | missed, gates nothing |
 
-That run ended SIGNOFF FAIL on two items that were then mended: the offset goal had no figure
-because two runs at tt fell outside the offset bench's bracket, and the dead-firing fault made
-the split bench's post fail outright instead of failing bitline_signal. The CI run of commit
-5476d4c (19:29) ended SIGNOFF OPEN for the whole macro and SIGNOFF PASS for the column, with
-both faults caught and every other figure as above.
+The offset at tt (mean plus three sigma 45.8 mV, sigma 13.1 mV) is from `make datasheet`
+(2026-12-25), the same 40 samples as the CI run's offset_sigma_sdsa.
 
 The whole macro was also run with the extracted column in all 16 places and without the
 estimated bitline loads, with the first drawing of the column, before the firing-line wiring

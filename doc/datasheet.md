@@ -92,61 +92,47 @@ row is latched, so a write is a read-modify-write of one word.
 
 ### At every corner
 
-The split bench's figures are from `make datasheet` (`signoff sim signoff/sukdrive.toml split`,
-schematic, 2026-12-24) on the design as it stands. The other rows are from the CI run of
-commit 5476d4c on a clean clone (2026-12-24, 19:29, schematic). The array's eq line has since
-taken the drawn column's 196 fF of wiring and a buf_8 driver, so those rows have not been run on
-the design as it stands, except the energy at tt, which is in its own section below.
+Every figure in this table is from the CI run of commit 2e0448e on a clean clone (2026-12-25,
+00:15), on the schematic with the drawn column's wiring as capacitors, or on the model where
+the row says so.
 
 | row | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| bitline_signal, -40 C | at least 150 mV | 230.4 | 232.6 | 216.7 | **128.5** | 234.9 |
-| bitline_signal, 85 C | at least 150 mV | 232.3 | 236.2 | 221.8 | 182.2 | 229.5 |
-| wl_split, -40 C | at most 4 ns | 0.520 | 0.743 | 0.386 | 1.157 | 0.712 |
-| wl_split, 85 C | at most 4 ns | 0.704 | 1.008 | 0.489 | 0.694 | 0.895 |
-| cycle_time, -40 C (ns) | at most 20 ns | 16.84 | 19.02 | 15.85 | 18.23 | 18.06 |
-| cycle_time, 85 C (ns) | at most 20 ns | 16.82 | 18.26 | 16.01 | 17.74 | 17.41 |
+| bitline_signal, -40 C (mV) | at least 150 mV | 240.3 | 243.0 | 233.9 | 193.4 | 239.5 |
+| bitline_signal, 85 C (mV) | at least 150 mV | 237.2 | 238.7 | 229.1 | 190.7 | 232.2 |
+| wl_split, -40 C (ns) | at most 4 ns | 0.529 | 0.743 | 0.385 | 0.517 | 0.717 |
+| wl_split, 85 C (ns) | at most 4 ns | 0.720 | 1.026 | 0.502 | 0.706 | 0.901 |
+| cycle_time, -40 C (ns) | at most 20 ns | 16.61 | 18.67 | 15.68 | 17.76 | 17.87 |
+| cycle_time, 85 C (ns) | at most 20 ns | 16.57 | 18.06 | 15.78 | 17.42 | 17.19 |
 | rw and checkerboard (bits wrong) | 0 | 0 | 0 | 0 | 0 | 0 |
 | loop_stability, worse of -40 C and 85 C (deg) | at least 45 deg | 57.7 | 60.1 | 53.8 | 55.2 | 58.2 |
 | loop_startup, worse of -40 C and 85 C (mV) | at most 10 mV | 0.86 | 2.54 | 0.67 | 0.65 | 6.87 |
-| precharge_settled (mV) | at most 20 mV | 3.6 | 5.2 | 2.9 | 6.3 | 8.5 |
-| vblp_level (mV) | at most 10 mV | 4.7 | 6.5 | 4.6 | 6.6 | 8.9 |
-| energy_every_corner (pJ) | printed | 6.70 | 5.18 | 8.64 | 5.29 | 5.21 |
-| retention, 85 C (us) | at least 100 us (stretch) | 139.7 | 527.7 | 34.4 | 7.7 | 1394.9 |
-| thin_oxide_peak (V) | at most 1.98 V | | | 2.038 | | |
+| precharge_settled (mV) | at most 20 mV | 0.4 | 3.4 | 0.4 | 4.8 | 3.0 |
+| vblp_level (mV) | at most 10 mV | 0.9 | 2.7 | 1.1 | 5.3 | 5.4 |
+| model_split (%, model) | within 15% | -0.79 | +2.14 | -4.74 | -1.87 | +2.13 |
+| model_signal (mV, model) | at least 150 mV | 253.2 | 250.4 | 250.2 | 203.9 | 251.2 |
+| energy_every_corner (pJ) | printed | 7.32 | 5.70 | 9.42 | 6.89 | 5.72 |
+| retention, 85 C (us) | at least 100 us (stretch) | 147.4 | 552.7 | 36.7 | 8.7 | 1467.1 |
+| thin_oxide_peak (V) | at most 1.98 V | | | 2.039 | | |
 
-The signal and split times are in mV and ns. The checkerboard ran both patterns at every
-corner with the sequencer in Icarus through d_cosim, and rw with the sequencer as transistors.
-
-bitline_signal is missed at sf -40 C on the design as it stands. A stored 0 gives 128.5 mV
-against 150 mV, where the CI run of 5476d4c gave 185.2 mV. In that read BLB follows BLT down by
-71 mV in the first 0.6 ns after the wordline rises and recovers only to 54 mV under VDD/2. The
-same read gives the slow held-off split of 1.157 ns. A copy of that run's deck with the column's
-eq lines saved (ngspice alone, sf -40 C, schematic) shows the equaliser closed while the cell
-shares its charge. 0.5 ns after T0 the wordline stands at 2.04 V and eq at the column still at
-1.49 V, eq falls through mid-rail only at 0.6 ns, and eq_b rises through 0.6 V at 1.0 ns. No fix
-has been tried yet.
+The checkerboard ran both patterns at every corner with the sequencer in Icarus through
+d_cosim, and rw with the sequencer as transistors.
 
 ### Against the specification
 
 | row | limit | figure | run and view | status |
 |---|---|---|---|---|
-| checkerboard and its inverse | 0 bits | 0 at every corner | CI run of 5476d4c, schematic with drawn wiring | met on the schematic, extracted not run |
-| bitline_signal | at least 150 mV | 128.5 mV at sf -40 C | `make datasheet`, schematic | missed |
-| column_signal, the drawn column alone | at least 150 mV | 196.2 mV at sf 85 C | CI run of 940068d, extracted | met |
-| wl_split | at most 4 ns | 1.157 ns at sf -40 C | `make datasheet`, schematic | met on the schematic |
-| cycle_time | at most 20 ns | 19.02 ns at ss -40 C | CI run of 5476d4c, schematic | met |
-| offset, mean and three sigma | within 50 mV | 43.2 mV at tt, 58.7 mV at ff | `make datasheet` at tt, CI run of 5476d4c at the other corners, schematic | met at tt, missed at ff and sf, pending |
-| energy | at most 4 pJ | 7.29 pJ at tt | `signoff sim`, energy, tt, schematic | missed, pending |
-| model_split | within 15% | +18.63% at ff | `signoff sim`, model, schematic | missed |
-| offset sigma against the conventional latch | at most 0.6 (stretch) | 1.30 at tt | `make datasheet`, schematic | missed |
-| retention | at least 100 us (stretch) | 7.7 us at sf 85 C | CI run of 5476d4c, schematic | missed |
-
-model_split is missed at ff on the design as it stands (`signoff sim signoff/sukdrive.toml model`,
-schematic, 2026-12-24). The model's stored 0 takes 0.459 ns against the transistors' 0.382 ns,
-where the runs of commit 16986bb in the array model note gave at most 2.87% at every corner. The
-cause has not been looked into. The other corners give -0.19% (tt), +2.75% (ss), +4.85% (sf) and
-+1.61% (fs).
+| checkerboard and its inverse | 0 bits | 0 at every corner | CI run of 2e0448e, schematic with drawn wiring | met on the schematic, extracted not in CI |
+| bitline_signal | at least 150 mV | 190.7 mV at sf 85 C | CI run of 2e0448e, schematic | met on the schematic |
+| column_signal, the drawn column alone | at least 150 mV | 201.6 mV at sf 85 C | CI run of 2e0448e, extracted | met |
+| wl_split | at most 4 ns | 1.03 ns at ss 85 C | CI run of 2e0448e, schematic | met on the schematic |
+| cycle_time | at most 20 ns | 18.67 ns at ss -40 C | CI run of 2e0448e, schematic | met |
+| offset, mean and three sigma | within 50 mV | 45.8 mV at tt; 7 of 200 runs without a figure | `make datasheet` at tt, CI run of 2e0448e, schematic | missed, pending |
+| energy | at most 4 pJ | 7.32 pJ at tt | CI run of 2e0448e, schematic | missed, pending |
+| model_split | within 15% | -4.74% at ff | CI run of 2e0448e, model against schematic | met |
+| logic rows, flow rows | | all met | CI run of 2e0448e | met |
+| offset sigma against the conventional latch | at most 0.6 (stretch) | 1.16 at tt | CI run of 2e0448e, schematic | missed |
+| retention | at least 100 us (stretch) | 8.7 us at sf 85 C | CI run of 2e0448e, schematic | missed |
 
 The specification asks for the checkerboard, bitline_signal and wl_split on the extracted column.
 The configuration keeps the schematic column with the drawn wiring as capacitors, because the
@@ -160,7 +146,7 @@ offset bench at tt gave 16.7 to 27.3 mV in 4 samples (README, Results).
 ![Read waveform](datasheet_read.png)
 
 The plot is the read with the smallest bitline signal in the split bench at sf 85 C, the worst
-point of bitline_signal in the CI run of 5476d4c, from `make datasheet`. The top panel holds the
+point of bitline_signal in the CI run of 2e0448e, from `make datasheet`. The top panel holds the
 wordline and sae at the array, and the bottom one BLT, BLB, UP1 and DN1 of that column. The sense
 lines rest at about 0.7 V, below VDD/2 (0.81 V), and follow BLT down through the first inverter's
 gates while the cell shares its charge, so none of the four amplifier devices conducts before
@@ -276,7 +262,9 @@ cycle of the whole circuit on the design as it stands:
 The row energy misses 4 pJ. The bitlines set a floor of about 1.82 pJ, since every access lifts
 one line of each pair from VDD/2 to VDD and equalising returns that charge to neither rail (Design
 failures, Row energy over 4 pJ). The firing lines and eq rose from 2.53 pJ in the CI run of
-5476d4c to 3.16 pJ, now that eq carries 196 fF of drawn wiring and a buf_8 driver.
+5476d4c to 3.16 pJ, now that eq carries 196 fF of drawn wiring. The table is from a run with a
+buf_8 on eq, which has since given way to a nand4b_4 into an inv_12; the CI run of 2e0448e
+gave 7.32 pJ in all.
 
 ## Offset
 
@@ -290,8 +278,8 @@ lines at once). Both draw a fresh mismatch sample for every run with fixed seeds
 
 | corner | bench | samples with a figure | mean | sigma | mean - 3 sigma | mean + 3 sigma | run |
 |---|---|---|---|---|---|---|---|
-| tt | offset | 40 of 40 | 8.85 mV | 11.45 mV | -25.50 mV | 43.20 mV | `make datasheet` |
-| tt | conventional | 40 of 40 | 17.35 mV | 8.83 mV | -9.13 mV | 43.83 mV | `make datasheet` |
+| tt | offset | 40 of 40 | 6.56 mV | 13.06 mV | -32.63 mV | 45.75 mV | `make datasheet`, 2026-12-25 |
+| tt | conventional | 40 of 40 | 17.04 mV | 11.28 mV | -16.81 mV | 50.89 mV | `make datasheet`, 2026-12-25 |
 | tt | offset | 40 of 40 | 8.4 mV | 14.7 mV | -35.8 mV | 52.5 mV | CI run of 5476d4c |
 | ss | offset | 33 of 40 | 8.7 mV | 11.6 mV | -26.0 mV | 43.5 mV | CI run of 5476d4c |
 | ff | offset | 40 of 40 | 6.6 mV | 17.4 mV | -45.5 mV | 58.7 mV | CI run of 5476d4c |
@@ -303,11 +291,11 @@ Every run is on the schematic, and sigma is taken over the samples with n - 1. T
 figures are computed from its post logs, one sample a run.
 
 The specification's row holds mean plus and minus three sigma within 50 mV. On the design as it
-stands it is met at tt (43.2 mV), and the other corners have not been run on it. In the CI run
-of 5476d4c, before the array carried the drawn eq wiring, the row was missed at tt, ff and sf,
-and at ss 7 of 40 runs did not split by VDD/6 by T5, so the row had no figure there. The
-split-driving-line amplifier's sigma is 1.30 times the conventional latch's at tt (11.45 against
-8.83 mV), against the stretch aim of at most 0.6. Unlike the published design, each first
+stands it is met at tt (45.8 mV). In the CI run of 2e0448e 7 of 200 runs did not split by VDD/6
+by T5, among them ss sample 11, so the row has no figure; the other corners' rows in the table
+are from the CI run of 5476d4c, before the drawn eq wiring. The split-driving-line amplifier's
+sigma is 1.16 times the conventional latch's at tt (13.06 against 11.28 mV), against the stretch
+aim of at most 0.6. Unlike the published design, each first
 inverter here is starved and servoed, so the replica's own mismatch (its error amplifier alone
 has 5.7 mV of sigma) adds to every column's. Nine attempts are recorded in Design failures, Amplifier offset over 50 mV.
 
@@ -350,6 +338,7 @@ amplifier and the column I/O below them. It passes DRC and LVS (`signoff run sig
 `make datasheet` runs the split bench at every corner and both temperatures (10 runs) and 40
 samples each of the offset and conventional benches at tt (80 runs), two ngspice processes at a
 time, into `build/datasheet`, and `scripts/datasheet_plots.py` then draws the three PNGs above.
-The target installs matplotlib when it is missing. The run of 2026-12-24 from 23:21 took
+The target installs matplotlib when it is missing. A run of 2026-12-24 from 23:21 took
 13 min 33 s of wall time and 1611 s of CPU (1578 s user and 33 s system, `/usr/bin/time -v` on
-the make target), 26.9 CPU-minutes, and the plots above are from that run.
+the make target), 26.9 CPU-minutes. The plots above are from the run of 2026-12-24, 23:59, to
+2026-12-25, 00:14, on the design as it stands.

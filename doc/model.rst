@@ -231,6 +231,11 @@ Wordline to split, the same runs:
      - 0.732 / 0.534 ns
      - +1.82
 
+With the equaliser line as drawn now (196 fF, a nand4b_4 into an inv_12), the CI run of commit
+2e0448e (2026-12-25) gave -0.79% at tt, +2.14% at ss, -4.74% at ff, -1.87% at sf and +2.13% at
+fs. A buf_8 on that line in between made the transistors' eq fall late and the model 18.9% slow
+at ff (Design failures, Equaliser line late after the redraw).
+
 The first model (commit bc5dbfc, ``signoff sim`` at the
 five corners) had a square law without the bulk-charge factor and no release charge. It met
 the stored 1 within 3%, but was 8 to 10% fast on the stored 0 at every corner, because BLB

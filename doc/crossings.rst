@@ -69,5 +69,6 @@ schematic with the drawn column's bitline wiring, on 2026-12-24 from 11:10, with
 
 The servo works at both. The slow devices with a low MIM capacitance at 85 C give 144.8 mV of
 signal, under the 150 mV of bitline_signal, because the store shrinks with the capacitor
-corner while the bitline's junctions do not. That is the same shortfall as the row's own
-misses at fs and ss 85 C, and it is kept on the pending list with them.
+corner while the bitline's junctions do not. The locked corners have since met bitline_signal (190.7 mV at worst, CI run of 2e0448e),
+but this crossing has not been run again on the design as it stands, so it stands on the
+pending list as crossing_ss_passives_low.

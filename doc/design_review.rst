@@ -40,16 +40,16 @@ test or run that covers it now. Where the run does not exist yet, the entry says
      - The first inverter decides against VDD/2 alone, and the skew corners move its
        threshold by 70 to 77 mV.
      - serious
-     - MP1 and MN1 are drawn at L = 1 um. The threshold is printed at each corner and
-       held inside the offset figure.
+     - A servo holds the inverters' threshold at VBLP through the feet (MP1 and MN1 at
+       L = 0.5 um). The threshold is printed at each corner and held inside the offset figure.
      - offset bench, 40 samples at all five corners, prints offset_mv,
-       conv_offset_mv and vth_first_mv
+       threshold_first_mv and threshold_second_mv
    * - R5
      - Phase budgets left out clock-to-output and the eq buffer, so equalising ends
        after 20 ns at ss.
      - serious
-     - Reads raise csel at T4 and writes at T3, WL falls at T6 and eq rises on the
-       falling edge in T6. The array holds eq until both sae2 lines have released
+     - Writes raise csel at T2 and reads at T4, WL falls at T5 and eq rises on the
+       falling edge in T5. The array holds eq until both sae2 lines have released
        UP2/DN2 (Design failures, VBLP drained at equalise).
      - cycle bench at every corner, -40 C and 85 C, and the flow bench's setup and hold
        slack at the slow and fast Liberty corners with a 5% derate
@@ -114,7 +114,7 @@ test or run that covers it now. Where the run does not exist yet, the entry says
    * - R12
      - At eq release both bitlines fall 24 to 34 mV and VBLP sits low, and the offset was read as BLT - VDD/2 only.
      - serious
-     - The offset is the larger of BLT - BLB and BLT - VDD/2 at the boundary (measure/offset.py). Low-threshold equaliser with injection cancellers. VBLP is still the divider alone and moves 10 to 40 mV with the data, which is open.
+     - The offset is the larger of BLT - BLB and BLT - VDD/2 at the boundary (measure/offset.py). Low-threshold equaliser with injection cancellers. VBLP is buffered (ip/vblp.spice), and vblp_level holds it within 10 mV of VDD/2 at every firing and cycle end (5.4 mV worst, CI run of 2e0448e).
      - offset bench prints split_*_mv and level_*_mv; precharge bench prints firing_mv and vblp_mv
    * - R13
      - UP1/DN1 and UP2/DN2 rested far off mid-rail, so MP1 and MP2 conducted before firing.
@@ -184,7 +184,7 @@ test or run that covers it now. Where the run does not exist yet, the entry says
    * - R26
      - A divider holding VBLP within 10 mV against Q costs 81 fJ a fC, and the 3% bitline match allows 21 fC a cycle.
      - serious
-     - Balanced bitlines, sense lines on their own mid-rail. A one-stage follower was tried and not kept (failure note). VBLP still moves 10 to 40 mV, which is open.
+     - Balanced bitlines, sense lines on their own mid-rail. A one-stage follower was tried and not kept; VBLP is now buffered (Design failures, A buffered VBLP), within 5.4 mV of VDD/2 at worst (vblp_level, CI run of 2e0448e).
      - precharge bench (seven one-sided reads); offset bench level_*_mv
    * - R27
      - Energy was rebudgeted from 3.78 pJ, and the replica alone costs about 0.21 pJ.

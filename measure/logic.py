@@ -1,26 +1,26 @@
 import re
 from pathlib import Path
 
-FIGURE = re.compile(r"^logic\.([a-z_]+)\s*=\s*(\S*)\s*$")
+FIGURE = re.compile(r"^([a-z]+)\.([a-z_]+)\s*=\s*(\S*)\s*$")
 PROBLEM = re.compile(r"\b(error|fatal|warning: .*(unknown|not found))\b", re.IGNORECASE)
 
 
-def figures(text, names):
-    """Each named figure that a bench printed as "logic.NAME = COUNT", exactly once."""
+def figures(text, names, prefix="logic"):
+    """Each named figure that a bench printed as "PREFIX.NAME = COUNT", exactly once."""
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line.strip())
-        if not match or match.group(1) not in names:
+        if not match or match.group(1) != prefix or match.group(2) not in names:
             continue
-        name, value = match.groups()
+        name, value = match.group(2), match.group(3)
         if name in found:
-            raise ValueError(f"logic.{name} printed twice")
+            raise ValueError(f"{prefix}.{name} printed twice")
         if not re.fullmatch(r"\d+", value):
-            raise ValueError(f"logic.{name} = '{value}' is not a count")
+            raise ValueError(f"{prefix}.{name} = '{value}' is not a count")
         found[name] = int(value)
     missing = [name for name in names if name not in found]
     if missing:
-        raise ValueError(f"no figure for {', '.join('logic.' + name for name in missing)}")
+        raise ValueError(f"no figure for {', '.join(prefix + '.' + name for name in missing)}")
     return found
 
 

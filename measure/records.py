@@ -1,35 +1,18 @@
 import re
 from dataclasses import dataclass
 
-FIGURE = re.compile(r"^records\.([a-z_]+)\s*=\s*(\S*)\s*$")
-PROBLEM = re.compile(r"\b(error|fatal|warning: .*(unknown|not found))\b", re.IGNORECASE)
+from measure import logic
+
 FAILURE = re.compile(r"^records_bench: ([0-9.]+) ns: row (\d+) column (\d+) read ([01xz]), expected ([01])$")
 NAMES = ("reads", "bit_errors")
 
 
 def figures(text, names=NAMES):
     """Each named figure that the bench printed as "records.NAME = COUNT", exactly once."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match or match.group(1) not in names:
-            continue
-        name, value = match.groups()
-        if name in found:
-            raise ValueError(f"records.{name} printed twice")
-        if not re.fullmatch(r"\d+", value):
-            raise ValueError(f"records.{name} = '{value}' is not a count")
-        found[name] = int(value)
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ValueError(f"no figure for {', '.join('records.' + name for name in missing)}")
+    found = logic.figures(text, names, prefix="records")
     if "reads" in found and found["reads"] == 0:
         raise ValueError("the bench read nothing")
     return found
-
-
-def problems(text):
-    return [line.strip() for line in text.splitlines() if PROBLEM.search(line)]
 
 
 def failures(text):

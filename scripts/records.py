@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import records  # noqa: E402
+from measure import logic, records  # noqa: E402
 
 SOURCES = ("rtl/sequencer.sv", "model/array_model.sv", "model/records_bench.sv")
 LIMITS = ROOT / "signoff" / "sukdrive.limits.toml"
@@ -81,7 +81,7 @@ def simulate(image, record, log, *plusargs):
     text = Path(log).read_text(errors="replace")
     if status:
         raise Failed(f"{record}: vvp exited with {status}, see {log}")
-    problems = records.problems(text)
+    problems = logic.problems(text)
     if problems:
         raise Failed(f"{record}: {problems[0]} (see {log})")
     return records.figures(text), records.failures(text)

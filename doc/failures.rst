@@ -610,3 +610,12 @@ Array model
 - An early equalise (the planted logic fault) left every read right at the port in 2000
   accesses, with cells restored to 0.31 to 0.49 V and 1.49 V. The sequencer's bench therefore
   also checks that every cell of a closed row holds its bit within a tenth of VDD of its rail.
+
+
+Negative retention from the retention bench
+-------------------------------------------
+
+With the late eq line, the stored 0's signal at sf -40 C was already 122.9 mV before any droop,
+under the 150 mV the measurement counts down to, and measure/retention.py printed -5685 us
+(retention bench, schematic, 2026-12-24). A read already under the bound now tolerates no
+droop, so its retention is zero, and a test holds both stored values to that.

@@ -56,7 +56,11 @@ xload2 dl2 0 0 vddl vddl rd2 sky130_fd_sc_hd__buf_2
 xload3 dl3 0 0 vddl vddl rd3 sky130_fd_sc_hd__buf_2
 
 .save v(xcol0.blt) v(xcol0.blb) v(xcol0.xamp.up1) v(xcol0.xamp.dn1)
-.tran 50p {t0+6*taccess+tcq}
+* On the extracted column at tt, KLU gave the same signal to 0.01 mV in two thirds of the CPU,
+* and a 100 ps step in place of 50 ps moved it by 0.08 mV at -40 C and 0.04 mV at 85 C in
+* 42 s against 74 to 80 s (2026-12-25); the split bench takes the same step.
+.options klu
+.tran 100p {t0+6*taccess+tcq}
 .control
 run
 * named vectors, so that the columns read alike for the schematic and the extracted column

@@ -10,6 +10,11 @@ vno_lead sae2_raw sae_in 0
 * 4 of 40 latches at tt fell outside half this bracket
 let bracket = 0.128
 let steps = 8
+* most boundaries lie within the first window, and the two cases' boundaries within a few mV
+let first_half = 0.064
+let first_steps = 7
+let near_half = 0.008
+let near_steps = 4
 .include $ROOT/benches/offset_search.spice
 .endc
 .end

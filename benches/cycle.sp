@@ -7,8 +7,10 @@
 + v(xsukdrive.xarray.xcol0.blt) v(xsukdrive.xarray.xcol0.blb) v(xsukdrive.xarray.xcol3.blt) v(xsukdrive.xarray.xcol3.blb)
 + v(xsukdrive.xarray.xcol12.blt) v(xsukdrive.xarray.xcol12.blb) v(xsukdrive.xarray.xcol15.blt) v(xsukdrive.xarray.xcol15.blb)
 * KLU gives the same waves as the default solver to within 1 uV and takes a tenth less
-* CPU (first 60 ns of the cycle bench at tt, -40 C).
-.options klu
+* CPU (first 60 ns of the cycle bench at tt, -40 C). Device bypass then gave the same trc to
+* 5 ps at tt -40 C (16.615 and 16.620 ns, 139 s and 122 s of CPU) and to the printed 0.1 ps
+* at ss -40 C (18.670 ns), 2026-12-25.
+.options klu bypass=1
 .tran 100p {tstop}
 .control
 run

@@ -8,6 +8,11 @@ xlead sae sae2_raw sae2_b_raw vdd 0 lead_delay
 * 11 of 200 runs fell outside half this bracket once VBLP was buffered and the lines drawn
 let bracket = 0.128
 let steps = 8
+* most boundaries lie within the first window, and the two cases' boundaries within a few mV
+let first_half = 0.064
+let first_steps = 7
+let near_half = 0.008
+let near_steps = 4
 .include $ROOT/benches/offset_search.spice
 .endc
 .end

@@ -37,6 +37,8 @@ vdata data 0 0
 esignal signal_step 0 signal 0 {signal_gain}
 edata data_step 0 data 0 {data_gain}
 vhold hold 0 0
+* the number of the search that each trial belongs to, for the post to read
+vsearch search 0 0
 xcouple_t signal_step xcol.blt sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcouple_b hold xcol.blb sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 esplit split 0 xcol.blt xcol.blb 1
@@ -64,5 +66,5 @@ xsecond second second 0 vdd vdd 0 0 nbias 0 vdd vsl vdd 0 sense_amp
 
 * KLU is a quarter faster here than the default solver
 .options klu
-.save v(vdd) v(vblp) v(split) v(signal_step) v(data_step) v(xcol.blt) v(xcol.blb) v(xcol.xamp.up1) v(xcol.xamp.dn1)
+.save v(vdd) v(vblp) v(split) v(signal_step) v(data_step) v(search) v(xcol.blt) v(xcol.blb) v(xcol.xamp.up1) v(xcol.xamp.dn1)
 + v(first) v(second) v(xservo.m) v(nbias) v(vsl) v(sae) v(sae2) v(full)

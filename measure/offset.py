@@ -9,7 +9,8 @@ REST_AT = 3.5e-9      # s after T0, before sae reaches the lines
 DECIDE_AT = 12.5e-9   # s after T0, WL fall
 MOVED = 0.005         # V, a sense line has left rest
 BRACKET = 0.001       # V, the bisection's resolution
-COLUMNS = ["xcol.blt", "xcol.blb", "xcol.xamp.up1", "xcol.xamp.dn1", "signal_step", "split"]
+DATA = 0.1            # V, the least neighbours' data step that names a case
+COLUMNS = ["xcol.blt", "xcol.blb", "xcol.xamp.up1", "xcol.xamp.dn1", "signal_step", "data_step", "search", "split"]
 
 
 def firing_time(t, up, dn, start, end):
@@ -26,11 +27,56 @@ def firing_time(t, up, dn, start, end):
     return min(times)
 
 
-def trials(data, t0, period, first, count, vdd):
+def accesses(data, t0, period):
+    """Number of accesses in the run, access 0 included: the deck stops at the end of the last one."""
+    span = (data["time"][-1] - t0) / period
+    count = int(np.floor(span + 1e-6))
+    if count < 2:
+        raise ValueError(f"the run holds {span:.2f} accesses, no trial")
+    return count
+
+
+def cases(data, t0, period, count, names):
+    """The trial accesses of each case's last search, in run order. The neighbours' data step is
+    positive in the first case and negative in the second, each case's accesses follow one
+    another, and the search source holds the number of the search that a trial belongs to. A
+    case's earlier searches are windows that the boundary lay outside, and are not read."""
+    t = data["time"]
+    groups = {}
+    last = 0
+    for access in range(1, count):
+        start = t0 + access * period + REST_AT
+        value = waves.value_at(t, data["data_step"], start)
+        if abs(value) < DATA:
+            raise ValueError(f"access {access} has no neighbours' data step ({value * 1e3:.1f} mV)")
+        search = waves.value_at(t, data["search"], start)
+        if abs(search - round(search)) > 0.01 or round(search) < 1:
+            raise ValueError(f"access {access} carries no search number ({search:g})")
+        search = round(search)
+        if search < last:
+            raise ValueError(f"access {access} returns to search {search} after search {last}")
+        last = search
+        number = 0 if value > 0 else 1
+        if number >= len(names):
+            raise ValueError(f"access {access} belongs to no case of {','.join(names)}")
+        if number < max(groups, default=0):
+            raise ValueError(f"access {access} returns to case {names[number]} after a later case")
+        groups.setdefault(number, {}).setdefault(search, []).append(access)
+    chosen = []
+    for number, name in enumerate(names):
+        searches = groups.get(number, {})
+        final = searches[max(searches)] if searches else []
+        if len(final) < 2:
+            raise ValueError(f"case {name} has fewer than two trials in its last search")
+        chosen.append(final)
+    return chosen
+
+
+def trials(data, t0, period, numbers, vdd):
     """(injected step, decision, BLT - BLB at firing, BLT - VDD/2 at firing) of each access."""
     t = data["time"]
     found = []
-    for access in range(first, first + count):
+    for access in numbers:
         start = t0 + access * period
         fire = firing_time(t, data["xcol.xamp.up1"], data["xcol.xamp.dn1"], start + REST_AT, start + DECIDE_AT)
         decided = waves.value_at(t, data["split"], start + DECIDE_AT)
@@ -69,8 +115,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.offset",
                                      description="Amplifier offset from a bisection run as consecutive accesses.")
     parser.add_argument("waves")
-    parser.add_argument("--trials", type=int, required=True, help="accesses in each case's bisection")
-    parser.add_argument("--cases", default="ones,zeros", help="names of the cases, in run order")
+    parser.add_argument("--cases", default="ones,zeros",
+                        help="names of the cases in run order: neighbours' data step positive, then negative")
     parser.add_argument("--t0", type=float, default=1e-9)
     parser.add_argument("--period", type=float, default=20e-9)
     parser.add_argument("--gain", type=float, required=True, help="injection volts for each volt of trial")
@@ -79,14 +125,14 @@ def main(argv=None):
 
     try:
         vdd = common.supply(args.vdd)
-        cases = [name for name in args.cases.split(",") if name]
-        if args.trials < 2 or not cases:
-            raise ValueError("need at least two trials and one case")
+        names = [name for name in args.cases.split(",") if name]
+        if not 1 <= len(names) <= 2:
+            raise ValueError("need one or two cases")
         data = waves.read(args.waves, COLUMNS)
+        count = accesses(data, args.t0, args.period)
         results = {}
-        for number, name in enumerate(cases):
-            found = trials(data, args.t0, args.period, 1 + number * args.trials, args.trials, vdd)
-            results[name] = boundary(found, args.gain)
+        for name, numbers in zip(names, cases(data, args.t0, args.period, count, names)):
+            results[name] = boundary(trials(data, args.t0, args.period, numbers, vdd), args.gain)
     except ValueError as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1

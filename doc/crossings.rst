@@ -34,9 +34,11 @@ The passives against the transistors are not corners of the sign-off configurati
 benches/crossings.toml adds them as two corners of its own on top of it: fast devices with
 high resistors and capacitors (ff_passives_high, 1.98 V, VPP 3.6 V) and slow devices with low
 ones (ss_passives_low, 1.62 V, VPP 3.0 V). Both benches ran there at -40 C and 85 C, on the
-schematic with the drawn column's bitline wiring, on 2026-12-24 from 11:10, with
-``signoff sim benches/crossings.toml loops split --corner ff_passives_high,ss_passives_low``
-(runs in ``build/signoff/cross_passives``).
+schematic with the drawn column's bitline wiring, with
+``signoff sim benches/crossings.toml split loops --corner ss_passives_low,ff_passives_high``.
+The first run was on 2026-12-24 from 11:10, on the design before the sense lines were redrawn
+and the eq line driver changed; the second on 2026-12-25 at 03:25, on the design of commit
+8935773.
 
 .. list-table::
    :header-rows: 1
@@ -47,28 +49,29 @@ schematic with the drawn column's bitline wiring, on 2026-12-24 from 11:10, with
      - signal
      - wordline to split
    * - ff_passives_high, -40 C
-     - 81.1 deg
-     - 0.9 mV
-     - 255.8 mV
-     - 0.45 ns
+     - 58.5 deg (81.1 deg in the first run)
+     - 1.3 mV (0.9 mV)
+     - 299.2 mV (255.8 mV)
+     - 0.46 ns (0.45 ns)
    * - ff_passives_high, 85 C
-     - 85.0 deg
-     - 5.7 mV
-     - 206.2 mV
-     - 0.60 ns
+     - 57.1 deg (85.0 deg)
+     - 2.4 mV (5.7 mV)
+     - 291.3 mV (206.2 mV)
+     - 0.59 ns (0.60 ns)
    * - ss_passives_low, -40 C
-     - 82.7 deg
-     - 0.8 mV
-     - 186.8 mV
-     - 0.65 ns
+     - 56.3 deg (82.7 deg)
+     - 0.7 mV (0.8 mV)
+     - 190.4 mV (186.8 mV)
+     - 0.64 ns (0.65 ns)
    * - ss_passives_low, 85 C
-     - 85.6 deg
-     - 1.0 mV
-     - 144.8 mV
-     - 0.86 ns
+     - 55.6 deg (85.6 deg)
+     - 0.5 mV (1.0 mV)
+     - 186.9 mV (144.8 mV)
+     - 0.86 ns (0.86 ns)
 
-The servo works at both. The slow devices with a low MIM capacitance at 85 C give 144.8 mV of
-signal, under the 150 mV of bitline_signal, because the store shrinks with the capacitor
-corner while the bitline's junctions do not. The locked corners have since met bitline_signal (190.7 mV at worst, CI run of 2e0448e),
-but this crossing has not been run again on the design as it stands, so it stands on the
-pending list as crossing_ss_passives_low.
+The second run's phase margin is that of the VBLP buffer's loop, which came into the design
+after the first run; the servo's own margin there is 81.0 to 86.1 deg, and the first run's
+figures are the servo's alone. Every row is met at both crossings. In the first run the slow
+devices with a low MIM capacitance at 85 C gave 144.8 mV, under the 150 mV of bitline_signal,
+because the store shrinks with the capacitor corner while the bitline's junctions do not; on
+the design as it stands the same crossing gives 186.9 mV.

@@ -117,3 +117,50 @@ def test_fails_loudly(tmp_path, capsys, change, message):
     assert code != 0
     assert captured.out == ""
     assert message in captured.err
+
+
+def held_off_waves(value=1, level=0.2, tau=0.5 * NS, vpp=3.3):
+    """A read from 20 ns with the amplifier held off: the wordline ramps 0 to VPP over 1 ns from
+    21 ns and falls over 1 ns from 32 ns; the pair opens the stored value's way towards level
+    with time constant tau from the moment the wordline is at 10% of VPP (21.1 ns)."""
+    data = read_waves([4 * NS, 24 * NS], [0.05, 0.05])
+    t = data["time"]
+    wl = np.clip((t - 21 * NS) / NS, 0, 1) * vpp - np.clip((t - 32 * NS) / NS, 0, 1) * vpp
+    on = 21.1 * NS
+    opening = np.where(t > on, level * (1 - np.exp(-(t - on) / tau)), 0.0) * (1 if value == 1 else -1)
+    held = (t >= 20 * NS)
+    data["blt"] = np.where(held, MIDDLE + opening / 2, data["blt"])
+    data["blb"] = np.where(held, MIDDLE - opening / 2, data["blb"])
+    data["wl"] = wl
+    data["rail"] = np.full_like(t, vpp)
+    return data
+
+
+@pytest.mark.parametrize("value", [0, 1])
+def test_held_off_time_is_known(value):
+    # 90% of a settled exponential is tau * ln 10 after the wordline's 10% point
+    for tau in (0.5 * NS, 0.25 * NS):
+        data = held_off_waves(value, tau=tau)
+        time = firing.held_off_time(data, value, 20 * NS, "blt", "blb", "wl", "rail")
+        assert time == pytest.approx(tau * np.log(10), rel=0.01)
+
+
+def test_held_off_split_against_the_data_fails():
+    data = held_off_waves(1)
+    with pytest.raises(ValueError):
+        firing.held_off_time(data, 0, 20 * NS, "blt", "blb", "wl", "rail")
+
+
+def test_held_off_time_is_printed_and_needs_the_wordline(tmp_path):
+    path = tmp_path / "waves.txt"
+    data = held_off_waves(1, tau=0.4 * NS)
+    write_waves(path, data)
+    command = [sys.executable, "-m", "measure.firing", str(path), "--reads", "1@0n", "--held-off", "1@20n"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    values = dict(line.split(" = ") for line in result.stdout.strip().splitlines())
+    assert float(values["wl_to_split_ns"]) == pytest.approx(0.4 * np.log(10), rel=0.02)
+    del data["wl"]
+    write_waves(path, data)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1

@@ -712,3 +712,101 @@ The checkerboard's runs took 592 s at CI's load of eight simulations against 436
 load of two or three, and the offset bench's 21 s against 12 to 15 s, so the whole run gained
 less than the checkerboard's own halving promised. The configuration stays over 240
 CPU-minutes.
+
+Cuts after the CI run of 2e0448e
+--------------------------------
+
+Each pair below is one deck run twice as ngspice alone under ``/usr/bin/time``, with signoff's
+start-up file and the deck that ``signoff sim`` wrote, on 2026-12-25 between 02:50 and 03:40,
+with up to seven other runs on the machine. Figures are on the schematic unless the row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - bench and corner
+     - CPU before and after
+     - figures before and after
+     - kept
+   * - offset search in windows (below)
+     - offset, tt, 2 samples
+     - 14.7 s and about 10.5 s a run
+     - 20.98 and 20.73 mV; -8.60 and -8.56 mV
+     - yes
+   * - the same
+     - offset, tt, 40 samples (``signoff sim``)
+     - 454 s for the 40 runs, 11.3 s a run at a load of six
+     - mean plus three sigma 45.8 mV (``make datasheet``) and 45.2 mV; sigma 13.06 and 12.95 mV
+     - yes
+   * - KLU and a 100 ps step in place of the default solver at 50 ps
+     - column, extracted, tt -40 C and 85 C
+     - 73 and 80 s; 42 s each
+     - 249.95 and 249.87 mV; 247.31 and 247.35 mV
+     - yes
+   * - device bypass
+     - cycle, tt -40 C
+     - 139 s; 122 s
+     - trc 16.615 and 16.620 ns
+     - yes
+   * - the same
+     - cycle, ss -40 C
+     - not timed; 92 s
+     - trc 18.670 ns in both
+     - yes
+   * - the same
+     - energy, tt
+     - 92 s; 73 s
+     - 7.3235 and 7.3346 pJ
+     - yes
+   * - the same
+     - precharge, tt
+     - 90 s; 74 s
+     - worst 0.36 and 1.23 mV; VBLP -0.90 and +1.48 mV
+     - no: the levels moved by more than a millivolt
+   * - the same
+     - offset, tt, 2 samples
+     - 18.4 s; 14.1 s
+     - moved by up to 0.6 mV
+     - no: at ss one sample moved 2.8 mV and the other failed to split by VDD/6
+   * - 100 ps step in place of 50 ps
+     - offset, tt, 2 samples
+     - 18.4 s; 11.6 s
+     - 0.7 to 1.0 mV from a 20 ps run, against 0.1 to 0.5 mV at 50 ps
+     - no
+   * - 200 ps step with trtol 1 or 3
+     - offset, tt, 2 samples
+     - 18.4 s; 14.4 to 17.1 s
+     - up to 1.6 mV from the 50 ps run
+     - no
+   * - reltol 2e-3 in place of 1e-3
+     - checkerboard, sf, pattern 0
+     - 339 s; 246 s
+     - 0 bits wrong in both, but BLT - BLB at the same moments of the reads moved by up to 14 mV
+     - no
+   * - itl4 30 in place of 10
+     - checkerboard, tt, first 400 ns
+     - 66 s; 64 s
+     - the same 2742 accepted and 735 rejected time points
+     - no
+   * - Gear integration
+     - checkerboard, tt, first 400 ns
+     - 80 s, 3683 accepted and 1233 rejected points against 2742 and 735
+     -
+     - no
+
+The offset search first bisects a window of plus and minus 64 mV about 0 in 7 steps, then
+the second case (the neighbours at all 0s) a window of plus and minus 8 mV about the first
+case's boundary in 4 steps, each to the same 1 mV as the full bracket of plus and minus 128 mV
+in 8 steps; a window that the boundary lies outside is followed by the full bracket. A run
+so takes 12 accesses in place of 17 where both windows hold. A trial's decision depends on the
+decisions before it: at ss sample 1 the second case's window resolved low at 40.5 mV after
+four low decisions, and the full bracket after it resolved high at 36 and 40 mV. The post
+therefore reads the boundary from each case's last search alone, which the deck marks on a
+source of its own. The column bench gained a seventh access, the held-off read behind
+column_wl_split, and still takes about 47 s a run at tt against 74 to 80 s before.
+
+The checkerboard's first 400 ns at tt spend 67% of the transient in loading devices, with
+2742 accepted and 735 rejected time points (16.5 ms a point for 9064 equations) and 4 s of
+operating point; parsing takes 4 s with signoff's start-up file. No tolerance that leaves its
+waves in place cut its time points, so its ten runs stay the largest share.

@@ -124,7 +124,7 @@ test or run that covers it now. Where the run does not exist yet, the entry says
    * - R14
      - The offset bench fired from the operating point, took the threshold from another instance, passed a dead amplifier and had an extra mux in the lead.
      - serious
-     - Trials are consecutive accesses after a full access, through the array's own line driver, lead delay, servo and VBLP; every trial must split by VDD/6 at T5 or the run fails; the conventional latch has its own deck without a mux.
+     - Trials are consecutive accesses after a full access, through the array's own line driver, lead delay, servo and VBLP; every trial must split by VDD/6 at T5 or the run fails; the search bisects a window about 0 and then one about the first case's boundary, falls back to the full bracket where a window misses, and reads each case's boundary from its last search; the conventional latch has its own deck without a mux.
      - offset and conventional benches; tests/test_measure_offset.py. The planted dead-firing fault (tests/faults/dead_firing.patch) is caught by bitline_signal in the split bench, since the offset bench's rows run 200 samples
    * - R15
      - split.signal_mv was read 127 ps after UP1 moved, and retention's calibration averaged 1 ns past its ramp.
@@ -160,7 +160,7 @@ test or run that covers it now. Where the run does not exist yet, the entry says
      - UP2 rose to 2.13 V at ff -40 C with VDD at 1.98 V.
      - serious
      - No sense line floats: every line is driven by a head, foot or full-on device, or linked to VSL.
-     - stress bench at ff prints the largest voltage between any two amplifier nodes or a rail (project row thin_oxide_peak, 2.038 V against 1.98 V, pending)
+     - the split bench's post at ff, -40 C and 85 C, prints the largest voltage between any two amplifier nodes or a rail (project row thin_oxide_peak, 2.044 V at 85 C against 1.98 V, signoff sim of 2026-12-25, pending)
    * - R22
      - Split and cycle read the same data the cycle before left, so an incomplete equalise added signal.
      - serious

@@ -257,38 +257,37 @@ def overrides(found):
 
 # COMPARISON
 
-def split_times(path):
-    """Wordline-to-split time of each column of the held-off read, as the split bench takes it,
-    and the larger of a stored 0 and a stored 1."""
+def held_off_pairs(path):
+    """Time, VPP, the wordline and each stored column's BLT - BLB taken the way of its data, in
+    the held-off read's waves."""
     names = ["time", "vpp", WORDLINE]
     for column in STORED:
         names += [f"xarray.xcol{column}.blt", f"xarray.xcol{column}.blb"]
     data = waves.read(path, names)
-    t = data["time"]
-    start, stop = HELD_OFF
-    times = {}
+    pairs = {}
     for column, bit in STORED.items():
         pair = data[f"xarray.xcol{column}.blt"] - data[f"xarray.xcol{column}.blb"]
-        times[column] = split.split_time(t, pair if bit else -pair, data[WORDLINE], float(data["vpp"][0]), start, stop)
+        pairs[column] = pair if bit else -pair
+    return data["time"], float(data["vpp"][0]), data[WORDLINE], pairs
+
+
+def split_times(path):
+    """Wordline-to-split time of each column of the held-off read, as the split bench takes it,
+    and the larger of a stored 0 and a stored 1."""
+    t, vpp, wordline, pairs = held_off_pairs(path)
+    start, stop = HELD_OFF
+    times = {column: split.split_time(t, pair, wordline, vpp, start, stop) for column, pair in pairs.items()}
     return max(times.values()), times
 
 
 def held_off_signals(path):
     """|BLT - BLB| of each column where the held-off read's wordline falls through half VPP, taken
     the way of its data, and the smallest of them."""
-    names = ["time", "vpp", WORDLINE]
-    for column in STORED:
-        names += [f"xarray.xcol{column}.blt", f"xarray.xcol{column}.blb"]
-    data = waves.read(path, names)
-    t = data["time"]
-    vpp = float(data["vpp"][0])
+    t, vpp, wordline, pairs = held_off_pairs(path)
     start, stop = HELD_OFF
-    on = split.wordline_on(t, data[WORDLINE], vpp, start, stop)
-    off = split.first_crossing(t, data[WORDLINE], split.WORDLINE_OFF * vpp, "fall", on, stop, "the wordline")
-    signals = {}
-    for column, bit in STORED.items():
-        pair = data[f"xarray.xcol{column}.blt"] - data[f"xarray.xcol{column}.blb"]
-        signals[column] = float(waves.value_at(t, pair if bit else -pair, off))
+    on = split.wordline_on(t, wordline, vpp, start, stop)
+    off = split.first_crossing(t, wordline, split.WORDLINE_OFF * vpp, "fall", on, stop, "the wordline")
+    signals = {column: float(waves.value_at(t, pair, off)) for column, pair in pairs.items()}
     return min(signals.values()), signals
 
 

@@ -91,7 +91,27 @@ bench then counted 10056 mismatches (`signoff sim`, 2026-12-25). The column run 
 The offset at tt (mean plus three sigma 45.8 mV, sigma 13.1 mV) is from `make datasheet`
 (2026-12-25), the same 40 samples as the CI run's offset_sigma_sdsa.
 
-The whole macro was also run with the extracted column in all 16 places and without the
+The column configuration's column bench runs the drawn column, extracted, in column 0 among
+15 schematic columns, and holds column_signal and the project row column_wl_split (the same
+definition and limit as wl_split) at every corner and both temperatures in CI.
+
+Outside CI, the whole macro ran with the present drawing extracted in all 16 places and
+without the estimated bitline loads (a configuration that lists the column with its layout,
+made for these runs and not committed), on the design of commit 901bca0, with `signoff sim`
+on 2026-12-25 from 03:38:
+
+| row | bench | worst extracted | where |
+|---|---|---|---|
+| bitline_signal | split, 10 runs | 200.15 mV | sf 85 C |
+| wl_split | split, 10 runs | 1.546 ns | ss 85 C |
+| checkerboard, both patterns | checkerboard, sf and fs | 0 bits | 4 runs |
+
+The schematic gave 190.7 mV and 1.03 ns at the same corners in the CI run of 2e0448e. The
+extracted checkerboard runs took 596 to 656 s each with six simulations on the machine,
+against 339 s for a schematic run at sf with two others, so its ten runs would add about 45
+CPU-minutes to a CI run that is already over its budget.
+
+Earlier, the whole macro was also run with the extracted column in all 16 places and without the
 estimated bitline loads, with the first drawing of the column, before the firing-line wiring
 entered the schematic. `signoff sim` runs on 2026-12-24 gave these figures, beside
 schematic runs of the same day.
@@ -121,8 +141,8 @@ against 7.2 and 10.0 mV on the schematic (`signoff sim`, 2026-12-24). The checke
 the extracted column, with the drawing before the sense lines were redrawn, took 1048 and 1063 s
 of CPU a run against about 490 s on the schematic, with 0 bits wrong in both. The cycle bench
 cannot run on it yet, because its preloaded stores are named by their schematic path. The
-configuration keeps the schematic column, since the whole configuration extracted would not fit
-CI's 240 CPU-minutes.
+sign-off configuration keeps the schematic column, since the whole configuration extracted
+would not fit CI's 240 CPU-minutes.
 
 ## Sequencer layout
 

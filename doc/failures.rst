@@ -628,9 +628,9 @@ With the offset search cut to a window about the first case's boundary for the s
 ss sample 1 failed: the window's four trials from 33.5 to 40.5 mV all resolved low, and the
 full bracket that followed resolved high at 36 and 40 mV, so measure/offset.py found a trial
 that resolved high below one that resolved low (``signoff sim ... offset --corner ss``,
-2026-12-25). A decision leans towards the one before it by a few millivolts at ss, where the
-equaliser leaves the most of the last access on the lines (precharge_settled is largest at the
-slow corners). The old search, one bisection over the full bracket, meets the same lean but
+2026-12-25). A decision leans towards the one before it by a few millivolts at ss. The cause
+was not isolated; part of the last access left on the lines by the equaliser is the likely
+one. The old search, one bisection over the full bracket, meets the same lean but
 never compares trials of two searches. The deck now marks each search on a source of its own,
 and the post reads each case's boundary from its last search alone; the window's trials only
 decide whether the full bracket follows. The same sample then gave 20.85 mV against 20.87 mV

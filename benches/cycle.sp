@@ -7,10 +7,10 @@
 + v(xsukdrive.xarray.xcol0.blt) v(xsukdrive.xarray.xcol0.blb) v(xsukdrive.xarray.xcol3.blt) v(xsukdrive.xarray.xcol3.blb)
 + v(xsukdrive.xarray.xcol12.blt) v(xsukdrive.xarray.xcol12.blb) v(xsukdrive.xarray.xcol15.blt) v(xsukdrive.xarray.xcol15.blb)
 * KLU gives the same waves as the default solver to within 1 uV and takes a tenth less
-* CPU (first 60 ns of the cycle bench at tt, -40 C). Device bypass then gave the same trc to
-* 5 ps at tt -40 C (16.615 and 16.620 ns, 139 s and 122 s of CPU) and to the printed 0.1 ps
-* at ss -40 C (18.670 ns), 2026-12-25.
-.options klu bypass=1
+* CPU (first 60 ns of the cycle bench at tt, -40 C). Device bypass gave the same trc at tt and
+* ss -40 C, but at ff it left the bitlines equalised at 0.648 V (-40 C) and 0.874 V (85 C)
+* against VDD/2 = 0.99 V (CI run of commit 25f9975, 2026-12-25), so it is not used.
+.options klu
 .tran 100p {tstop}
 .control
 run

@@ -17,8 +17,9 @@ xsukdrive clk rst_n req we row0 row1 row2 row3 col0 col1 din0 din1 din2 din3
 + i(vprobe_vdd_servo) i(vprobe_vpp_servo) i(vprobe_vdd_lead) i(vprobe_vpp_lead)
 + i(vprobe_vdd_control) i(vprobe_vpp_control)
 * KLU gave the same row energy within 0.02% at tt on the schematic in three quarters of the CPU.
-* Device bypass then moved it by 0.15% (7.3235 to 7.3346 pJ) in 73 s against 92 s (tt, 2026-12-25).
-.options klu bypass=1
+* Device bypass moved it by 0.15% at tt but by -16% at sf (6.89 to 5.81 pJ, CI runs of commits
+* 2e0448e and 25f9975), so it is not used.
+.options klu
 .tran 100p {tstop}
 .control
 run

@@ -635,3 +635,17 @@ never compares trials of two searches. The deck now marks each search on a sourc
 and the post reads each case's boundary from its last search alone; the window's trials only
 decide whether the full bracket follows. The same sample then gave 20.85 mV against 20.87 mV
 with the full bracket alone.
+
+
+Device bypass in the cycle and energy decks
+-------------------------------------------
+
+Device bypass gave the same trc as the full device load at tt and ss -40 C (16.615 against
+16.620 ns, 18.670 ns in both), but in the CI run of commit 25f9975 the cycle bench's two ff runs
+left the bitlines equalised at 0.648 V at -40 C and 0.874 V at 85 C, against VDD/2 = 0.99 V,
+so they gave no trc; the -40 C run's operating point also needed true gmin stepping. The same
+run's energy bench gave 5.81 pJ at sf against 6.89 pJ without bypass. Bypass skips a device's
+evaluation while its terminal voltages move less than the tolerances, and the slow drift of
+the equalised lines and of the currents integrated for energy is such a movement. Both decks
+run without it again. The checkerboard keeps it: at ff, pattern 0, its levels and splits stayed
+within 1.0 and 2.6 mV of a run without bypass, with 0 bits wrong in both.

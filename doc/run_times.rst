@@ -748,17 +748,24 @@ otherwise.
      - cycle, tt -40 C
      - 139 s; 122 s
      - trc 16.615 and 16.620 ns
-     - yes
+     - no: in the CI run of 25f9975 both ff runs equalised the bitlines at 0.648 V (-40 C) and
+       0.874 V (85 C) against VDD/2 = 0.99 V, and gave no trc
    * - the same
      - cycle, ss -40 C
      - not timed; 92 s
      - trc 18.670 ns in both
-     - yes
+     - no, as above
    * - the same
      - energy, tt
      - 92 s; 73 s
      - 7.3235 and 7.3346 pJ
-     - yes
+     - no: in the CI run of 25f9975 sf gave 5.81 pJ against 6.89 pJ without it
+   * - no device bypass, the checkerboard's setting in place of its own
+     - checkerboard, ff, pattern 0
+     - 586 s with bypass; 800 s without
+     - 0 bits wrong in both; VBLP and the bitlines before each access within 1.0 mV of each
+       other, BLT - BLB at 3 and 4.5 ns into each access within 2.6 mV
+     - bypass stays
    * - the same
      - precharge, tt
      - 90 s; 74 s

@@ -644,8 +644,8 @@ Device bypass gave the same trc as the full device load at tt and ss -40 C (16.6
 16.620 ns, 18.670 ns in both), but in the CI run of commit 25f9975 the cycle bench's two ff runs
 left the bitlines equalised at 0.648 V at -40 C and 0.874 V at 85 C, against VDD/2 = 0.99 V,
 so they gave no trc; the -40 C run's operating point also needed true gmin stepping. The same
-run's energy bench gave 5.81 pJ at sf against 6.89 pJ without bypass. Bypass skips a device's
-evaluation while its terminal voltages move less than the tolerances, and the slow drift of
-the equalised lines and of the currents integrated for energy is such a movement. Both decks
+run's energy bench gave 5.81 pJ at sf against 6.89 pJ without bypass. The cause was not
+traced; bypass skips a device's evaluation while its terminal voltages move less than the
+tolerances, and the slow drift of the equalised lines is such a movement. Both decks
 run without it again. The checkerboard keeps it: at ff, pattern 0, its levels and splits stayed
 within 1.0 and 2.6 mV of a run without bypass, with 0 bits wrong in both.

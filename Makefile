@@ -147,6 +147,7 @@ datasheet: datasheet_runs plot_deps
 datasheet_runs: build
 	$(SIGNOFF) sim $(CONFIG) split -j 2 --out $(DATASHEET)/split || [ $$? -eq 1 ]
 	$(SIGNOFF) sim $(CONFIG) offset conventional --corner tt -j 2 --out $(DATASHEET)/offset || [ $$? -eq 1 ]
+	$(SIGNOFF) sim $(CONFIG) energy --corner tt,ss,ff,sf,fs -j 2 --out $(DATASHEET)/energy || [ $$? -eq 1 ]
 
 plot_deps:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib

@@ -817,3 +817,101 @@ The checkerboard's first 400 ns at tt spend 67% of the transient in loading devi
 2742 accepted and 735 rejected time points (16.5 ms a point for 9064 equations) and 4 s of
 operating point; parsing takes 4 s with signoff's start-up file. No tolerance that leaves its
 waves in place cut its time points, so its ten runs stay the largest share.
+
+The CI runs of commits 25f9975 and 70aa807
+------------------------------------------
+
+``.ci/run`` on a clean clone of commit 25f9975, started on 2026-12-25 at 03:51 with nothing
+else on the machine, took 31 min 27 s and 13866 s of CPU (``/usr/bin/time -v``), 231.1
+CPU-minutes. Its cycle bench had device bypass and gave no trc at ff, so it ended SIGNOFF FAIL
+(Design failures, Device bypass in the cycle and energy decks). Commit 70aa807 takes bypass out
+of the cycle and energy decks again; its run, started at 04:43, took 33 min 51 s and 14514 s
+of CPU, 241.9 CPU-minutes, and ended SIGNOFF OPEN for the sign-off configuration and SIGNOFF
+PASS for the column configuration. CPU of each bench's processes in the run of 70aa807, read
+every 2 s (the model bench's ngspice runs are the unnamed ones):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - CPU a run
+     - total, CPU minutes
+   * - checkerboard
+     - 10
+     - 472 s
+     - 78.6
+   * - offset
+     - 200
+     - 13.9 s
+     - 46.4
+   * - cycle
+     - 10
+     - 151 s
+     - 25.2
+   * - rw
+     - 5
+     - 253 s
+     - 21.1
+   * - energy
+     - 5
+     - 122 s
+     - 10.2
+   * - conventional
+     - 40
+     - 13.1 s
+     - 8.7
+   * - precharge
+     - 5
+     - 91 s
+     - 7.6
+   * - column (column configuration)
+     - 10
+     - 44 s
+     - 7.4
+   * - split, with the thin-oxide peak in its post
+     - 10
+     - 31 s
+     - 5.1
+   * - dead-firing fault (split)
+     - 10
+     - 27 s
+     - 4.5
+   * - model bench and store fault, ngspice
+     - 32
+     - 8 s
+     - 4.3
+   * - servo fault (loops)
+     - 10
+     - 16 s
+     - 2.6
+   * - early-equalise fault (logic, Icarus)
+     - 1
+     - 150 s
+     - 2.5
+   * - loops
+     - 10
+     - 15 s
+     - 2.5
+   * - logic (Icarus)
+     - 1
+     - 120 s
+     - 2.0
+   * - retention
+     - 5
+     - 19 s
+     - 1.6
+   * - flow (OpenROAD)
+     - 12
+     - 6 s
+     - 1.2
+   * - all sampled
+     -
+     -
+     - 231.7
+
+The rest, about 10 CPU-minutes, is the unit tests, the build, signoff's own processes and
+the posts. Against the run of 2e0448e the offset bench fell from 70.4 to 46.4 CPU-minutes, the
+column bench from 16.4 to 7.4, and the checkerboard from 98.6 to 78.6 with the same deck, so part
+of the fall is the machine's load. The energy bench's runs at ss, ff, sf and fs printed a
+stretch row only; they now run in ``make datasheet``, which leaves about 234 CPU-minutes.

@@ -58,21 +58,22 @@ released.
 
 ## Results
 
-The figures below come from the CI run of commit 2e0448e on a clean clone (`.ci/run`,
-2026-12-25, 00:15), on the schematic with the drawn column's bitline and line wiring as
-capacitors, and column_signal from the same run's `signoff run signoff/column.toml` on the
-extracted column. Worst is over the five locked corners (split, cycle and loops at -40 C and
-85 C at each). That run ended SIGNOFF FAIL on one item only: the early-equalise fault's patch no
-longer applied to the sequencer. Commit 5b3b5e3 mends the patch, and on a patched copy the logic
-bench then counted 10056 mismatches (`signoff sim`, 2026-12-25). The column run ended SIGNOFF PASS.
+The figures below come from the CI run of commit 70aa807 on a clean clone (`.ci/run`,
+2026-12-25, 04:43), on the schematic with the drawn column's bitline and line wiring as
+capacitors, and column_signal and column_wl_split from the same run's
+`signoff run signoff/column.toml` on the extracted column. Worst is over the five locked
+corners (split, cycle and loops at -40 C and 85 C at each). The sign-off configuration ended
+SIGNOFF OPEN, with only rows on the pending list failing, and the column configuration SIGNOFF
+PASS.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | rw_typical, rw_every_corner | 0 bits | 0 | every corner | met on the schematic |
 | checkerboard, both patterns, sequencer in d_cosim | 0 bits | 0 | every corner | met on the schematic |
 | bitline_signal | at least 150 mV | 190.7 mV | sf 85 C | met on the schematic |
-| column_signal, extracted column | at least 150 mV | 201.6 mV | sf 85 C | met |
+| column_signal, extracted column | at least 150 mV | 201.5 mV | sf 85 C | met |
 | wl_split | at most 4 ns | 1.03 ns | ss 85 C | met on the schematic |
+| column_wl_split (project row), extracted column | at most 4 ns | 1.07 ns | ss 85 C | met |
 | cycle_time | at most 20 ns | 18.67 ns | ss -40 C | met on the schematic |
 | loop_stability (servo and VBLP) | at least 45 deg | 53.8 deg | ff 85 C | met |
 | loop_startup (servo and VBLP) | at most 10 mV | 6.9 mV | fs -40 C | met |
@@ -83,13 +84,14 @@ bench then counted 10056 mismatches (`signoff sim`, 2026-12-25). The column run 
 | logic_mismatches, logic_accesses, logic_reset_unknowns | 0, at least 10000, 0 | 0, 10244, 0 | RTL in Icarus | met |
 | flow_setup_slack, flow_hold_slack | at least 0 ns | 0.08 ns, 0.13 ns | slow, fast Liberty | met |
 | flow_violations, flow_period, flow_derate | 0, at most 2.5 ns, at least 5% | 0, 2.5 ns, 5% | | met |
-| offset, 40 samples | within 50 mV | no figure: 7 of 200 runs did not split by VDD/6; 45.8 mV at tt | ss | missed, pending |
+| offset, 40 samples | within 50 mV | no figure: 7 of 200 runs did not split by VDD/6; 48.4 mV at ff over its 40 | ss, sf | missed, pending |
 | energy | at most 4 pJ | 7.32 pJ | tt | missed, pending |
-| thin_oxide_peak (project row) | at most 1.98 V | 2.039 V | ff | missed, pending |
+| thin_oxide_peak (project row) | at most 1.98 V | 2.044 V | ff 85 C | missed, pending |
 | retention (stretch) | at least 100 us | 8.69 us | sf 85 C | missed, gates nothing |
 
-The offset at tt (mean plus three sigma 45.8 mV, sigma 13.1 mV) is from `make datasheet`
-(2026-12-25), the same 40 samples as the CI run's offset_sigma_sdsa.
+The offset's mean plus and minus three sigma over the runs that gave a figure lie within 50 mV
+at every corner (48.4 mV at ff, 45.2 mV at tt, computed from the run's post logs); 5 runs at ss
+and 2 at sf did not split by VDD/6 at T5 in some trial, so the row has no figure.
 
 The column configuration's column bench runs the drawn column, extracted, in column 0 among
 15 schematic columns, and holds column_signal and the project row column_wl_split (the same
@@ -109,7 +111,7 @@ on 2026-12-25 from 03:38:
 The schematic gave 190.7 mV and 1.03 ns at the same corners in the CI run of 2e0448e. The
 extracted checkerboard runs took 596 to 656 s each with six simulations on the machine,
 against 339 s for a schematic run at sf with two others, so its ten runs would add about 45
-CPU-minutes to a CI run that is already over its budget.
+CPU-minutes to a CI run that takes about 234 of its 240.
 
 Earlier, the whole macro was also run with the extracted column in all 16 places and without the
 estimated bitline loads, with the first drawing of the column, before the firing-line wiring
@@ -268,9 +270,9 @@ on this machine (2026-12-24), against 9 min 37 s with the sequencer as transisto
 are `make tables` (the gm/ID, switch and delay tables in `tables/` that the sizes come from),
 `make rtl` and `make cosim` (the synthesised sequencer as a SPICE netlist and as an Icarus image for
 d_cosim), `make flow` (the sequencer through the OpenROAD flow), `make picture`
-(`doc/column.png` from the drawn column) and `make datasheet` (the split bench at every corner and
-40 samples of each offset bench at tt, about 25 CPU-minutes two runs at a time, then the
-datasheet's plots in `doc/`). `make records` runs March C-, the checkerboard, the walking
+(`doc/column.png` from the drawn column) and `make datasheet` (the split bench at every corner,
+40 samples of each offset bench at tt and the energy bench at every corner, about 35
+CPU-minutes two runs at a time, then the datasheet's plots in `doc/`). `make records` runs March C-, the checkerboard, the walking
 patterns and the hold time at 85 C on the array model, outside CI (about 17 CPU-minutes, see
 Records on the array model).
 

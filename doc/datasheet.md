@@ -92,9 +92,10 @@ row is latched, so a write is a read-modify-write of one word.
 
 ### At every corner
 
-Every figure in this table is from the CI run of commit 2e0448e on a clean clone (2026-12-25,
-00:15), on the schematic with the drawn column's wiring as capacitors, or on the model where
-the row says so.
+Every figure in this table is from the CI run of commit 70aa807 on a clean clone (2026-12-25,
+04:43), on the schematic with the drawn column's wiring as capacitors, or on the model where
+the row says so. That run still printed the row energy at every corner; CI now runs the energy
+bench at tt alone, and `make datasheet` runs it at every corner.
 
 | row | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
@@ -108,12 +109,13 @@ the row says so.
 | loop_stability, worse of -40 C and 85 C (deg) | at least 45 deg | 57.7 | 60.1 | 53.8 | 55.2 | 58.2 |
 | loop_startup, worse of -40 C and 85 C (mV) | at most 10 mV | 0.86 | 2.54 | 0.67 | 0.65 | 6.87 |
 | precharge_settled (mV) | at most 20 mV | 0.4 | 3.4 | 0.4 | 4.8 | 3.0 |
-| vblp_level (mV) | at most 10 mV | 0.9 | 2.7 | 1.1 | 5.3 | 5.4 |
+| vblp_level (mV) | at most 10 mV | 0.9 | 2.7 | 1.0 | 5.3 | 5.4 |
 | model_split (%, model) | within 15% | -0.79 | +2.14 | -4.74 | -1.87 | +2.13 |
 | model_signal (mV, model) | at least 150 mV | 253.2 | 250.4 | 250.2 | 203.9 | 251.2 |
-| energy_every_corner (pJ) | printed | 7.32 | 5.70 | 9.42 | 6.89 | 5.72 |
+| row energy (pJ) | at most 4 pJ at tt | 7.32 | 5.70 | 9.42 | 6.89 | 5.72 |
 | retention, 85 C (us) | at least 100 us (stretch) | 147.4 | 552.7 | 36.7 | 8.7 | 1467.1 |
-| thin_oxide_peak (V) | at most 1.98 V | | | 2.039 | | |
+| thin_oxide_peak, -40 C (V) | at most 1.98 V | | | 2.039 | | |
+| thin_oxide_peak, 85 C (V) | at most 1.98 V | | | 2.044 | | |
 
 The checkerboard ran both patterns at every corner with the sequencer in Icarus through
 d_cosim, and rw with the sequencer as transistors.
@@ -122,24 +124,27 @@ d_cosim, and rw with the sequencer as transistors.
 
 | row | limit | figure | run and view | status |
 |---|---|---|---|---|
-| checkerboard and its inverse | 0 bits | 0 at every corner | CI run of 2e0448e, schematic with drawn wiring | met on the schematic, extracted not in CI |
-| bitline_signal | at least 150 mV | 190.7 mV at sf 85 C | CI run of 2e0448e, schematic | met on the schematic |
-| column_signal, the drawn column alone | at least 150 mV | 201.6 mV at sf 85 C | CI run of 2e0448e, extracted | met |
-| wl_split | at most 4 ns | 1.03 ns at ss 85 C | CI run of 2e0448e, schematic | met on the schematic |
-| cycle_time | at most 20 ns | 18.67 ns at ss -40 C | CI run of 2e0448e, schematic | met |
-| offset, mean and three sigma | within 50 mV | 45.8 mV at tt; 7 of 200 runs without a figure | `make datasheet` at tt, CI run of 2e0448e, schematic | missed, pending |
-| energy | at most 4 pJ | 7.32 pJ at tt | CI run of 2e0448e, schematic | missed, pending |
-| model_split | within 15% | -4.74% at ff | CI run of 2e0448e, model against schematic | met |
-| logic rows, flow rows | | all met | CI run of 2e0448e | met |
-| offset sigma against the conventional latch | at most 0.6 (stretch) | 1.16 at tt | CI run of 2e0448e, schematic | missed |
-| retention | at least 100 us (stretch) | 8.7 us at sf 85 C | CI run of 2e0448e, schematic | missed |
+| checkerboard and its inverse | 0 bits | 0 at every corner | CI run of 70aa807, schematic with drawn wiring | met on the schematic; 0 at sf and fs with the column extracted in all 16 places, outside CI |
+| bitline_signal | at least 150 mV | 190.7 mV at sf 85 C | CI run of 70aa807, schematic | met on the schematic; 200.2 mV with the column extracted in all 16 places, outside CI |
+| column_signal, the drawn column alone | at least 150 mV | 201.5 mV at sf 85 C | CI run of 70aa807, extracted | met |
+| wl_split | at most 4 ns | 1.03 ns at ss 85 C | CI run of 70aa807, schematic | met on the schematic; 1.55 ns with the column extracted in all 16 places, outside CI |
+| column_wl_split (project row), the drawn column alone | at most 4 ns | 1.07 ns at ss 85 C | CI run of 70aa807, extracted | met |
+| cycle_time | at most 20 ns | 18.67 ns at ss -40 C | CI run of 70aa807, schematic | met |
+| offset, mean and three sigma | within 50 mV | 48.4 mV at ff over the 40 runs there; 7 of 200 runs without a figure | CI run of 70aa807, schematic | missed, pending |
+| energy | at most 4 pJ | 7.32 pJ at tt | CI run of 70aa807, schematic | missed, pending |
+| model_split | within 15% | -4.74% at ff | CI run of 70aa807, model against schematic | met |
+| logic rows, flow rows | | all met | CI run of 70aa807 | met |
+| offset sigma against the conventional latch | at most 0.6 (stretch) | 1.18 at tt | CI run of 70aa807, schematic | missed |
+| retention | at least 100 us (stretch) | 8.7 us at sf 85 C | CI run of 70aa807, schematic | missed |
 
 The specification asks for the checkerboard, bitline_signal and wl_split on the extracted column.
 The configuration keeps the schematic column with the drawn wiring as capacitors, because the
 whole configuration with the extracted column in all 16 places would not fit CI's 240
-CPU-minutes: the checkerboard alone took 1048 and 1063 s of CPU a run at tt extracted against
-about 490 s on the schematic, with 0 bits wrong in both. With the present drawing extracted, the
-offset bench at tt gave 16.7 to 27.3 mV in 4 samples (README, Results).
+CPU-minutes: with the present drawing extracted, a checkerboard run took 596 to 656 s of CPU at
+sf and fs against 339 s on the schematic at sf, with 0 bits wrong in all four runs, and the
+split bench gave 200.2 mV and 1.55 ns at worst over its ten points (`signoff sim`, 2026-12-25,
+outside CI). With the present drawing extracted, the offset bench at tt gave 16.7 to 27.3 mV in
+4 samples (README, Results).
 
 ## Read at the worst corner
 
@@ -280,22 +285,23 @@ lines at once). Both draw a fresh mismatch sample for every run with fixed seeds
 |---|---|---|---|---|---|---|---|
 | tt | offset | 40 of 40 | 6.56 mV | 13.06 mV | -32.63 mV | 45.75 mV | `make datasheet`, 2026-12-25 |
 | tt | conventional | 40 of 40 | 17.04 mV | 11.28 mV | -16.81 mV | 50.89 mV | `make datasheet`, 2026-12-25 |
-| tt | offset | 40 of 40 | 8.4 mV | 14.7 mV | -35.8 mV | 52.5 mV | CI run of 5476d4c |
-| ss | offset | 33 of 40 | 8.7 mV | 11.6 mV | -26.0 mV | 43.5 mV | CI run of 5476d4c |
-| ff | offset | 40 of 40 | 6.6 mV | 17.4 mV | -45.5 mV | 58.7 mV | CI run of 5476d4c |
-| sf | offset | 40 of 40 | 9.5 mV | 14.8 mV | -34.9 mV | 54.0 mV | CI run of 5476d4c |
-| fs | offset | 40 of 40 | 8.4 mV | 9.6 mV | -20.4 mV | 37.3 mV | CI run of 5476d4c |
-| tt | conventional | 40 of 40 | 19.6 mV | 10.6 mV | -12.1 mV | 51.3 mV | CI run of 5476d4c |
+| tt | offset | 40 of 40 | 6.40 mV | 12.95 mV | -32.44 mV | 45.23 mV | CI run of 70aa807 |
+| ss | offset | 35 of 40 | 8.77 mV | 10.98 mV | -24.18 mV | 41.71 mV | CI run of 70aa807 |
+| ff | offset | 40 of 40 | 3.88 mV | 14.83 mV | -40.61 mV | 48.38 mV | CI run of 70aa807 |
+| sf | offset | 38 of 40 | 4.37 mV | 13.02 mV | -34.69 mV | 43.43 mV | CI run of 70aa807 |
+| fs | offset | 40 of 40 | 8.21 mV | 10.51 mV | -23.31 mV | 39.74 mV | CI run of 70aa807 |
+| tt | conventional | 40 of 40 | 16.77 mV | 10.96 mV | -16.09 mV | 49.64 mV | CI run of 70aa807 |
 
 Every run is on the schematic, and sigma is taken over the samples with n - 1. The CI run's
 figures are computed from its post logs, one sample a run.
 
-The specification's row holds mean plus and minus three sigma within 50 mV. On the design as it
-stands it is met at tt (45.8 mV). In the CI run of 2e0448e 7 of 200 runs did not split by VDD/6
-by T5, among them ss sample 11, so the row has no figure; the other corners' rows in the table
-are from the CI run of 5476d4c, before the drawn eq wiring. The split-driving-line amplifier's
-sigma is 1.16 times the conventional latch's at tt (13.06 against 11.28 mV), against the stretch
-aim of at most 0.6. Unlike the published design, each first
+The specification's row holds mean plus and minus three sigma within 50 mV. Over the runs that
+gave a figure it is met at every corner in the CI run of 70aa807 (48.4 mV at ff); 5 runs at ss
+and 2 at sf had a trial that did not split by VDD/6 by T5, so the row has no figure. The
+`make datasheet` rows are from the search before it bisected in windows, and the CI rows from
+the search as it stands (the run-times document compares the two). The split-driving-line
+amplifier's sigma is 1.18 times the conventional latch's at tt (12.95 against 10.96 mV), against
+the stretch aim of at most 0.6. Unlike the published design, each first
 inverter here is starved and servoed, so the replica's own mismatch (its error amplifier alone
 has 5.7 mV of sigma) adds to every column's. Nine attempts are recorded in Design failures, Amplifier offset over 50 mV.
 

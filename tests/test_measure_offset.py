@@ -13,7 +13,7 @@ T0 = 1 * NS
 PERIOD = 20 * NS
 BRACKET, STEPS = 0.128, 8
 FIRST_HALF, FIRST_STEPS = 0.064, 7
-NEAR_HALF, NEAR_STEPS = 0.008, 4
+NEAR_HALF, NEAR_STEPS = 0.016, 5
 
 
 def bisection(threshold, center, half, steps):

@@ -915,3 +915,144 @@ the posts. Against the run of 2e0448e the offset bench fell from 70.4 to 46.4 CP
 column bench from 16.4 to 7.4, and the checkerboard from 98.6 to 78.6 with the same deck, so part
 of the fall is the machine's load. The energy bench's runs at ss, ff, sf and fs printed a
 stretch row only; they now run in ``make datasheet``, which leaves about 234 CPU-minutes.
+
+The CI runs of commits bab8c42 and 37784a4
+------------------------------------------
+
+``.ci/run`` on a clean clone of commit bab8c42, started on 2026-12-25 at 05:36 with nothing
+else on the machine, ended green in 42 min 9 s with 18341 s of CPU (``/usr/bin/time -v``),
+305.7 CPU-minutes, against 241.9 for commit 70aa807 the hour before with the same decks but the
+energy bench's four runs off tt. Every bench's run took more CPU: the checkerboard 677 s a run
+over the five corners (671 s at tt) against 472 s in the run of 70aa807, and the offset 13.8 s a
+run at tt and 24.6 s at ff against 13.9 s over all corners. The checkerboard deck at tt, run again
+after it two at a time on the machine otherwise idle, took 563 s a run, so the machine itself was
+slower, and the load of eight added a further 19%.
+
+The offset bench's second case bisects a window about the first case's boundary. In the run of
+bab8c42 the second case's boundary lay from 6.5 mV of trial below the first's (fs) to 10 mV
+above it (ff), so the window of 8 mV either side missed it in 34 of 40 runs at ff, 8 at sf, 3 at
+tt and ss and 2 at fs, each miss followed by the full bracket's 8 accesses (20 in all against
+12). Commit 37784a4 widens that window to 16 mV either side in 5 steps, the same 1 mV: every run
+now takes 13 accesses. ``signoff sim`` of the offset bench at ff (40 samples, 2026-12-25) took
+619 s of CPU against 985 s for the same 40 in the CI run of bab8c42, with no run outside the
+window; per sample the figure moved by 0.02 to 1.08 mV, since the bisection's path is not the
+same, and mean plus three sigma stayed 48.39 mV.
+
+``.ci/run`` on a clean clone of commit 37784a4, started at 06:55 with nothing else on the
+machine, ended green in 32 min 28 s with 14322 s of CPU, 238.7 CPU-minutes: the sign-off
+configuration SIGNOFF OPEN with only rows on the pending list failing, and the column
+configuration SIGNOFF PASS. CPU of each bench's processes, read every 2 s:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - CPU a run
+     - total, CPU minutes
+     - in the run of bab8c42
+   * - checkerboard
+     - 10
+     - 570 s (562 s at tt, 743 s at ff)
+     - 95.0
+     - 112.8
+   * - offset
+     - 200
+     - 11.3 s
+     - 37.8
+     - 55.8
+   * - rw
+     - 5
+     - 309 s (552 s at ff)
+     - 25.7
+     - 30.3
+   * - cycle
+     - 10
+     - 148 s
+     - 24.7
+     - 29.9
+   * - column (column configuration)
+     - 10
+     - 46 s
+     - 7.6
+     - 3.2 (sampled in part)
+   * - precharge
+     - 5
+     - 84 s
+     - 7.0
+     - 10.7
+   * - conventional
+     - 40
+     - 10.4 s
+     - 6.9
+     - 10.0
+   * - split, with the thin-oxide peak in its post
+     - 10
+     - 32 s
+     - 5.3
+     - 6.5
+   * - dead-firing fault (split)
+     - 10
+     - 26 s
+     - 4.3
+     - 6.1
+   * - servo fault (loops)
+     - 10
+     - 14 s
+     - 2.4
+     - 3.6
+   * - early-equalise fault (logic, Icarus)
+     - 1
+     - 135 s
+     - 2.3
+     - 2.8
+   * - loops
+     - 10
+     - 11 s
+     - 1.9
+     - 3.8
+   * - logic (Icarus)
+     - 1
+     - 109 s
+     - 1.8
+     - 2.4
+   * - store fault and model bench, ngspice
+     - 38
+     - 5.2 s
+     - 3.2
+     - 5.3
+   * - energy, tt
+     - 1
+     - 84 s
+     - 1.4
+     - 1.9
+   * - retention
+     - 5
+     - 16 s
+     - 1.3
+     - 2.5
+   * - all sampled
+     -
+     -
+     - 229.7
+     - 289.1
+
+The rest, about 9 CPU-minutes, is the unit tests, the build, the flow, signoff's own processes
+and the posts. The offset bench's part of the fall is its window; the rest of the fall from the
+run of bab8c42 is the machine's speed, since the other decks did not change. The run fits the
+budget by 1.3 CPU-minutes, less than the machine moves it, so the item stays open.
+
+Tried on the decks as they stand and not kept, each against the same deck on the same machine
+at the same load (ngspice's own counters, ``rusage all``):
+
+- The checkerboard's first 400 ns at tt, with ngspice's default start-up file (so two threads,
+  and the figures compare only among themselves): a 2 ns step limit 183 s, 0.5 ns 174 s, against
+  168 s for the 1 ns that the deck has; bridge edges of 100 ps in place of 20 ps 163 s, with 4%
+  fewer time points, inside the spread of two runs of one deck. With signoff's start-up file the
+  same 400 ns took 87 s, 80 s of it in the transient and 58 s of that in device loading, at 4.6
+  Newton iterations a time point; parsing and subcircuit expansion took 4 s.
+- The cycle deck takes 2.6 times the checkerboard's load time for each Newton iteration, since the
+  sequencer runs there as its 132 kit cells in transistors (41 of them flip-flops). At ff -40 C it
+  takes 10.1 iterations a time point against 5.2 at tt 85 C (311 s against 122 s for the whole
+  run, with 1633 iterations in the operating point against 439). Over its first 30 ns at ff
+  -40 C, rshunt = 1e12, itl4 = 20 and Gear integration took 140, 137 and 137 s against 141 s.

@@ -58,8 +58,8 @@ released.
 
 ## Results
 
-The figures below come from the CI run of commit 70aa807 on a clean clone (`.ci/run`,
-2026-12-25, 04:43), on the schematic with the drawn column's bitline and line wiring as
+The figures below come from the CI run of commit 37784a4 on a clean clone (`.ci/run`,
+2026-12-25, 06:55), on the schematic with the drawn column's bitline and line wiring as
 capacitors, and column_signal and column_wl_split from the same run's
 `signoff run signoff/column.toml` on the extracted column. Worst is over the five locked
 corners (split, cycle and loops at -40 C and 85 C at each). The sign-off configuration ended
@@ -84,14 +84,16 @@ PASS.
 | logic_mismatches, logic_accesses, logic_reset_unknowns | 0, at least 10000, 0 | 0, 10244, 0 | RTL in Icarus | met |
 | flow_setup_slack, flow_hold_slack | at least 0 ns | 0.08 ns, 0.13 ns | slow, fast Liberty | met |
 | flow_violations, flow_period, flow_derate | 0, at most 2.5 ns, at least 5% | 0, 2.5 ns, 5% | | met |
-| offset, 40 samples | within 50 mV | no figure: 7 of 200 runs did not split by VDD/6; 48.4 mV at ff over its 40 | ss, sf | missed, pending |
+| offset, 40 samples | within 50 mV | no figure: 5 of 200 runs did not split by VDD/6; 48.4 mV at ff over its 40 | ss, sf | missed, pending |
 | energy | at most 4 pJ | 7.32 pJ | tt | missed, pending |
 | thin_oxide_peak (project row) | at most 1.98 V | 2.044 V | ff 85 C | missed, pending |
 | retention (stretch) | at least 100 us | 8.69 us | sf 85 C | missed, gates nothing |
 
 The offset's mean plus and minus three sigma over the runs that gave a figure lie within 50 mV
-at every corner (48.4 mV at ff, 45.2 mV at tt, computed from the run's post logs); 5 runs at ss
-and 2 at sf did not split by VDD/6 at T5 in some trial, so the row has no figure.
+at every corner (48.4 mV at ff, 45.5 mV at tt, computed from the run's post logs); 4 runs at ss
+and 1 at sf did not split by VDD/6 at T5 in some trial, so the row has no figure. The CI run of
+commit 70aa807 (04:43), whose offset search had a narrower second window, gave every other figure
+of the table the same, and 48.4 mV at ff with 7 runs without a figure.
 
 The column configuration's column bench runs the drawn column, extracted, in column 0 among
 15 schematic columns, and holds column_signal and the project row column_wl_split (the same
@@ -111,7 +113,8 @@ on 2026-12-25 from 03:38:
 The schematic gave 190.7 mV and 1.03 ns at the same corners in the CI run of 2e0448e. The
 extracted checkerboard runs took 596 to 656 s each with six simulations on the machine,
 against 339 s for a schematic run at sf with two others, so its ten runs would add about 45
-CPU-minutes to a CI run that takes about 234 of its 240.
+CPU-minutes to a CI run that took 238.7 of its 240 in the run of 37784a4 (and 305.7 in the run
+of bab8c42 an hour before, with the machine slower; see `ci_time` on the pending list).
 
 Earlier, the whole macro was also run with the extracted column in all 16 places and without the
 estimated bitline loads, with the first drawing of the column, before the firing-line wiring

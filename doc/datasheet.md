@@ -95,7 +95,9 @@ row is latched, so a write is a read-modify-write of one word.
 Every figure in this table is from the CI run of commit 70aa807 on a clean clone (2026-12-25,
 04:43), on the schematic with the drawn column's wiring as capacitors, or on the model where
 the row says so. That run still printed the row energy at every corner; CI now runs the energy
-bench at tt alone, and `make datasheet` runs it at every corner.
+bench at tt alone, and `make datasheet` runs it at every corner. The CI run of commit 37784a4 (2026-12-25, 06:55)
+gave every figure of this table the same, the energy at tt alone; its offset search had a wider
+second window, and its offset figures are under Offset.
 
 | row | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
@@ -124,18 +126,18 @@ d_cosim, and rw with the sequencer as transistors.
 
 | row | limit | figure | run and view | status |
 |---|---|---|---|---|
-| checkerboard and its inverse | 0 bits | 0 at every corner | CI run of 70aa807, schematic with drawn wiring | met on the schematic; 0 at sf and fs with the column extracted in all 16 places, outside CI |
-| bitline_signal | at least 150 mV | 190.7 mV at sf 85 C | CI run of 70aa807, schematic | met on the schematic; 200.2 mV with the column extracted in all 16 places, outside CI |
-| column_signal, the drawn column alone | at least 150 mV | 201.5 mV at sf 85 C | CI run of 70aa807, extracted | met |
-| wl_split | at most 4 ns | 1.03 ns at ss 85 C | CI run of 70aa807, schematic | met on the schematic; 1.55 ns with the column extracted in all 16 places, outside CI |
-| column_wl_split (project row), the drawn column alone | at most 4 ns | 1.07 ns at ss 85 C | CI run of 70aa807, extracted | met |
-| cycle_time | at most 20 ns | 18.67 ns at ss -40 C | CI run of 70aa807, schematic | met |
-| offset, mean and three sigma | within 50 mV | 48.4 mV at ff over the 40 runs there; 7 of 200 runs without a figure | CI run of 70aa807, schematic | missed, pending |
-| energy | at most 4 pJ | 7.32 pJ at tt | CI run of 70aa807, schematic | missed, pending |
-| model_split | within 15% | -4.74% at ff | CI run of 70aa807, model against schematic | met |
-| logic rows, flow rows | | all met | CI run of 70aa807 | met |
-| offset sigma against the conventional latch | at most 0.6 (stretch) | 1.18 at tt | CI run of 70aa807, schematic | missed |
-| retention | at least 100 us (stretch) | 8.7 us at sf 85 C | CI run of 70aa807, schematic | missed |
+| checkerboard and its inverse | 0 bits | 0 at every corner | CI run of 37784a4, schematic with drawn wiring | met on the schematic; 0 at sf and fs with the column extracted in all 16 places, outside CI |
+| bitline_signal | at least 150 mV | 190.7 mV at sf 85 C | CI run of 37784a4, schematic | met on the schematic; 200.2 mV with the column extracted in all 16 places, outside CI |
+| column_signal, the drawn column alone | at least 150 mV | 201.5 mV at sf 85 C | CI run of 37784a4, extracted | met |
+| wl_split | at most 4 ns | 1.03 ns at ss 85 C | CI run of 37784a4, schematic | met on the schematic; 1.55 ns with the column extracted in all 16 places, outside CI |
+| column_wl_split (project row), the drawn column alone | at most 4 ns | 1.07 ns at ss 85 C | CI run of 37784a4, extracted | met |
+| cycle_time | at most 20 ns | 18.67 ns at ss -40 C | CI run of 37784a4, schematic | met |
+| offset, mean and three sigma | within 50 mV | 48.4 mV at ff over the 40 runs there; 5 of 200 runs without a figure | CI run of 37784a4, schematic | missed, pending |
+| energy | at most 4 pJ | 7.32 pJ at tt | CI run of 37784a4, schematic | missed, pending |
+| model_split | within 15% | -4.74% at ff | CI run of 37784a4, model against schematic | met |
+| logic rows, flow rows | | all met | CI run of 37784a4 | met |
+| offset sigma against the conventional latch | at most 0.6 (stretch) | 1.19 at tt | CI run of 37784a4, schematic | missed |
+| retention | at least 100 us (stretch) | 8.7 us at sf 85 C | CI run of 37784a4, schematic | missed |
 
 The specification asks for the checkerboard, bitline_signal and wl_split on the extracted column.
 The configuration keeps the schematic column with the drawn wiring as capacitors, because the
@@ -285,22 +287,24 @@ lines at once). Both draw a fresh mismatch sample for every run with fixed seeds
 |---|---|---|---|---|---|---|---|
 | tt | offset | 40 of 40 | 6.56 mV | 13.06 mV | -32.63 mV | 45.75 mV | `make datasheet`, 2026-12-25 |
 | tt | conventional | 40 of 40 | 17.04 mV | 11.28 mV | -16.81 mV | 50.89 mV | `make datasheet`, 2026-12-25 |
-| tt | offset | 40 of 40 | 6.40 mV | 12.95 mV | -32.44 mV | 45.23 mV | CI run of 70aa807 |
-| ss | offset | 35 of 40 | 8.77 mV | 10.98 mV | -24.18 mV | 41.71 mV | CI run of 70aa807 |
-| ff | offset | 40 of 40 | 3.88 mV | 14.83 mV | -40.61 mV | 48.38 mV | CI run of 70aa807 |
-| sf | offset | 38 of 40 | 4.37 mV | 13.02 mV | -34.69 mV | 43.43 mV | CI run of 70aa807 |
-| fs | offset | 40 of 40 | 8.21 mV | 10.51 mV | -23.31 mV | 39.74 mV | CI run of 70aa807 |
-| tt | conventional | 40 of 40 | 16.77 mV | 10.96 mV | -16.09 mV | 49.64 mV | CI run of 70aa807 |
+| tt | offset | 40 of 40 | 6.48 mV | 13.00 mV | -32.53 mV | 45.49 mV | CI run of 37784a4 |
+| ss | offset | 36 of 40 | 8.55 mV | 11.09 mV | -24.72 mV | 41.82 mV | CI run of 37784a4 |
+| ff | offset | 40 of 40 | 3.89 mV | 14.83 mV | -40.60 mV | 48.39 mV | CI run of 37784a4 |
+| sf | offset | 39 of 40 | 5.17 mV | 13.45 mV | -35.17 mV | 45.52 mV | CI run of 37784a4 |
+| fs | offset | 40 of 40 | 8.10 mV | 10.37 mV | -23.02 mV | 39.22 mV | CI run of 37784a4 |
+| tt | conventional | 40 of 40 | 16.79 mV | 10.96 mV | -16.10 mV | 49.67 mV | CI run of 37784a4 |
 
 Every run is on the schematic, and sigma is taken over the samples with n - 1. The CI run's
 figures are computed from its post logs, one sample a run.
 
 The specification's row holds mean plus and minus three sigma within 50 mV. Over the runs that
-gave a figure it is met at every corner in the CI run of 70aa807 (48.4 mV at ff); 5 runs at ss
-and 2 at sf had a trial that did not split by VDD/6 by T5, so the row has no figure. The
-`make datasheet` rows are from the search before it bisected in windows, and the CI rows from
-the search as it stands (the run-times document compares the two). The split-driving-line
-amplifier's sigma is 1.18 times the conventional latch's at tt (12.95 against 10.96 mV), against
+gave a figure it is met at every corner in the CI run of 37784a4 (48.4 mV at ff); 4 runs at ss
+and 1 at sf had a trial that did not split by VDD/6 by T5, so the row has no figure. The CI run
+of 70aa807, whose second window was 8 mV either side, gave 48.38 mV at ff, with 5 runs at ss and
+2 at sf without a figure. The `make datasheet` rows are from the search before it bisected in
+windows, and the CI rows from the search as it stands (the run-times document compares them).
+The split-driving-line amplifier's sigma is 1.19 times the conventional latch's at tt (13.00
+against 10.96 mV), against
 the stretch aim of at most 0.6. Unlike the published design, each first
 inverter here is starved and servoed, so the replica's own mismatch (its error amplifier alone
 has 5.7 mV of sigma) adds to every column's. Nine attempts are recorded in Design failures, Amplifier offset over 50 mV.

@@ -1056,3 +1056,15 @@ at the same load (ngspice's own counters, ``rusage all``):
   takes 10.1 iterations a time point against 5.2 at tt 85 C (311 s against 122 s for the whole
   run, with 1633 iterations in the operating point against 439). Over its first 30 ns at ff
   -40 C, rshunt = 1e12, itl4 = 20 and Gear integration took 140, 137 and 137 s against 141 s.
+- Where the cycle deck's iterations go at ff -40 C, from its first 30 ns with the array taken
+  out (its inputs as capacitors, the data lines as 10 kOhm to VSS) and ngspice's counters
+  (2026-12-25, not a product run): the sequencer's 132 kit cells with the bench's port cells take
+  10.3 Newton iterations a time point at ff -40 C, 5.3 at ff 27 C, 5.1 at ff 85 C and 4.9 at tt
+  85 C, evenly over the 30 ns (8 to 16 in every 3 ns), and the port cells alone 3.5. Each of the
+  28 cell types alone at ff -40 C, its inputs as pulses, takes 2.0 to 4.2, and 41 of its
+  flip-flops on one clock 4.9 (4.3 at tt 85 C). abstol = 1e-10, vntol = 1e-5, reltol = 3e-3,
+  chgtol = 1e-12, gmin = 1e-10 and bypass moved the sequencer's count by at most 15%. The cause
+  is not found. The rw deck, whose sequencer is in transistors too, took 552 s at ff against 210
+  to 276 s at the other corners in the CI run of 37784a4. The checkerboard, whose sequencer runs
+  in Icarus, took 743 s at ff against 512 to 562 s, with 15% more time points at ff than at tt
+  (21053 against 18364 in the run of bab8c42).

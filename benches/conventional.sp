@@ -10,13 +10,6 @@ vno_lead sae2_raw sae_in 0
 * 4 of 40 latches at tt fell outside half this bracket
 let bracket = 0.128
 let steps = 8
-* most boundaries lie within the first window; the second case's boundary lay from 6.5 mV of
-* trial below the first's (fs) to 10 mV above it (ff) in the CI run of bab8c42, where a window
-* of 8 mV either side missed it 34 times in 40 at ff and cost the full bracket's 8 accesses
-let first_half = 0.064
-let first_steps = 7
-let near_half = 0.016
-let near_steps = 5
 .include $ROOT/benches/offset_search.spice
 .endc
 .end

@@ -1,7 +1,7 @@
 * BISECTION
-* The deck sets the full bracket (volts of trial either side of 0) and its number of steps, and
-* a narrower first window and the window of the second case, each with the steps that take it
-* to the same 1 mV. Access 0 is a full access that writes a 1. Then the search for the
+* The deck sets the full bracket (volts of trial either side of 0) and its number of steps; the
+* first window and the window of the second case below are narrower, each with the steps that
+* take it to the same 1 mV. Access 0 is a full access that writes a 1. Then the search for the
 * neighbours at all 1s and for all 0s, each trial one access, each preceded by the last. The
 * first case bisects its window about 0, and the second a window about the first case's
 * boundary, since the neighbours' data moves it by a few millivolts. A window that the boundary
@@ -12,6 +12,15 @@
 * under VDD/6 there fails the run. The steps are cleared while the latches still hold the
 * bitlines, since a step cleared during equalise went into VBLP and moved it by 40 mV with the
 * neighbours' data.
+
+* WINDOWS
+* most boundaries lie within the first window; the second case's boundary lay from 6.5 mV of
+* trial below the first's (fs) to 10 mV above it (ff) in the CI run of bab8c42, where a window
+* of 8 mV either side missed it 34 times in 40 at ff and cost the full bracket's 8 accesses
+let first_half = 0.064
+let first_steps = 7
+let near_half = 0.016
+let near_steps = 5
 let half = @vdd[dc]/2
 let margin = @vdd[dc]/6
 let access = 0

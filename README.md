@@ -54,7 +54,8 @@ column's bitline and firing-line wiring added as capacitors. What is not met or 
 | DOUT[3:0], DVALID | output | read word, held from the edge that raises DVALID until the next read |
 
 Bit b of word COL is stored in column 4b+COL. DVALID stays low until the reset synchroniser has
-released.
+released. After power-up, hold RST_N low for at least 10 clocks with CLK running, and start the
+first access no sooner than 5 us after VDD and VPP are up, when VBLP has settled.
 
 ## Results
 
@@ -185,7 +186,8 @@ and on the gate-level netlist):
   adders, which are slow at the slow corner, and the inputs are not buffered.
 
 With the synchroniser on the free clock and two more registers, the sequencer takes 5.60 pJ an
-access from VDDL at tt against 5.16 pJ before, and row_pj stays at 6.70 pJ (energy bench at tt,
+access from VDDL at tt against 5.16 pJ before, both from the kit's cell netlists without
+junction areas or wiring, which understate it, and row_pj stays at 6.70 pJ (energy bench at tt,
 schematic, `signoff sim` runs of 2026-12-24). rw and the checkerboard (pattern 0, sequencer in
 d_cosim) still read 0 bits wrong at tt.
 

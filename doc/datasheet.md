@@ -33,8 +33,9 @@ model).
 | READY | output | high when idle and in the last clock of an access, so accesses run back to back |
 | DOUT[3:0], DVALID | output | read word, held from the edge that raises DVALID until the next read |
 
-DVALID stays low until the reset synchroniser has released. The contents after power-up are
-undefined.
+DVALID stays low until the reset synchroniser has released. After power-up, hold RST_N low for
+at least 10 clocks with CLK running, and start the first access no sooner than 5 us after VDD
+and VPP are up, when VBLP has settled. The contents after power-up are undefined.
 
 ## Operating conditions
 
@@ -264,7 +265,7 @@ cycle of the whole circuit on the design as it stands:
 | column I/O | VDD | 0.023 pJ |
 | precharge | VDD | 0 (it draws from VBLP) |
 | row_pj, VDD and VPP | | 7.286 pJ |
-| logic_pj, sequencer and clock | VDDL | 5.603 pJ |
+| logic_pj, sequencer and clock | VDDL | 5.603 pJ, from the kit's cell netlists without junction areas or wiring, which understate it |
 
 The row energy misses 4 pJ. The bitlines set a floor of about 1.82 pJ, since every access lifts
 one line of each pair from VDD/2 to VDD and equalising returns that charge to neither rail (Design

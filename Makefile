@@ -8,7 +8,7 @@ STIMULI := $(patsubst benches/%.seq,build/stim/%.spice,$(SEQUENCES))
 export TMPDIR := /tmp
 export TERM := xterm
 
-.PHONY: all build rtl cosim stimuli scaled levels bench_loads tables deps unit signoff test demo clean layout picture flow \
+.PHONY: all build rtl cosim stimuli scaled levels bench_loads tables deps unit signoff test demo clean layout picture flow timing \
 	records march patterns walking hold datasheet datasheet_runs plot_deps
 
 all: build
@@ -151,3 +151,8 @@ datasheet_runs: build
 
 plot_deps:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+
+# STATIC TIMING OF THE SEQUENCER NETLIST
+# the netlist that the macro instantiates, at the slow corners cold and hot and the fast one
+timing: build/syn/sequencer.v
+	sta -exit syn/timing.tcl

@@ -1,6 +1,7 @@
 * checkerboard: all 256 cells, the pattern or its inverse, sequencer in Icarus through d_cosim
 .include $ROOT/ip/column.spice
 .include $ROOT/ip/array.spice
+.include $ROOT/ip/line_driver.spice
 .include $ROOT/benches/port.spice
 .include $ROOT/build/stim/checkerboard.spice
 

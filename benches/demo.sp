@@ -1,6 +1,7 @@
 * demo: the rw sequence with the sequencer in Icarus, each access printed as it completes
 .include $ROOT/ip/column.spice
 .include $ROOT/ip/array.spice
+.include $ROOT/ip/line_driver.spice
 .include $ROOT/benches/port.spice
 .include $ROOT/build/stim/demo.spice
 

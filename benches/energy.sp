@@ -1,6 +1,7 @@
 * energy: one read-restore cycle from the array's rails and from the sequencer's, by block
 * Each block's VDD and VPP pins are on their own nodes, fed through a probe each.
 .include $ROOT/build/energy/levels.spice
+.include $ROOT/ip/line_driver.spice
 .include $ROOT/ip/sukdrive.spice
 .include $ROOT/build/syn/sequencer.spice
 .include $ROOT/benches/port.spice

@@ -1,5 +1,6 @@
 * equalise: precharge and VBLP on 16 bitline pairs, restored by kit drivers in place of the amplifiers
 .include $ROOT/benches/schedule.spice
+.include $ROOT/ip/line_driver.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}

@@ -1,6 +1,7 @@
 * Whole macro on the bench: the levels, the synthesised sequencer, kit drivers and loads
 .include $ROOT/ip/column.spice
 .include $ROOT/ip/array.spice
+.include $ROOT/ip/line_driver.spice
 .include $ROOT/ip/sukdrive.spice
 .include $ROOT/build/syn/sequencer.spice
 .include $ROOT/benches/port.spice

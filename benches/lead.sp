@@ -1,5 +1,6 @@
 * lead: sae2 after sae, back to back and after an idle time
 .include $ROOT/benches/schedule.spice
+.include $ROOT/ip/line_driver.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}

@@ -1,7 +1,7 @@
 * model_blocks: the array model's parameters from the bitcell, wordline driver, precharge, amplifier, column I/O and lead
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/ip/line_driver.spice
 .include $ROOT/build/bench/sense_amp_x15.spice
 .include $ROOT/build/bench/precharge_x15.spice
 

@@ -1,9 +1,9 @@
 * model_split: wordline-to-split time of the transistors, as the split bench takes it
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/ip/column.spice
 .include $ROOT/ip/array.spice
+.include $ROOT/ip/line_driver.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}

@@ -1,5 +1,6 @@
 * Amplifier offset on the bench: one column among 15 firing neighbours, the array's control path
 .include $ROOT/ip/column.spice
+.include $ROOT/ip/line_driver.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -64,7 +65,9 @@ xothers_couple_b hold blb_others sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=15
 xfirst first first vdd 0 0 vdd 0 nbias 0 vdd vsl vdd 0 sense_amp
 xsecond second second 0 vdd vdd 0 0 nbias 0 vdd vsl vdd 0 sense_amp
 
-* KLU is a quarter faster here than the default solver
-.options klu
+* KLU is a quarter faster here than the default solver. With the line driver's kit cells
+* extracted it took 33 Newton iterations a time point in the first 30 ns of a tt run against 4
+* without KLU, and an attofarad from every node to ground brings it back to 4.
+.options klu cshunt=1e-18
 .save v(vdd) v(vblp) v(split) v(signal_step) v(data_step) v(search) v(xcol.blt) v(xcol.blb) v(xcol.xamp.up1) v(xcol.xamp.dn1)
 + v(first) v(second) v(xservo.m) v(nbias) v(vsl) v(sae) v(sae2) v(full)

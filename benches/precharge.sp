@@ -1,6 +1,7 @@
 * precharge: bitline level after back-to-back reads of all 1s and of all 0s
 .include $ROOT/ip/column.spice
 .include $ROOT/ip/array.spice
+.include $ROOT/ip/line_driver.spice
 .include $ROOT/benches/schedule.spice
 
 * SUPPLIES

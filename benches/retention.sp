@@ -1,6 +1,7 @@
 * retention: stored levels, read signal, store capacitance and cell leakage at 85 C
 .include $ROOT/ip/column.spice
 .include $ROOT/ip/array.spice
+.include $ROOT/ip/line_driver.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}

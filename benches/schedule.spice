@@ -5,7 +5,7 @@
 .param teq_fall=0 teq_rise={5.5*tclk}
 .param tsae_rise={1.5*tclk} tsae_fall={5.5*tclk}
 .param twrite_rise={2*tclk} twrite_fall={4*tclk}
-.param tread_rise={4*tclk} tread_fall={5*tclk}
+.param tread_rise={3*tclk} tread_fall={5*tclk}
 .param tdout={5*tclk} tready={7*tclk}
 
 * flop clock-to-output at ss_100C_1v60, and the edge of the ideal sources

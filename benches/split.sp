@@ -1,6 +1,7 @@
 * split: bitline signal after a write and after a restore, and wordline-to-split time
 .include $ROOT/ip/column.spice
 .include $ROOT/ip/array.spice
+.include $ROOT/ip/line_driver.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}

@@ -7,9 +7,13 @@ the servo and the split bench for the cells, wordline driver, precharge and ampl
 ran on the schematic with the bitline wiring of the drawn column, on 2026-12-24 from 07:14,
 and each command left its runs in the named folder under ``build/signoff``.
 
-Slow and cold (ss at -40 C and 1.62 V) and the skews at their other temperature (sf at
--40 C, fs at 85 C) need no run of their own, since the split, cycle, loops and signal rows
-already run at -40 C and 85 C at every corner.
+The skews at their other temperature (sf at -40 C, fs at 85 C) need no run of their own,
+since the split, cycle, loops and signal rows run at -40 C and 85 C at every corner. Slow and
+cold (ss at -40 C and 1.62 V) is the slowest point of the sequencer and of the array's kit
+cells. The cycle and read_data_margin rows run there, and the project row rw_slow_cold runs
+the rw bench there, all with every kit cell extracted. With the kit's plain cell netlists
+these benches passed there while the sequencer missed timing (Design failures, Sequencer
+timing with the cells' own parasitics).
 
 .. list-table::
    :header-rows: 1

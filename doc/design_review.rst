@@ -20,8 +20,8 @@ test or run that covers it now. Where the run does not exist yet, the entry says
        46 fJ a clock over 8 clocks.
      - serious
      - The sequencer and its clock run from VDDL and are reported apart. Only the
-       Gray phase counter and the reset synchroniser see every clock, and the three
-       other banks are gated by sky130_fd_sc_hd__dlclkp_1.
+       Gray phase counter, the reset synchroniser, READY and the gate terms see every
+       clock, and the three banks are gated by sky130_fd_sc_hd__dlclkp cells.
      - energy bench at tt prints row_pj (VDD and VPP) and logic_pj (VDDL)
    * - R2
      - sf and fs are fast N with slow P and the reverse, for the 5 V devices too, so
@@ -48,11 +48,11 @@ test or run that covers it now. Where the run does not exist yet, the entry says
      - Phase budgets left out clock-to-output and the eq buffer, so equalising ends
        after 20 ns at ss.
      - serious
-     - Writes raise csel at T2 and reads at T4, WL falls at T5 and eq rises on the
+     - Writes raise csel at T2 and reads at T3, WL falls at T5 and eq rises on the
        falling edge in T5. The array holds eq until both sae2 lines have released
        UP2/DN2 (Design failures, VBLP drained at equalise).
      - cycle bench at every corner, -40 C and 85 C, and the flow bench's setup and hold
-       slack at the slow and fast Liberty corners with a 5% derate
+       slack at the slow, cold and fast Liberty corners with a 5% derate
    * - R6
      - During the lead the unfired pair conducts and pushes charge into VBLP.
      - serious
@@ -149,7 +149,7 @@ test or run that covers it now. Where the run does not exist yet, the entry says
    * - R19
      - The schedule left the equaliser under 2 ns.
      - serious
-     - sae at T1's falling edge, write at T2, read at T4, WL falls at T5, eq at T5's falling edge (rtl/sequencer.sv, benches/schedule.spice).
+     - sae at T1's falling edge, write at T2, read at T3, WL falls at T5, eq at T5's falling edge (rtl/sequencer.sv, benches/schedule.spice).
      - tests/test_sequencer.py, tests/test_schedule.py; cycle bench prints each phase's margin
    * - R20
      - The lead bias started at every access, so the lead was 1.49 ns back to back and 3.35 ns from cold at fs -40 C.
@@ -196,3 +196,8 @@ test or run that covers it now. Where the run does not exist yet, the entry says
      - serious
      - See R17; each bench's CPU time is in the run-times document.
      - run-times document
+   * - R29
+     - With kit cells extracted, READY reached the gate enables after T1 at ss -40 C; rdata's T4-to-T5 path was untimed.
+     - serious
+     - Registered READY and gate terms; reads select from T3; flow times ss_n40C.
+     - rw_slow_cold, read_data_margin, flow bench

@@ -649,3 +649,54 @@ traced; bypass skips a device's evaluation while its terminal voltages move less
 tolerances, and the slow drift of the equalised lines is such a movement. Both decks
 run without it again. The checkerboard keeps it: at ff, pattern 0, its levels and splits stayed
 within 1.0 and 2.6 mV of a run without bypass, with 0 bits wrong in both.
+
+
+Sequencer timing with the cells' own parasitics
+-----------------------------------------------
+
+The whole-circuit benches ran the kit's plain cell netlists, which carry no junction areas
+and no wiring inside the cell. With every kit cell run as its layout extracted, the macro
+failed at slow devices, -40 C and 1.62 V (``signoff sim`` of rw and cycle at ss with
+``--at temp=-40``, 2026-12-25): rw read 43 bits wrong and raised DVALID on 11 accesses
+against 4 reads, and the cycle bench read 2 bits wrong. The same decks on the plain netlists
+read every bit right, with margin_data_ns at -0.17 ns. There were two causes.
+
+- READY was decoded from the phase counter by a nand4bb_1 and a clkinv_1 that drove about 20
+  inputs, and the enables of all three clock gates waited for it behind more decoding. At
+  ss -40 C they reached the gates after T1, so the gates opened at T1 too: the word line
+  cleared before sae and a write turned into a read. The synthesised netlist was mapped for
+  area at tt, and OpenSTA with the ss_n40C_1v60 Liberty and an ideal clock gave -1.44 ns on
+  it. The flow timed only ss_100C_1v60 and ff_n40C_1v95.
+- A read selected its column at T4 and rdata was registered at T5. The column select, the
+  array's buffer, the read switch and the data line had one clock, and no constraint held
+  them, since the flow's SDC takes rdata as arriving 0.5 ns after the clock.
+
+What is in the design now:
+
+- READY is a register, loaded a clock ahead from the present phase, with a second copy of
+  four times the drive for the banks' data inputs. Each gate's own terms are registered a
+  clock ahead too, so every enable is a register and one kit cell from the clock, and REQ
+  meets the rest in that one cell everywhere, READY's next state included. The phase
+  register is three dfxtp_4 cells, and the gates are dlclkp_4 (access bank) and dlclkp_2.
+- A read selects its column from T3, so the path to rdata has two clocks. The project row
+  read_data_margin holds the data lines settled 0.5 ns ahead of T5 in the cycle bench.
+- Synthesis maps at ss_n40C_1v60 with abc's delay target, buffering and sizing, and leaves
+  out the cells the flow leaves out. ``make timing`` times the netlist the macro
+  instantiates: +0.20 ns setup at ss_n40C_1v60 with its clock propagated as the macro has it.
+- The flow times ss_n40C_1v60 as a third corner, cold. Its stock synthesis mapped half
+  adders from its own map file, past the list of cells it must not use, so that map is off.
+  we_held, behind the access gate, reached the data gate's term 0.01 ns inside the clock, so
+  that term reads a copy of we_held on the free clock. The output buffers are buf_2, since
+  the resizer chose delay cells for them.
+- Every kit cell now runs extracted (signoff/kit_cells.toml), and the project row
+  rw_slow_cold runs rw at ss -40 C. signoff supplies the kit cells inside a listed block as
+  plain netlists, so the line driver, which is kit cells alone, is included by the decks as
+  a level.
+
+The steps on the way, at ss -40 C: OpenSTA on the netlist with an ideal clock went from
+-1.44 ns to -0.52 ns with READY registered and abc's delay mapping, to -0.21 ns with the gate
+terms registered and the wider gates, and to +0.09 ns with the wide phase register; the flow
+went from -0.17 ns (REQ through two gates into READY) to +0.04 ns, +0.01 ns and
++0.08 ns with the changes above. The sequencer now takes 14.41 pJ an access from VDDL at tt
+against 10.91 pJ for the design before it, both with the cells extracted (energy bench,
+``signoff sim``, 2026-12-25); the seven registers that see every clock cost most of it.

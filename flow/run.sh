@@ -19,4 +19,4 @@ if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOM
 fi
 
 cd "$root"
-python3 -m measure.flow "$work" --design sequencer
+python3 -m measure.flow "$work" --design sequencer --corners slow,cold,fast

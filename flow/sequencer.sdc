@@ -21,7 +21,10 @@ set_load 0.01 [all_outputs]
 
 # PORT BUDGETS
 # The port's neighbours run on the same tree, so their budgets count from the
-# mean clock arrival at our registers.
+# mean clock arrival at our registers. rdata comes from the data lines, which a
+# read's column select sets up from T3, two clocks ahead of its register; the
+# cycle bench holds that path (read_data_margin), and here it gets the inputs'
+# budget.
 set outside [at_mean_arrival clk]
 set_input_delay {*}$outside [expr {0.2 * $clk_period}] $inputs
 set_output_delay {*}$outside [expr {0.2 * $clk_period}] $port_outputs

@@ -167,7 +167,7 @@ def main(argv=None):
     parser.add_argument("--design", required=True)
     parser.add_argument("--platform", default="sky130hd")
     parser.add_argument("--variant", default="base")
-    parser.add_argument("--corners", default="slow,fast")
+    parser.add_argument("--corners", required=True, help="the flow's CORNERS, comma-separated")
     args = parser.parse_args(argv)
 
     run = Path(args.platform) / args.design / args.variant

@@ -29,26 +29,32 @@ module sequencer (
   localparam logic [2:0] PHASE6 = 3'b101;
   localparam logic [2:0] IDLE   = 3'b100;  // also the last clock of an access
 
-  // Without the attribute Yosys re-encodes the counter one-hot, so eight flops
-  // would see every clock.
-  (* fsm_encoding = "none" *)
+  // kept by name in the netlist, where a gate-level bench sets it
+  (* keep *)
   logic [2:0] phase;
   logic [2:0] phase_ahead;                 // next phase unless an access starts
   logic [2:0] phase_next;
   logic [1:0] reset_sync;
   logic       run;                         // reset released, synchronised
-  logic       start;
+  logic       idle_next;
+  logic       loading;                     // copy of ready for the banks
   logic       clear;
+  logic       clear_next;
+
+  logic       access_early;
+  logic       strobe_early;
+  logic       strobe_early_next;
+  logic       data_early;
 
   logic       access_enable;
   logic       access_clk;
   logic       strobe_enable;
-  logic       strobe_busy;
   logic       strobe_clk;
   logic       data_enable;
   logic       data_clk;
 
   logic       we_held;
+  logic       writing;                     // we_held a clock later, on the free clock
   logic [1:0] col_held;
   logic       open;                        // T0 to T6
   logic       close;                       // falling edge after T5 to the one after T6
@@ -57,12 +63,11 @@ module sequencer (
   logic       close_early;
 
   // HANDSHAKE
-  // rst_n resets only the synchroniser, so READY drops at once. The banks are
-  // cleared through their gates while the counter idles with run low, so an
-  // access in flight when rst_n falls still closes its row and equalises.
+  // rst_n resets only the synchroniser, the ready registers and the strobe
+  // bank's gate term, so READY drops at once. The banks are cleared through their gates while the counter idles
+  // with run low, so an access in flight when rst_n falls still closes its row
+  // and equalises.
   assign run   = reset_sync[1];
-  assign ready = phase == IDLE && run;
-  assign start = req && ready;
   assign clear = phase == IDLE && !run;
 
   // PHASE COUNTER
@@ -87,26 +92,69 @@ module sequencer (
   late_clear start_clear (.late({req, ready}), .keep(phase_ahead[2]), .result(phase_next[2]));
   assign phase_next[1:0] = phase_ahead[1:0];
 
-  always_ff @(posedge clk)
-    phase <= phase_next;
+  // Each phase bit drives about ten decodes, so its flop is a kit cell of
+  // four times the drive.
+  phase_register counter (.clk, .d(phase_next), .q(phase));
+
+  // READY
+  // ready is phase == IDLE && run, registered a clock ahead so that the gate
+  // enables see it one clock-to-output after the edge. It has two copies, since
+  // the banks' data inputs would load the enables' copy fivefold. The next
+  // phase is IDLE after PHASE6, or after IDLE without a start. REQ meets the
+  // rest in one kit cell, as in the gate enables.
+  late_clear ready_clear (.late({req, ready}), .keep(reset_sync[0] && (phase == PHASE6 || phase == IDLE)),
+                          .result(idle_next));
+
+  ready_register #(.DRIVE(1)) ready_copy (.clk, .rst_n, .d(idle_next), .q(ready));
+  ready_register #(.DRIVE(4)) loading_copy (.clk, .rst_n, .d(idle_next), .q(loading));
+
+  // GATE ENABLES
+  // Each gate's own terms are registered a clock ahead, so that an enable is
+  // one register and one kit cell from the clock. They are decoded from the
+  // present phase: the next one is PHASE4 after PHASE3, and IDLE after PHASE6
+  // or after IDLE without a start. While the first synchroniser stage is low
+  // READY is too, so no start can come then. A reset that falls between edges
+  // therefore clears the banks a clock later. The strobe bank's term covers
+  // T1 to T6 and skips T7, which changes nothing there. rst_n sets it at once,
+  // as its next state would, so the strobe bank is clocked from the first edge
+  // after power-up.
+  assign clear_next = (phase == PHASE6 || phase == IDLE) && !reset_sync[0];
+
+  // we_held leaves its gate late in the routed tree, so data_early reads a
+  // copy of it on the free clock, which holds from T1 to T6.
+  always_ff @(posedge clk) begin
+    writing      <= we_held;
+    access_early <= phase == PHASE3 || clear_next;
+    data_early   <= phase == PHASE3 && !writing || clear_next;
+  end
+
+  late_enable #(.LATE(2)) strobe_next (.late({req, ready}),
+                                       .early(!reset_sync[0] || phase == PHASE0 || phase == PHASE1
+                                              || phase == PHASE2 || phase == PHASE3 || phase == PHASE4),
+                                       .enable(strobe_early_next));
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) strobe_early <= 1'b1;
+    else        strobe_early <= strobe_early_next;
 
   // RESET SYNCHRONISER
-  // run feeds every gate enable and the counter. It takes the free clock
-  // because behind a gate it would launch a gate and its subtree late.
+  // It feeds READY and every gate term, so it takes the free clock. Behind a
+  // gate it would launch a gate and its subtree late.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) reset_sync <= '0;
     else        reset_sync <= {reset_sync[0], 1'b1};
 
   // ACCESS BANK
   // Clocked at T0, at T5 and while held in reset. we_held and col_held are last
-  // used at T5 and clear there along with the word line.
-  late_enable #(.LATE(2)) access_start (.late({req, ready}), .early(phase == PHASE4 || clear),
+  // used at T5 and clear there along with the word line. ready is low at T5 and
+  // in reset, so at these edges it marks a start without REQ.
+  late_enable #(.LATE(2)) access_start (.late({req, ready}), .early(access_early),
                                         .enable(access_enable));
 
-  clock_gate access_gate (.clk, .enable(access_enable), .gated_clk(access_clk));
+  clock_gate #(.DRIVE(4)) access_gate (.clk, .enable(access_enable), .gated_clk(access_clk));
 
   always_ff @(posedge access_clk) begin
-    if (start) begin
+    if (loading) begin
       wl_sel   <= 16'b1 << row;
       we_held  <= we;
       col_held <= col;
@@ -119,20 +167,20 @@ module sequencer (
 
   // STROBE BANK
   // Every register here takes its full next state, so the extra clocks while
-  // rst_n is low are harmless. T3 and T7 change nothing, so the gate skips them.
-  assign strobe_busy = phase[2] ? phase[1] : !(phase[1] && phase[0]);  // not IDLE, PHASE2 or PHASE6
-
-  late_enable #(.LATE(2)) strobe_start (.late({req, ready}), .early(!run || strobe_busy),
+  // rst_n is low are harmless.
+  late_enable #(.LATE(2)) strobe_start (.late({req, ready}), .early(strobe_early),
                                         .enable(strobe_enable));
 
-  clock_gate strobe_gate (.clk, .enable(strobe_enable), .gated_clk(strobe_clk));
+  clock_gate #(.DRIVE(2)) strobe_gate (.clk, .enable(strobe_enable), .gated_clk(strobe_clk));
 
   always_ff @(posedge strobe_clk) begin
-    open      <= start || phase == PHASE0 || phase == PHASE1 || phase == PHASE2
+    open      <= loading || phase == PHASE0 || phase == PHASE1 || phase == PHASE2
                        || phase == PHASE3 || phase == PHASE4;
     wen       <= we_held && (phase == PHASE1 || phase == PHASE2);
     read_done <= !we_held && phase == PHASE4;
-    if (we_held ? phase == PHASE1 || phase == PHASE2 : phase == PHASE3)
+    // A read selects its column from T3, two clocks ahead of rdata's register,
+    // so the array's select buffer and the data line have more than a clock.
+    if (we_held ? phase == PHASE1 || phase == PHASE2 : phase == PHASE2 || phase == PHASE3)
       csel <= 4'b1 << col_held;
     else
       csel <= '0;
@@ -164,17 +212,18 @@ module sequencer (
 
   // DATA BANK
   // The gate opens for exactly one of clear, a write's T0 or a read's T5. A
-  // reset clears dout too; otherwise it holds until the next read.
-  late_enable #(.LATE(3)) data_start (.late({req, we, ready}), .early((phase == PHASE4 && !we_held) || clear),
+  // reset clears dout too; otherwise it holds until the next read. ready marks
+  // the write's T0, as in the access bank.
+  late_enable #(.LATE(3)) data_start (.late({req, we, ready}), .early(data_early),
                                       .enable(data_enable));
 
-  clock_gate data_gate (.clk, .enable(data_enable), .gated_clk(data_clk));
+  clock_gate #(.DRIVE(2)) data_gate (.clk, .enable(data_enable), .gated_clk(data_clk));
 
   always_ff @(posedge data_clk) begin
     if (clear) begin
       wdata <= '0;
       dout  <= '0;
-    end else if (start) begin
+    end else if (loading) begin
       wdata <= din;
     end else begin
       dout  <= rdata;
@@ -185,15 +234,23 @@ endmodule
 
 // CLOCK GATE
 // Synthesis defines SKY130_CELLS to place the kit cell; without it Icarus runs
-// the equivalent latch model.
-module clock_gate (
+// the equivalent latch model. DRIVE picks the cell for the bank's size.
+module clock_gate #(
+  parameter int DRIVE = 1
+) (
   input  logic clk,
   input  logic enable,
   output logic gated_clk
 );
 
 `ifdef SKY130_CELLS
-  sky130_fd_sc_hd__dlclkp_1 gate (.CLK(clk), .GATE(enable), .GCLK(gated_clk));
+  if (DRIVE == 4) begin : drive_four
+    sky130_fd_sc_hd__dlclkp_4 gate (.CLK(clk), .GATE(enable), .GCLK(gated_clk));
+  end else if (DRIVE == 2) begin : drive_two
+    sky130_fd_sc_hd__dlclkp_2 gate (.CLK(clk), .GATE(enable), .GCLK(gated_clk));
+  end else begin : drive_one
+    sky130_fd_sc_hd__dlclkp_1 gate (.CLK(clk), .GATE(enable), .GCLK(gated_clk));
+  end
 `else
   logic enable_latched;
 
@@ -201,6 +258,50 @@ module clock_gate (
     if (!clk) enable_latched <= enable;
 
   assign gated_clk = clk && enable_latched;
+`endif
+
+endmodule
+
+// PHASE REGISTER
+// No reset, and placed as kit cells of wide drive.
+module phase_register (
+  input  logic       clk,
+  input  logic [2:0] d,
+  output logic [2:0] q
+);
+
+`ifdef SKY130_CELLS
+  for (genvar index = 0; index < 3; index++) begin : bits
+    sky130_fd_sc_hd__dfxtp_4 flop (.CLK(clk), .D(d[index]), .Q(q[index]));
+  end
+`else
+  always_ff @(posedge clk)
+    q <= d;
+`endif
+
+endmodule
+
+// READY REGISTER
+// Placed as a kit cell so that synthesis keeps both copies of ready.
+module ready_register #(
+  parameter int DRIVE = 1
+) (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic d,
+  output logic q
+);
+
+`ifdef SKY130_CELLS
+  if (DRIVE == 4) begin : drive_four
+    sky130_fd_sc_hd__dfrtp_4 flop (.CLK(clk), .D(d), .RESET_B(rst_n), .Q(q));
+  end else begin : drive_one
+    sky130_fd_sc_hd__dfrtp_1 flop (.CLK(clk), .D(d), .RESET_B(rst_n), .Q(q));
+  end
+`else
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) q <= 1'b0;
+    else        q <= d;
 `endif
 
 endmodule

@@ -75,7 +75,7 @@ def test_known_figures(tmp_path, capsys):
     found = figures(out.out)
     assert found["trc_ns"] == pytest.approx(19.5, abs=0.02)
     assert found["margin_share_ns"] == pytest.approx(0.7 + 3.75 - 1.9, abs=0.02)
-    assert found["margin_restore_ns"] == pytest.approx(0.7 + 10 - 8.0, abs=0.02)
+    assert found["margin_restore_ns"] == pytest.approx(0.7 + 7.5 - 8.0, abs=0.02)
     assert found["margin_data_ns"] == pytest.approx(12.5 - 11.0, abs=0.02)
     assert found["margin_close_ns"] == pytest.approx(0.7 + 13.75 - 13.0, abs=0.02)
     assert found["margin_equalise_ns"] == pytest.approx(0.5, abs=0.02)
@@ -100,7 +100,7 @@ def test_worst_pair_in_either_order(tmp_path, capsys, first, second):
 def test_latest_restore_in_either_order(tmp_path, capsys, first, second):
     code, out = run(tmp_path, capsys, waves(SEQ_TEXT, latch_a=first, latch_b=second))
     assert code == 0, out.err
-    assert figures(out.out)["margin_restore_ns"] == pytest.approx(0.7 + 10 - 8.5, abs=0.02)
+    assert figures(out.out)["margin_restore_ns"] == pytest.approx(0.7 + 7.5 - 8.5, abs=0.02)
 
 
 def test_late_data_line_gives_negative_margin(tmp_path, capsys):
@@ -116,7 +116,7 @@ def test_read_dip_after_latch_keeps_restore_time(tmp_path, capsys):
     columns["blta"][dip] = VDD * 0.8
     code, out = run(tmp_path, capsys, columns)
     assert code == 0, out.err
-    assert figures(out.out)["margin_restore_ns"] == pytest.approx(0.7 + 10 - 8.0, abs=0.02)
+    assert figures(out.out)["margin_restore_ns"] == pytest.approx(0.7 + 7.5 - 8.0, abs=0.02)
 
 
 def test_word_line_sets_time(tmp_path, capsys):

@@ -157,7 +157,7 @@ def test_garbled_period_fails():
 # COMMAND
 
 def test_command_prints_figures(tmp_path, capsys):
-    assert flow.main([str(work_tree(tmp_path)), "--design", "sequencer"]) == 0
+    assert flow.main([str(work_tree(tmp_path)), "--design", "sequencer", "--corners", "slow,fast"]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert printed == ["setup_slack_ns = -0.6000", "hold_slack_ns = 0.0900", "route_violations = 0",
                        "period_ns = 2.5000", "derate_pct = 5.0000"]
@@ -165,10 +165,10 @@ def test_command_prints_figures(tmp_path, capsys):
 
 @pytest.mark.parametrize("missing", ["finish", "drc", "sdc", "log"])
 def test_command_fails_on_a_missing_file(tmp_path, capsys, missing):
-    assert flow.main([str(work_tree(tmp_path, **{missing: None})), "--design", "sequencer"]) == 1
+    assert flow.main([str(work_tree(tmp_path, **{missing: None})), "--design", "sequencer", "--corners", "slow,fast"]) == 1
     assert capsys.readouterr().out == ""
 
 
 def test_command_fails_on_a_missing_run(tmp_path, capsys):
-    assert flow.main([str(tmp_path), "--design", "sequencer"]) == 1
+    assert flow.main([str(tmp_path), "--design", "sequencer", "--corners", "slow,fast"]) == 1
     assert "missing" in capsys.readouterr().err

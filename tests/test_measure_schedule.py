@@ -6,7 +6,7 @@ from measure import schedule
 def test_project_schedule_matches_the_sequencer_table():
     times = schedule.read()
     expected = {"tclk": 2.5, "taccess": 20, "twl_rise": 0, "twl_fall": 12.5, "teq_fall": 0, "teq_rise": 13.75,
-                "tsae_rise": 3.75, "tsae_fall": 13.75, "twrite_rise": 5, "twrite_fall": 10, "tread_rise": 10,
+                "tsae_rise": 3.75, "tsae_fall": 13.75, "twrite_rise": 5, "twrite_fall": 10, "tread_rise": 7.5,
                 "tread_fall": 12.5, "tdout": 12.5, "tready": 17.5}
     for name, nanoseconds in expected.items():
         assert times[name] == pytest.approx(nanoseconds * 1e-9, abs=1e-15), name

@@ -90,9 +90,10 @@ def test_rtl_with_kit_clock_gate(tmp_path):
 def test_gate_level(tmp_path, synthesised):
     require_kit_models()
     text = synthesised.read_text()
-    assert text.count("sky130_fd_sc_hd__dlclkp_1 ") == 3
+    assert len(re.findall(r"sky130_fd_sc_hd__dlclkp_\d ", text)) == 3
     free_running = re.findall(r"sky130_fd_sc_hd__df\w+\s+\S+\s*\(\s*\.CLK\(clk\)", text)
-    assert len(free_running) == 5, "only the three phase flops and the reset synchroniser may take the free clock"
+    assert len(free_running) == 11, \
+        "only the phase flops, the reset synchroniser, the ready copies and the gate terms may take the free clock"
     run_bench(tmp_path, [synthesised, *KIT_MODELS], ["-DGATE_LEVEL", *KIT_DEFINES])
 
 
@@ -114,7 +115,7 @@ def test_spice_from_synthesis(tmp_path, synthesised):
     assert len(instances) == synthesised.read_text().count("sky130_fd_sc_hd__")
     assert all(fields[-1] in kit_cells for fields in instances)
     assert "[" not in joined and ".subckt sky130" not in joined
-    assert sum(fields[-1] == "sky130_fd_sc_hd__dlclkp_1" for fields in instances) == 3
+    assert sum(fields[-1].startswith("sky130_fd_sc_hd__dlclkp_") for fields in instances) == 3
 
 
 def test_spice_aliases_and_constants(tmp_path):

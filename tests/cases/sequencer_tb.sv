@@ -48,6 +48,7 @@ module sequencer_tb;
   // REFERENCE MODEL
   int         step = -1;            // clocks since T0, -1 when idle
   int         released = 0;         // rising edges seen with rst_n high
+  logic       synced_before = 1'b0; // first synchroniser stage at the edge before
   int         accesses = 0;
   realtime    start_time = 0;
   realtime    previous_start_time = 0;
@@ -70,7 +71,9 @@ module sequencer_tb;
 
     taken = req && model_ready();
 
-    if ((step < 0 || step == 7) && !model_run()) begin
+    // The banks' clear is registered a clock ahead from the first
+    // synchroniser stage, so it follows a fall of rst_n by one edge.
+    if ((step < 0 || step == 7) && !synced_before) begin
       model_wdata = '0;
       model_dout  = '0;
     end
@@ -94,6 +97,7 @@ module sequencer_tb;
       step = -1;
     end
 
+    synced_before = rst_n && released >= 1;
     if (!rst_n)
       released = 0;
     else if (released < 2)
@@ -131,7 +135,7 @@ module sequencer_tb;
     active = step >= 0;
     bit_lines_open = active && (step <= 4 || (step == 5 && !second_half));
     sensing = bit_lines_open && (step >= 2 || (step == 1 && second_half));
-    column_open = active && (model_we ? step >= 2 && step <= 3 : step == 4);
+    column_open = active && (model_we ? step >= 2 && step <= 3 : step >= 3 && step <= 4);
 
     check_known("during operation");
     expect_bits("ready",  ready,  model_ready());

@@ -15,7 +15,9 @@ inverters of every column switch at VDD/2 at every corner. While eq is high the 
 each column are shorted in pairs and linked to VSL, a mid-rail of their own.
 
 Every block is hand-written SPICE and runs as transistors, and the sequencer is synthesised to
-sky130_fd_sc_hd cells and runs as their transistors on VDDL. The column is drawn with gdstk
+sky130_fd_sc_hd cells and runs as their transistors on VDDL. Every kit cell in the macro and its
+benches runs as the kit's layout extracted with Magic (capacitance only), so it carries its
+junction areas and its own wiring. The column is drawn with gdstk
 (`layout/column.py`), passes DRC and LVS, and its extracted netlist is simulated on its own
 (`signoff/column.toml`). The whole macro is still simulated on the schematic, with the drawn
 column's bitline and firing-line wiring added as capacitors. What is not met or not built yet is listed in
@@ -152,17 +154,28 @@ would not fit CI's 240 CPU-minutes.
 
 ## Sequencer layout
 
-The sequencer goes through the kit's stock OpenROAD flow (ORFS, platform sky130hd) from
+The macro instantiates the sequencer as Yosys maps it (`syn/synth.tcl`): abc maps for delay at
+the ss_n40C_1v60 Liberty corner and then buffers and sizes the gates, and the cells that the flow
+leaves out are left out here too. That netlist has no clock tree, so the port's clock buffer
+drives every register and gate. `make timing` times it with OpenSTA at ss_n40C_1v60,
+ss_100C_1v60 and ff_n40C_1v95 with its clock propagated, under `flow/sequencer.sdc`.
+
+The sequencer also goes through the kit's stock OpenROAD flow (ORFS, platform sky130hd) from
 `rtl/sequencer.sv` to the routed and filled layout, by `flow/run.sh` (`make flow`), with all of
-its work under `build/flow`. The flow times and repairs the layout at two Liberty corners in one
-session, slow (ss_100C_1v60) and fast (ff_n40C_1v95), with a 2.5 ns clock and a 5% early and late
-derate on cells and nets (`flow/sequencer.sdc`). `measure/flow.py` takes the figures from the
+its work under `build/flow`. The flow times and repairs the layout at three Liberty corners in
+one session, slow (ss_100C_1v60), cold (ss_n40C_1v60) and fast (ff_n40C_1v95), with a 2.5 ns
+clock and a 5% early and late derate on cells and nets (`flow/sequencer.sdc`). Its own
+half and full adder map is switched off, since that map reaches past the list of cells it must
+not use, and the outputs are buffered with buf_2. `measure/flow.py` takes the figures from the
 flow's final report, the detailed router's DRC report and log, and the final SDC, and the command
-bench `flow` prints them. The script fails when the flow fails or a report is missing or unreadable.
+bench `flow` prints them. The script fails when the flow fails or a report is missing or
+unreadable.
 
 The port budgets count from the mean clock arrival at the registers, since the port's neighbours
 run on the same tree. The array samples nothing on the clock, so its controls are held to a
 half clock from their own register's edge instead, which keeps the schedule's order at the array.
+rdata is set up by a read's column select from T3, two clocks ahead of its register; the cycle
+bench holds that path (read_data_margin) and the SDC gives rdata the inputs' budget.
 
 | ports | budget | drive or load |
 |---|---|---|
@@ -170,35 +183,40 @@ half clock from their own register's edge instead, which keeps the schedule's or
 | READY, DVALID, DOUT | arrive 0.5 ns before the next mean clock arrival | 10 fF |
 | wl_sel, eq, sae, csel, wen, wdata | at the pin within 1.25 ns of the launching edge at the register | 10 fF |
 
-With the flow's default settings and these constraints, the sequencer as it stood missed setup by
-0.60 ns at the slow corner, on the half-clock path from the counter to close. These changes close
-it, and the sequencer works cycle for cycle as before (tests/test_sequencer.py passes on the RTL
-and on the gate-level netlist):
+The structure that meets these budgets at the slow and cold corner:
 
+- READY is a register, loaded a clock ahead from the present phase, and a second copy of four
+  times the drive feeds the banks' data inputs. Each clock gate's own terms are registered a
+  clock ahead as well, so every gate enable is one register and one kit cell from the clock.
+- REQ and WE meet the other terms of each gate enable, of READY's next state and of the
+  counter's bit 2 in one kit cell (a21o, a31o, a21boi), since the gates' clock pins sit near
+  the root of the tree, ahead of the mean register clock that the input budget counts from.
+- The data gate's term reads we_held through a copy on the free clock, because we_held itself
+  leaves the access gate's subtree late.
 - sae and close are decoded a clock ahead into strobe-bank registers, so the half-clock paths to
   the falling-edge registers are flop to flop.
-- The reset synchroniser takes the free clock. Behind the strobe gate, run launched 0.8 ns after
-  the gates' own clock pins and fed every gate enable.
-- REQ and WE meet the other terms of each gate enable, and of the counter's bit 2, in one kit
-  cell (a21o, a31o, a21boi). The gates' clock pins sit near the root of the tree, about 0.9 ns
-  ahead of the mean register clock that the input budget counts from.
-- The tree takes the gates as plain sinks, synthesis leaves out the wide OR and AND cells and the
-  adders, which are slow at the slow corner, and the inputs are not buffered.
+- The phase register is three dfxtp_4 cells, the access bank's gate a dlclkp_4 and the other two
+  dlclkp_2. The tree takes the gates as plain sinks, and the inputs are not buffered.
 
-With the synchroniser on the free clock and two more registers, the sequencer takes 5.60 pJ an
-access from VDDL at tt against 5.16 pJ before, both from the kit's cell netlists without
-junction areas or wiring, which understate it, and row_pj stays at 6.70 pJ (energy bench at tt,
-schematic, `signoff sim` runs of 2026-12-24). rw and the checkerboard (pattern 0, sequencer in
-d_cosim) still read 0 bits wrong at tt.
+The failures that led here are in Design failures, Sequencer timing with the cells' own
+parasitics, and the sequencer's energy is in the datasheet, Energy by block.
 
-`signoff sim signoff/sukdrive.toml flow` on 2026-12-24 gave these figures. The whole command took
-110 s of CPU (97.5 s user and 13.0 s system, on one thread), and 118 s in an earlier run of the
-same netlist.
+`make timing` on the netlist of this design (2026-12-25) gave these worst slacks, with the
+SDC's 5% derate:
+
+| Liberty corner | setup | hold |
+|---|---|---|
+| ss_n40C_1v60 | 0.202 ns | 0.149 ns |
+| ss_100C_1v60 | 0.287 ns | 0.241 ns |
+| ff_n40C_1v95 | 0.954 ns | 0.140 ns |
+
+`signoff sim signoff/sukdrive.toml flow` on 2026-12-25 gave these figures on the routed layout,
+in 173 s of CPU (157 s user and 16 s system).
 
 | row | limit | figure | status |
 |---|---|---|---|
-| flow_setup_slack | at least 0 ns | 0.08 ns, slow corner | met |
-| flow_hold_slack | at least 0 ns | 0.13 ns, fast corner | met |
+| flow_setup_slack | at least 0 ns | 0.08 ns, cold corner | met |
+| flow_hold_slack | at least 0 ns | 0.07 ns, fast corner | met |
 | flow_violations | 0 | 0 | met |
 | flow_period | at most 2.5 ns | 2.5 ns | met |
 | flow_derate | at least 5% | 5% | met |
@@ -274,7 +292,7 @@ on this machine (2026-12-24), against 9 min 37 s with the sequencer as transisto
 `.ci/run` runs `make test` with an empty home folder and prints `signoff/pending`. Other targets
 are `make tables` (the gm/ID, switch and delay tables in `tables/` that the sizes come from),
 `make rtl` and `make cosim` (the synthesised sequencer as a SPICE netlist and as an Icarus image for
-d_cosim), `make flow` (the sequencer through the OpenROAD flow), `make picture`
+d_cosim), `make timing` (OpenSTA on that netlist), `make flow` (the sequencer through the OpenROAD flow), `make picture`
 (`doc/column.png` from the drawn column) and `make datasheet` (the split bench at every corner,
 40 samples of each offset bench at tt and the energy bench at every corner, about 35
 CPU-minutes two runs at a time, then the datasheet's plots in `doc/`). `make records` runs March C-, the checkerboard, the walking
@@ -289,11 +307,11 @@ Records on the array model).
 | `layout/` | the column's gdstk drawing and its picture |
 | `rtl/` | the access sequencer |
 | `model/` | the real-number SystemVerilog model of the array, its split bench, and the sequencer's logic and reset benches |
-| `syn/` | Yosys script and the netlist-to-SPICE converter |
+| `syn/` | Yosys script, the netlist-to-SPICE converter and the netlist's timing script |
 | `flow/` | the sequencer's OpenROAD flow configuration, constraints and run script |
 | `benches/` | ngspice decks, one per bench or block run, and the access sequences they run |
 | `measure/` | Python that reads the waves a deck writes and prints figures (port words, cycle time, energy, split, offset, loops, the model's parameters), and the reader of the flow's reports |
 | `scripts/` | the device-table generator, the generators of the benches' load netlists, the model and logic benches, the demo and the datasheet's plots |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations, the locked limits, the list of kit cells run extracted and the pending list |
 | `tests/` | unit tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet with its plots, design review, design failures, crossings, the drawn column, the array model, the records on it and run times |

@@ -17,7 +17,7 @@ synthesised to sky130_fd_sc_hd cells and runs from its own rail VDDL.
 
 All blocks are transistor-level SPICE. The column is drawn and passes DRC and LVS, and the
 whole macro is simulated on the schematic column with the drawn column's bitline and line wiring
-added as capacitors. Every figure below names its run and its view (schematic, extracted or
+added as capacitors, and with every kit cell extracted from the kit's layout (capacitance only). Every figure below names its run and its view (schematic, extracted or
 model).
 
 ## Ports
@@ -72,7 +72,7 @@ WL      _____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
 sae     ___________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\________________________
 sae2    _______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\________________________
 write   _________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________________________________
-read    _________________________________________/‾‾‾‾‾‾‾\______________________________
+read    _________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________________________
 READY   ‾‾‾‾‾\_______________________________________________________________/‾‾‾‾‾‾‾‾‾‾
 ```
 
@@ -81,13 +81,18 @@ READY   ‾‾‾‾‾\________________________________________________________
 | T0, 0 ns | eq falls, the row is decoded and its wordline rises to VPP, and the cell shares its charge with BLT |
 | T1 falling, 3.75 ns | sae fires every first inverter, and the lead delay raises sae2 about 1 to 1.6 ns later |
 | T2 to T4, 5 to 10 ns | on a write, csel and wen force BLT and BLB of the four selected columns |
-| T4 to T5, 10 to 12.5 ns | on a read, csel joins BLT of the four selected columns to the data lines |
+| T3 to T5, 7.5 to 12.5 ns | on a read, csel joins BLT of the four selected columns to the data lines |
 | T5, 12.5 ns | rdata is registered into DOUT, DVALID rises, and the wordline falls |
 | T5 falling, 13.75 ns | sae falls, and eq rises at the array once both sae2 lines are low |
 | T7, 17.5 ns | READY rises for the next T0 |
 
 Every access reads and restores the whole row, and a write overwrites its four columns while the
 row is latched, so a write is a read-modify-write of one word.
+
+A read selects its column at T3, two clocks before rdata is registered, so the array's select
+buffer, the read switch and the data line have two clocks at the slow corner. At ss -40 C the
+latch is still completing its split then, and the data line's charge pulls BLT back for a
+while without changing the decision.
 
 ## Results
 
@@ -249,30 +254,30 @@ The ratio is set by the servo's range and the firing kick, not by equal drive:
 
 ## Energy by block
 
-`signoff sim signoff/sukdrive.toml energy --corner tt`, schematic, 2026-12-24, one read-restore
-cycle of the whole circuit on the design as it stands:
+`signoff sim signoff/sukdrive.toml energy --corner tt`, schematic with every kit cell extracted,
+2026-12-25, one read-restore cycle of the whole circuit on the design as it stands:
 
 | block | rail | energy |
 |---|---|---|
-| wordline drivers | VPP | 0.561 pJ |
+| wordline drivers | VPP | 0.566 pJ |
 | wordline drivers | VDD | 0.023 pJ |
-| sense amplifiers, with the bitlines' restore | VDD | 2.313 pJ |
-| line driver, firing lines and eq | VDD | 3.155 pJ |
+| sense amplifiers, with the bitlines' restore | VDD | 2.329 pJ |
+| line driver, firing lines and eq | VDD | 3.370 pJ |
 | servo | VDD | 0.519 pJ |
-| control cells in the array | VDD | 0.249 pJ |
-| VBLP buffer and VSL | VDD | 0.235 pJ |
-| lead delay | VDD | 0.208 pJ |
-| column I/O | VDD | 0.023 pJ |
+| control cells in the array | VDD | 0.263 pJ |
+| VBLP buffer and VSL | VDD | 0.232 pJ |
+| lead delay | VDD | 0.209 pJ |
+| column I/O | VDD | 0.026 pJ |
 | precharge | VDD | 0 (it draws from VBLP) |
-| row_pj, VDD and VPP | | 7.286 pJ |
-| logic_pj, sequencer and clock | VDDL | 5.603 pJ, from the kit's cell netlists without junction areas or wiring, which understate it |
+| row_pj, VDD and VPP | | 7.535 pJ |
+| logic_pj, sequencer and clock | VDDL | 14.41 pJ |
 
 The row energy misses 4 pJ. The bitlines set a floor of about 1.82 pJ, since every access lifts
 one line of each pair from VDD/2 to VDD and equalising returns that charge to neither rail (Design
-failures, Row energy over 4 pJ). The firing lines and eq rose from 2.53 pJ in the CI run of
-5476d4c to 3.16 pJ, now that eq carries 196 fF of drawn wiring. The table is from a run with a
-buf_8 on eq, which has since given way to a nand4b_4 into an inv_12; the CI run of 2e0448e
-gave 7.32 pJ in all.
+failures, Row energy over 4 pJ). The line driver's cells, now extracted, take the firing lines and
+eq from 3.26 pJ to 3.37 pJ. The sequencer draws 14.41 pJ from VDDL, against 10.91 pJ for the
+sequencer before its registered READY and gate terms, both with the cells extracted; the
+registers that see every clock take most of the difference.
 
 ## Offset
 

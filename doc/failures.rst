@@ -697,6 +697,14 @@ The steps on the way, at ss -40 C: OpenSTA on the netlist with an ideal clock we
 -1.44 ns to -0.52 ns with READY registered and abc's delay mapping, to -0.21 ns with the gate
 terms registered and the wider gates, and to +0.09 ns with the wide phase register; the flow
 went from -0.17 ns (REQ through two gates into READY) to +0.04 ns, +0.01 ns and
-+0.08 ns with the changes above. The sequencer now takes 14.41 pJ an access from VDDL at tt
-against 10.91 pJ for the design before it, both with the cells extracted (energy bench,
-``signoff sim``, 2026-12-25); the seven registers that see every clock cost most of it.
++0.08 ns with the changes above. With everything above but the read still selecting at T4,
+the cycle bench at ss -40 C saw the data lines cross VDD/2 0.5 to 0.65 ns before T5, and the bit
+lines of column 0 equalised to 0.458 V against VDD/2 = 0.81 V, so the run gave no cycle time
+(``signoff sim``, 2026-12-25). The row energy of that variant against the design differed by
+1.1 to 1.4 pJ at tt (8.95 against 7.54 pJ), ss (5.85 against 7.22 pJ) and sf (7.05 against
+5.95 pJ), in both directions, and not at ff and fs; the cause was not traced.
+
+The sequencer now takes 14.41 pJ an access from VDDL at tt against 10.91 pJ for the design
+before it, both with the cells extracted (energy bench, ``signoff sim``, 2026-12-25). The
+seven registers added on the free clock are the likely part of it; the share was not measured
+apart.

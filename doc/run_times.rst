@@ -1068,3 +1068,104 @@ at the same load (ngspice's own counters, ``rusage all``):
   to 276 s at the other corners in the CI run of 37784a4. The checkerboard, whose sequencer runs
   in Icarus, took 743 s at ff against 512 to 562 s, with 15% more time points at ff than at tt
   (21053 against 18364 in the run of bab8c42).
+
+The CI run of commit 08b4f6e
+----------------------------
+
+Commit 08b4f6e runs every kit cell as its extracted layout, adds the rw run at ss -40 C
+(rw_slow_cold) and includes the line driver in the decks as a level. ``.ci/run`` on a clean
+clone, started on 2026-12-25 at 19:08 with nothing else on the machine, ended green in 58 min
+17 s with 24324 s of CPU (``/usr/bin/time -v``), 405.4 CPU-minutes: the sign-off configuration
+SIGNOFF OPEN with only rows on the pending list failing, and the column configuration SIGNOFF
+PASS. CPU of each bench's processes, read every 2 s from about 10 minutes into the run, so the
+runs that had ended by then are missing from the table:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs sampled
+     - CPU a run
+     - total, CPU minutes
+   * - checkerboard
+     - 10
+     - 951 s (1026 s at tt, 1146 s at ff)
+     - 158.5
+   * - offset
+     - 200
+     - 15.9 s
+     - 53.0
+   * - rw
+     - 5
+     - 602 s (1069 s at ff, 404 s at ss -40 C)
+     - 50.2
+   * - cycle
+     - 10
+     - 275 s
+     - 45.9
+   * - split, with the dead-firing fault's runs
+     - 20
+     - 42 s
+     - 14.0
+   * - precharge
+     - 5
+     - 155 s
+     - 13.0
+   * - conventional
+     - 40
+     - 17.5 s
+     - 11.7
+   * - column (column configuration)
+     - 10
+     - 63 s
+     - 10.4
+   * - loops, with the servo fault's runs
+     - 20
+     - 27.5 s
+     - 9.2
+   * - all sampled
+     -
+     -
+     - 385.5
+
+The checkerboard deck at tt took 1026 s a run here against 562 s in the CI run of 37784a4. To
+part the design's share from the machine's, the decks of this commit and of commit d3a7434
+(the decks of 6289068, plain cell netlists) ran side by side on the same machine an hour later,
+each as ``signoff sim`` with six to eight simulations on the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, tt
+     - plain cells (d3a7434)
+     - extracted cells (08b4f6e)
+     - change
+   * - cycle, 27 C
+     - 144 s
+     - 166 s
+     - +15%
+   * - precharge
+     - 105 s
+     - 131 s
+     - +24%
+   * - rw
+     - 259 s
+     - 330 s a run (two runs)
+     - +27%
+   * - checkerboard, both patterns
+     - 990 s
+     - 1128 s
+     - +14%
+   * - offset, 6 samples
+     - 101 s
+     - 104 s
+     - +3%
+
+So the extracted cells cost a tenth to a quarter more CPU a run, and the rest of the rise from
+238.7 CPU-minutes is the machine: the same checkerboard deck took 560 s a run side by side and
+1026 s in the CI run. With the line driver's cells extracted, KLU in the offset harness took 33
+Newton iterations a time point over the first 30 ns of a tt sample against 4 without KLU, and
+one sample ran past 12 minutes of CPU. ``cshunt = 1e-18`` on that deck (an attofarad from every
+node to ground) brings it back to 4; ``rshunt = 1e12`` did the same, and ``gmin`` and ``abstol``
+did not. The checkerboard's first 300 ns at fs took 12647 Newton iterations over 2609 time
+points with KLU, so that deck does not need it.

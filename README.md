@@ -61,10 +61,10 @@ first access no sooner than 5 us after VDD and VPP are up, when VBLP has settled
 
 ## Results
 
-The figures below come from the CI run of commit 37784a4 on a clean clone (`.ci/run`,
-2026-12-25, 06:55), on the schematic with the drawn column's bitline and line wiring as
-capacitors, and column_signal and column_wl_split from the same run's
-`signoff run signoff/column.toml` on the extracted column. Worst is over the five locked
+The figures below come from the CI run of commit 08b4f6e on a clean clone (`.ci/run`,
+2026-12-25, 19:08), on the schematic with the drawn column's bitline and line wiring as
+capacitors and every kit cell extracted, and column_signal and column_wl_split from the same
+run's `signoff run signoff/column.toml` on the extracted column. Worst is over the five locked
 corners (split, cycle and loops at -40 C and 85 C at each). The sign-off configuration ended
 SIGNOFF OPEN, with only rows on the pending list failing, and the column configuration SIGNOFF
 PASS.
@@ -72,31 +72,31 @@ PASS.
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | rw_typical, rw_every_corner | 0 bits | 0 | every corner | met on the schematic |
+| rw_slow_cold (project row) | 0 bits | 0 | ss -40 C | met on the schematic |
 | checkerboard, both patterns, sequencer in d_cosim | 0 bits | 0 | every corner | met on the schematic |
-| bitline_signal | at least 150 mV | 190.7 mV | sf 85 C | met on the schematic |
+| bitline_signal | at least 150 mV | 180.6 mV | sf -40 C | met on the schematic |
 | column_signal, extracted column | at least 150 mV | 201.5 mV | sf 85 C | met |
-| wl_split | at most 4 ns | 1.03 ns | ss 85 C | met on the schematic |
-| column_wl_split (project row), extracted column | at most 4 ns | 1.07 ns | ss 85 C | met |
-| cycle_time | at most 20 ns | 18.67 ns | ss -40 C | met on the schematic |
+| wl_split | at most 4 ns | 1.02 ns | ss 85 C | met on the schematic |
+| column_wl_split (project row), extracted column | at most 4 ns | 1.10 ns | ss 85 C | met |
+| cycle_time | at most 20 ns | 19.60 ns | ss -40 C | met on the schematic |
+| read_data_margin (project row) | at least 0.5 ns | 0.88 ns | ss -40 C | met on the schematic |
 | loop_stability (servo and VBLP) | at least 45 deg | 53.8 deg | ff 85 C | met |
 | loop_startup (servo and VBLP) | at most 10 mV | 6.9 mV | fs -40 C | met |
 | precharge_settled (project row) | at most 20 mV | 4.8 mV | sf | met |
-| vblp_level (project row) | at most 10 mV | 5.4 mV | fs | met |
-| model_split | within 15% | -4.74% | ff | met, model against the schematic |
-| model_signal (project row) | at least 150 mV | 203.9 mV | sf | met on the model |
+| vblp_level (project row) | at most 10 mV | 6.4 mV | fs | met |
+| model_split | within 15% | -2.64% | ff | met, model against the schematic |
+| model_signal (project row) | at least 150 mV | 203.3 mV | sf | met on the model |
 | logic_mismatches, logic_accesses, logic_reset_unknowns | 0, at least 10000, 0 | 0, 10244, 0 | RTL in Icarus | met |
-| flow_setup_slack, flow_hold_slack | at least 0 ns | 0.08 ns, 0.13 ns | slow, fast Liberty | met |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 0.08 ns, 0.07 ns | cold, fast Liberty | met |
 | flow_violations, flow_period, flow_derate | 0, at most 2.5 ns, at least 5% | 0, 2.5 ns, 5% | | met |
-| offset, 40 samples | within 50 mV | no figure: 5 of 200 runs did not split by VDD/6; 48.4 mV at ff over its 40 | ss, sf | missed, pending |
-| energy | at most 4 pJ | 7.32 pJ | tt | missed, pending |
-| thin_oxide_peak (project row) | at most 1.98 V | 2.044 V | ff 85 C | missed, pending |
-| retention (stretch) | at least 100 us | 8.69 us | sf 85 C | missed, gates nothing |
+| offset, 40 samples | within 50 mV | no figure: 6 of 200 runs did not split by VDD/6; 50.1 mV at ff over its 40 | ss, sf, ff | missed, pending |
+| energy | at most 4 pJ | 7.54 pJ | tt | missed, pending |
+| thin_oxide_peak (project row) | at most 1.98 V | 2.042 V | ff 85 C | missed, pending |
+| retention (stretch) | at least 100 us | 8.51 us | sf 85 C | missed, gates nothing |
 
-The offset's mean plus and minus three sigma over the runs that gave a figure lie within 50 mV
-at every corner (48.4 mV at ff, 45.5 mV at tt, computed from the run's post logs); 4 runs at ss
-and 1 at sf did not split by VDD/6 at T5 in some trial, so the row has no figure. The CI run of
-commit 70aa807 (04:43), whose offset search had a narrower second window, gave every other figure
-of the table the same, and 48.4 mV at ff with 7 runs without a figure.
+The offset's mean plus three sigma over the runs that gave a figure is 50.1 mV at ff and 47.8 mV
+at tt, and within 50 mV at the other corners (computed from the run's post logs); 5 runs at ss
+and 1 at sf did not split by VDD/6 at T5 in some trial, so the row has no figure.
 
 The column configuration's column bench runs the drawn column, extracted, in column 0 among
 15 schematic columns, and holds column_signal and the project row column_wl_split (the same
@@ -116,8 +116,8 @@ on 2026-12-25 from 03:38:
 The schematic gave 190.7 mV and 1.03 ns at the same corners in the CI run of 2e0448e. The
 extracted checkerboard runs took 596 to 656 s each with six simulations on the machine,
 against 339 s for a schematic run at sf with two others, so its ten runs would add about 45
-CPU-minutes to a CI run that took 238.7 of its 240 in the run of 37784a4 (and 305.7 in the run
-of bab8c42 an hour before, with the machine slower; see `ci_time` on the pending list).
+CPU-minutes to a CI run that already takes more than its 240 (see `ci_time` on the pending
+list).
 
 Earlier, the whole macro was also run with the extracted column in all 16 places and without the
 estimated bitline loads, with the first drawing of the column, before the firing-line wiring

@@ -98,32 +98,34 @@ while without changing the decision.
 
 ### At every corner
 
-Every figure in this table is from the CI run of commit 70aa807 on a clean clone (2026-12-25,
-04:43), on the schematic with the drawn column's wiring as capacitors, or on the model where
-the row says so. That run still printed the row energy at every corner; CI now runs the energy
-bench at tt alone, and `make datasheet` runs it at every corner. The CI run of commit 37784a4 (2026-12-25, 06:55)
-gave every figure of this table the same, the energy at tt alone; its offset search had a wider
-second window, and its offset figures are under Offset.
+Every figure in this table is from the CI run of commit 08b4f6e on a clean clone (2026-12-25,
+19:08), on the schematic with the drawn column's wiring as capacitors and every kit cell
+extracted, or on the model where the row says so. CI runs the energy bench at tt alone; the
+row energy at the other corners is from `signoff sim signoff/sukdrive.toml energy --corner
+ss,ff,sf,fs` on the same design (2026-12-25).
 
 | row | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| bitline_signal, -40 C (mV) | at least 150 mV | 240.3 | 243.0 | 233.9 | 193.4 | 239.5 |
-| bitline_signal, 85 C (mV) | at least 150 mV | 237.2 | 238.7 | 229.1 | 190.7 | 232.2 |
-| wl_split, -40 C (ns) | at most 4 ns | 0.529 | 0.743 | 0.385 | 0.517 | 0.717 |
-| wl_split, 85 C (ns) | at most 4 ns | 0.720 | 1.026 | 0.502 | 0.706 | 0.901 |
-| cycle_time, -40 C (ns) | at most 20 ns | 16.61 | 18.67 | 15.68 | 17.76 | 17.87 |
-| cycle_time, 85 C (ns) | at most 20 ns | 16.57 | 18.06 | 15.78 | 17.42 | 17.19 |
+| bitline_signal, -40 C (mV) | at least 150 mV | 239.6 | 242.9 | 232.5 | 180.6 | 238.4 |
+| bitline_signal, 85 C (mV) | at least 150 mV | 237.2 | 238.7 | 228.5 | 188.9 | 231.6 |
+| wl_split, -40 C (ns) | at most 4 ns | 0.529 | 0.736 | 0.386 | 0.517 | 0.716 |
+| wl_split, 85 C (ns) | at most 4 ns | 0.715 | 1.018 | 0.500 | 0.696 | 0.899 |
+| cycle_time, -40 C (ns) | at most 20 ns | 17.19 | 19.60 | 16.20 | 18.81 | 18.66 |
+| cycle_time, 85 C (ns) | at most 20 ns | 17.30 | 18.86 | 16.24 | 18.27 | 17.87 |
+| read_data_margin, -40 C (ns) | at least 0.5 ns | 2.89 | 0.88 | 3.48 | 0.98 | 2.55 |
+| read_data_margin, 85 C (ns) | at least 0.5 ns | 2.60 | 1.18 | 3.28 | 1.63 | 2.23 |
 | rw and checkerboard (bits wrong) | 0 | 0 | 0 | 0 | 0 | 0 |
+| rw_slow_cold, -40 C (bits wrong) | 0 | | 0 | | | |
 | loop_stability, worse of -40 C and 85 C (deg) | at least 45 deg | 57.7 | 60.1 | 53.8 | 55.2 | 58.2 |
 | loop_startup, worse of -40 C and 85 C (mV) | at most 10 mV | 0.86 | 2.54 | 0.67 | 0.65 | 6.87 |
-| precharge_settled (mV) | at most 20 mV | 0.4 | 3.4 | 0.4 | 4.8 | 3.0 |
-| vblp_level (mV) | at most 10 mV | 0.9 | 2.7 | 1.0 | 5.3 | 5.4 |
-| model_split (%, model) | within 15% | -0.79 | +2.14 | -4.74 | -1.87 | +2.13 |
-| model_signal (mV, model) | at least 150 mV | 253.2 | 250.4 | 250.2 | 203.9 | 251.2 |
-| row energy (pJ) | at most 4 pJ at tt | 7.32 | 5.70 | 9.42 | 6.89 | 5.72 |
-| retention, 85 C (us) | at least 100 us (stretch) | 147.4 | 552.7 | 36.7 | 8.7 | 1467.1 |
-| thin_oxide_peak, -40 C (V) | at most 1.98 V | | | 2.039 | | |
-| thin_oxide_peak, 85 C (V) | at most 1.98 V | | | 2.044 | | |
+| precharge_settled (mV) | at most 20 mV | 0.7 | 4.6 | 0.4 | 4.8 | 3.4 |
+| vblp_level (mV) | at most 10 mV | 1.4 | 3.8 | 1.6 | 5.2 | 6.4 |
+| model_split (%, model) | within 15% | -1.14 | +2.56 | -2.64 | -0.50 | +1.95 |
+| model_signal (mV, model) | at least 150 mV | 253.5 | 250.9 | 249.2 | 203.3 | 251.4 |
+| row energy (pJ) | at most 4 pJ at tt | 7.54 | 7.22 | 9.70 | 5.95 | 5.85 |
+| retention, 85 C (us) | at least 100 us (stretch) | 147.1 | 551.9 | 36.5 | 8.5 | 1460.5 |
+| thin_oxide_peak, -40 C (V) | at most 1.98 V | | | 2.038 | | |
+| thin_oxide_peak, 85 C (V) | at most 1.98 V | | | 2.042 | | |
 
 The checkerboard ran both patterns at every corner with the sequencer in Icarus through
 d_cosim, and rw with the sequencer as transistors.
@@ -132,18 +134,18 @@ d_cosim, and rw with the sequencer as transistors.
 
 | row | limit | figure | run and view | status |
 |---|---|---|---|---|
-| checkerboard and its inverse | 0 bits | 0 at every corner | CI run of 37784a4, schematic with drawn wiring | met on the schematic; 0 at sf and fs with the column extracted in all 16 places, outside CI |
-| bitline_signal | at least 150 mV | 190.7 mV at sf 85 C | CI run of 37784a4, schematic | met on the schematic; 200.2 mV with the column extracted in all 16 places, outside CI |
-| column_signal, the drawn column alone | at least 150 mV | 201.5 mV at sf 85 C | CI run of 37784a4, extracted | met |
-| wl_split | at most 4 ns | 1.03 ns at ss 85 C | CI run of 37784a4, schematic | met on the schematic; 1.55 ns with the column extracted in all 16 places, outside CI |
-| column_wl_split (project row), the drawn column alone | at most 4 ns | 1.07 ns at ss 85 C | CI run of 37784a4, extracted | met |
-| cycle_time | at most 20 ns | 18.67 ns at ss -40 C | CI run of 37784a4, schematic | met |
-| offset, mean and three sigma | within 50 mV | 48.4 mV at ff over the 40 runs there; 5 of 200 runs without a figure | CI run of 37784a4, schematic | missed, pending |
-| energy | at most 4 pJ | 7.32 pJ at tt | CI run of 37784a4, schematic | missed, pending |
-| model_split | within 15% | -4.74% at ff | CI run of 37784a4, model against schematic | met |
-| logic rows, flow rows | | all met | CI run of 37784a4 | met |
-| offset sigma against the conventional latch | at most 0.6 (stretch) | 1.19 at tt | CI run of 37784a4, schematic | missed |
-| retention | at least 100 us (stretch) | 8.7 us at sf 85 C | CI run of 37784a4, schematic | missed |
+| checkerboard and its inverse | 0 bits | 0 at every corner | CI run of 08b4f6e, schematic with drawn wiring | met on the schematic; 0 at sf and fs with the column extracted in all 16 places, outside CI, on the design of 901bca0 |
+| bitline_signal | at least 150 mV | 180.6 mV at sf -40 C | CI run of 08b4f6e, schematic | met on the schematic; 200.2 mV with the column extracted in all 16 places, outside CI, on the design of 901bca0 |
+| column_signal, the drawn column alone | at least 150 mV | 201.5 mV at sf 85 C | CI run of 08b4f6e, extracted | met |
+| wl_split | at most 4 ns | 1.02 ns at ss 85 C | CI run of 08b4f6e, schematic | met on the schematic; 1.55 ns with the column extracted in all 16 places, outside CI, on the design of 901bca0 |
+| column_wl_split (project row), the drawn column alone | at most 4 ns | 1.10 ns at ss 85 C | CI run of 08b4f6e, extracted | met |
+| cycle_time | at most 20 ns | 19.60 ns at ss -40 C | CI run of 08b4f6e, schematic | met |
+| offset, mean and three sigma | within 50 mV | 50.1 mV at ff over the 40 runs there; 6 of 200 runs without a figure | CI run of 08b4f6e, schematic | missed, pending |
+| energy | at most 4 pJ | 7.54 pJ at tt | CI run of 08b4f6e, schematic | missed, pending |
+| model_split | within 15% | -2.64% at ff | CI run of 08b4f6e, model against schematic | met |
+| logic rows, flow rows | | all met | CI run of 08b4f6e | met |
+| offset sigma against the conventional latch | at most 0.6 (stretch) | 1.17 at tt | CI run of 08b4f6e, schematic | missed |
+| retention | at least 100 us (stretch) | 8.5 us at sf 85 C | CI run of 08b4f6e, schematic | missed |
 
 The specification asks for the checkerboard, bitline_signal and wl_split on the extracted column.
 The configuration keeps the schematic column with the drawn wiring as capacitors, because the
@@ -276,8 +278,8 @@ The row energy misses 4 pJ. The bitlines set a floor of about 1.82 pJ, since eve
 one line of each pair from VDD/2 to VDD and equalising returns that charge to neither rail (Design
 failures, Row energy over 4 pJ). The line driver's cells, now extracted, take the firing lines and
 eq from 3.26 pJ to 3.37 pJ. The sequencer draws 14.41 pJ from VDDL, against 10.91 pJ for the
-sequencer before its registered READY and gate terms, both with the cells extracted; the
-registers that see every clock take most of the difference.
+sequencer before its registered READY and gate terms, both with the cells extracted (Design
+failures, Sequencer timing with the cells' own parasitics).
 
 ## Offset
 
@@ -293,27 +295,27 @@ lines at once). Both draw a fresh mismatch sample for every run with fixed seeds
 |---|---|---|---|---|---|---|---|
 | tt | offset | 40 of 40 | 6.56 mV | 13.06 mV | -32.63 mV | 45.75 mV | `make datasheet`, 2026-12-25 |
 | tt | conventional | 40 of 40 | 17.04 mV | 11.28 mV | -16.81 mV | 50.89 mV | `make datasheet`, 2026-12-25 |
-| tt | offset | 40 of 40 | 6.48 mV | 13.00 mV | -32.53 mV | 45.49 mV | CI run of 37784a4 |
-| ss | offset | 36 of 40 | 8.55 mV | 11.09 mV | -24.72 mV | 41.82 mV | CI run of 37784a4 |
-| ff | offset | 40 of 40 | 3.89 mV | 14.83 mV | -40.60 mV | 48.39 mV | CI run of 37784a4 |
-| sf | offset | 39 of 40 | 5.17 mV | 13.45 mV | -35.17 mV | 45.52 mV | CI run of 37784a4 |
-| fs | offset | 40 of 40 | 8.10 mV | 10.37 mV | -23.02 mV | 39.22 mV | CI run of 37784a4 |
-| tt | conventional | 40 of 40 | 16.79 mV | 10.96 mV | -16.10 mV | 49.67 mV | CI run of 37784a4 |
+| tt | offset | 40 of 40 | 7.08 mV | 13.57 mV | -33.63 mV | 47.78 mV | CI run of 08b4f6e |
+| ss | offset | 35 of 40 | 7.26 mV | 12.86 mV | -31.32 mV | 45.85 mV | CI run of 08b4f6e |
+| ff | offset | 40 of 40 | 4.14 mV | 15.33 mV | -41.86 mV | 50.14 mV | CI run of 08b4f6e |
+| sf | offset | 39 of 40 | 6.09 mV | 14.16 mV | -36.38 mV | 48.56 mV | CI run of 08b4f6e |
+| fs | offset | 40 of 40 | 9.01 mV | 10.36 mV | -22.06 mV | 40.09 mV | CI run of 08b4f6e |
+| tt | conventional | 40 of 40 | 21.16 mV | 11.58 mV | -13.57 mV | 55.89 mV | CI run of 08b4f6e |
 
 Every run is on the schematic, and sigma is taken over the samples with n - 1. The CI run's
-figures are computed from its post logs, one sample a run.
+figures are computed from its post logs, one sample a run. The `make datasheet` rows are from
+an earlier design, before the kit cells were extracted and before the search bisected in
+windows.
 
-The specification's row holds mean plus and minus three sigma within 50 mV. Over the runs that
-gave a figure it is met at every corner in the CI run of 37784a4 (48.4 mV at ff); 4 runs at ss
-and 1 at sf had a trial that did not split by VDD/6 by T5, so the row has no figure. The CI run
-of 70aa807, whose second window was 8 mV either side, gave 48.38 mV at ff, with 5 runs at ss and
-2 at sf without a figure. The `make datasheet` rows are from the search before it bisected in
-windows, and the CI rows from the search as it stands (the run-times document compares them).
-The split-driving-line amplifier's sigma is 1.19 times the conventional latch's at tt (13.00
-against 10.96 mV), against
-the stretch aim of at most 0.6. Unlike the published design, each first
-inverter here is starved and servoed, so the replica's own mismatch (its error amplifier alone
-has 5.7 mV of sigma) adds to every column's. Nine attempts are recorded in Design failures, Amplifier offset over 50 mV.
+The specification's row holds mean plus and minus three sigma within 50 mV. In the CI run of
+08b4f6e it is missed at ff (50.14 mV) over the runs that gave a figure, and met at the other
+corners; 5 runs at ss and 1 at sf had a trial that did not split by VDD/6 by T5, so the row has
+no figure. With the line driver's kit cells extracted, mean plus three sigma at ff rose from
+48.39 mV (CI run of 37784a4). The split-driving-line amplifier's sigma is 1.17 times the
+conventional latch's at tt (13.57 against 11.58 mV), against the stretch aim of at most 0.6.
+Unlike the published design, each first inverter here is starved and servoed, so the replica's
+own mismatch (its error amplifier alone has 5.7 mV of sigma) adds to every column's. Nine
+attempts are recorded in Design failures, Amplifier offset over 50 mV.
 
 ## Retention
 

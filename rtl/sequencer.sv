@@ -64,9 +64,9 @@ module sequencer (
 
   // HANDSHAKE
   // rst_n resets only the synchroniser, the ready registers and the strobe
-  // bank's gate term, so READY drops at once. The banks are cleared through their gates while the counter idles
-  // with run low, so an access in flight when rst_n falls still closes its row
-  // and equalises.
+  // bank's gate term, so READY drops at once. The banks are cleared through
+  // their gates while the counter idles with run low, so an access in flight
+  // when rst_n falls still closes its row and equalises.
   assign run   = reset_sync[1];
   assign clear = phase == IDLE && !run;
 
@@ -171,7 +171,7 @@ module sequencer (
   late_enable #(.LATE(2)) strobe_start (.late({req, ready}), .early(strobe_early),
                                         .enable(strobe_enable));
 
-  clock_gate #(.DRIVE(2)) strobe_gate (.clk, .enable(strobe_enable), .gated_clk(strobe_clk));
+  clock_gate strobe_gate (.clk, .enable(strobe_enable), .gated_clk(strobe_clk));
 
   always_ff @(posedge strobe_clk) begin
     open      <= loading || phase == PHASE0 || phase == PHASE1 || phase == PHASE2
@@ -217,7 +217,7 @@ module sequencer (
   late_enable #(.LATE(3)) data_start (.late({req, we, ready}), .early(data_early),
                                       .enable(data_enable));
 
-  clock_gate #(.DRIVE(2)) data_gate (.clk, .enable(data_enable), .gated_clk(data_clk));
+  clock_gate data_gate (.clk, .enable(data_enable), .gated_clk(data_clk));
 
   always_ff @(posedge data_clk) begin
     if (clear) begin
@@ -236,7 +236,7 @@ endmodule
 // Synthesis defines SKY130_CELLS to place the kit cell; without it Icarus runs
 // the equivalent latch model. DRIVE picks the cell for the bank's size.
 module clock_gate #(
-  parameter int DRIVE = 1
+  parameter int DRIVE = 2
 ) (
   input  logic clk,
   input  logic enable,
@@ -246,10 +246,8 @@ module clock_gate #(
 `ifdef SKY130_CELLS
   if (DRIVE == 4) begin : drive_four
     sky130_fd_sc_hd__dlclkp_4 gate (.CLK(clk), .GATE(enable), .GCLK(gated_clk));
-  end else if (DRIVE == 2) begin : drive_two
+  end else begin : drive_two
     sky130_fd_sc_hd__dlclkp_2 gate (.CLK(clk), .GATE(enable), .GCLK(gated_clk));
-  end else begin : drive_one
-    sky130_fd_sc_hd__dlclkp_1 gate (.CLK(clk), .GATE(enable), .GCLK(gated_clk));
   end
 `else
   logic enable_latched;

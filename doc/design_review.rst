@@ -139,7 +139,7 @@ test or run that covers it now. Where the run does not exist yet, the entry says
    * - R17
      - The whole CI run took 55 min.
      - minor
-     - Checkerboard in two runs; the offset's trials as consecutive accesses with the 15 neighbours as one scaled copy, bisected in windows, the second 16 mV either side so that it seldom falls back to the full bracket; dummies as one kit device with m = 16. Still open: 405.4 CPU-minutes in the CI run of 08b4f6e, with every kit cell extracted, against 238.7 in that of 37784a4.
+     - Checkerboard in two runs; the offset's trials as consecutive accesses with the 15 neighbours as one scaled copy, bisected in windows, the second 16 mV either side so that it seldom falls back to the full bracket; dummies as one kit device with m = 16. Still open: 405.4 and 287.6 CPU-minutes in the CI runs of 08b4f6e and e2770e2, on the same decks with every kit cell extracted, against 238.7 in that of 37784a4.
      - run-times document, The CI runs of commits bab8c42 and 37784a4
    * - R18
      - The equaliser measured 240 and 169 kOhm at fs and ss -40 C, and pairs stayed 126 to 205 mV apart.

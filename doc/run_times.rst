@@ -1163,7 +1163,9 @@ each as ``signoff sim`` with six to eight simulations on the machine:
 
 So the extracted cells cost a tenth to a quarter more CPU a run, and the rest of the rise from
 238.7 CPU-minutes is the machine: the same checkerboard deck took 560 s a run side by side and
-1026 s in the CI run. With the line driver's cells extracted, KLU in the offset harness took 33
+1026 s in the CI run. ``.ci/run`` on a clean clone of commit e2770e2, whose decks are those of
+08b4f6e, started at 20:42 with nothing else on the machine and ended green in 41 min 59 s with
+17254 s of CPU, 287.6 CPU-minutes, with every figure the same as in the run of 08b4f6e. With the line driver's cells extracted, KLU in the offset harness took 33
 Newton iterations a time point over the first 30 ns of a tt sample against 4 without KLU, and
 one sample ran past 12 minutes of CPU. ``cshunt = 1e-18`` on that deck (an attofarad from every
 node to ground) brings it back to 4; ``rshunt = 1e12`` did the same, and ``gmin`` and ``abstol``
